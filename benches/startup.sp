@@ -1,0 +1,59 @@
+* startup: bias settling of clepipe (beta multiplier with its start-up)
+* Run 1: the supply ramps from 0 to its corner value in 10 us with en high; run 2: the supply
+* is up and en goes from low to high at 5 us. The post script (settle.py) takes, for each
+* bias current of the filter, the time from the ramp's end (from en's edge) until it stays
+* within 1% of its final value; settle_us is the latest of them after the ramp.
+.include spice/clepipe.spice
+.param code=12 tramp=10u run2=0
+* run2 = 0: supply, trim pins and en ramp together over tramp; run2 = 1: supply and trim
+* pins up from the start, en low until 5 us
+.param ten1={run2 ? 5u : 1n} ten2={run2 ? 5.01u : tramp}
+vdd vdd 0 pwl(0 {vdd*run2} {tramp} {vdd})
+vcm vcm 0 {vcm}
+ven en 0 pwl(0 0 {ten1} 0 {ten2} {vdd})
+vt0 t0 0 pwl(0 {run2*vdd*(code%2)} {tramp} {vdd*(code%2)})
+vt1 t1 0 pwl(0 {run2*vdd*(floor(code/2)%2)} {tramp} {vdd*(floor(code/2)%2)})
+vt2 t2 0 pwl(0 {run2*vdd*(floor(code/4)%2)} {tramp} {vdd*(floor(code/4)%2)})
+vt3 t3 0 pwl(0 {run2*vdd*(floor(code/8)%2)} {tramp} {vdd*(floor(code/8)%2)})
+vt4 t4 0 pwl(0 {run2*vdd*(floor(code/16)%2)} {tramp} {vdd*(floor(code/16)%2)})
+xdut vdd 0 inp inn outp outn vcm en t0 t1 t2 t3 t4 clepipe
+xrsp inp ns 0 sky130_fd_pr__res_high_po w=1 l=4.99
+xrsn inn ns 0 sky130_fd_pr__res_high_po w=1 l=4.99
+xrlp outp vcm 0 sky130_fd_pr__res_high_po w=1 l=60.4
+xrln outn vcm 0 sky130_fd_pr__res_high_po w=1 l=60.4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+* the filter's bias currents: every sink, source and fold of both cells, and the supply
+save i(vdd)
++ @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
+tran 20n 60u
+wrdata startup_ramp.data i(vdd)
++ @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
+* run 2: supply up from the start, en low until 5 us
+alterparam run2=1
+reset
+save i(vdd)
++ @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
+tran 20n 60u
+meas tran iq_off avg i(vdd) from=3u to=4.9u
+let iq_off_na = -iq_off * 1e9
+echo iq_off_na = $&iq_off_na
+wrdata startup_en.data i(vdd)
++ @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end

@@ -1,0 +1,56 @@
+"""trim bench: the production trim at 27 C and 1.8 V, then the cut-off error, the 10 MHz
+attenuation at the corner's own temperature and supply, and the nine-point drift.
+
+One ngspice session for the whole run (one mismatch draw). Figures: fc_error_pct,
+atten_10m_db, fc_drift_pct, the trimmed code, fc at codes 0 and 31 (design review R2) and at
+the code's neighbours (R3), and the drift table with its resistor term (R5).
+"""
+import sys
+
+import numpy as np
+
+from clepipe import measure
+from clepipe.bench import F_NOM, TEMPS, VDDS, cutoff_at, resistor_ohm, set_point, show, trimmed
+from clepipe.spice import corner
+
+
+def main():
+    name, vdd, temp = corner()
+    s, result = trimmed("trim")
+    with s:
+        show("code", result.code)
+        show("codes_read", len(result.codes_read))
+        # at the trim conditions: the chosen code, its neighbours, the ends of the range
+        fc = {}
+        for code in sorted({0, 31, result.code, max(result.code - 1, 0), min(result.code + 1, 31)}):
+            fc[code] = cutoff_at(s, code=code, temp=27.0, vdd=1.8)
+        show("fc_error_pct", abs(fc[result.code] - F_NOM) / F_NOM * 100)
+        show("fc_mhz", fc[result.code] / 1e6)
+        for code in (result.code - 1, result.code + 1):
+            if code in fc:
+                show(f"fc_code{'m1' if code < result.code else 'p1'}_mhz", fc[code] / 1e6)
+        show("fc_code0_mhz", fc[0] / 1e6)
+        show("fc_code31_mhz", fc[31] / 1e6)
+        # attenuation at 10 MHz at the corner's own temperature and supply
+        set_point(s, code=result.code, temp=temp, vdd=vdd)
+        from clepipe.bench import response
+        f, h = response(s)
+        show("atten_10m_db", measure.level_db(f, np.abs(h), 10e6))
+        # drift: all nine temperature and supply points with the trimmed code
+        set_point(s, temp=27.0, vdd=1.8)
+        r27 = resistor_ohm(s)
+        worst = 0.0
+        for t in TEMPS:
+            for v in VDDS:
+                f_c = cutoff_at(s, temp=t, vdd=v)
+                err = (f_c - F_NOM) / F_NOM * 100
+                worst = max(worst, abs(err))
+                tag = f"{'m' if t < 0 else ''}{abs(int(t))}c_{int(round(v * 100))}"
+                show(f"drift_{tag}_pct", err)
+                if v == 1.8:
+                    show(f"rterm_{tag}_pct", (resistor_ohm(s) / r27 - 1) * 100)
+        show("fc_drift_pct", worst)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

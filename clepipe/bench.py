@@ -1,0 +1,116 @@
+"""What the command benches share: the filter in its fixture, conditions, codes, responses
+and the production trim run on the simulated part.
+
+The figures are per leg: a differential input of i per leg (+i into inp, -i into inn) and
+H = (i(outp load) - i(outn load)) / 2 / i, as the specification's conventions define.
+"""
+import re
+
+import numpy as np
+
+from . import measure, trim
+from .spice import ROOT, Session, SimError, corner
+
+F_NOM = 2.8e6
+TEMPS = (-40.0, 27.0, 105.0)
+VDDS = (1.7, 1.8, 1.95)
+# Operating-point windows every command bench asserts after each operating point (design
+# review R7): a filter in a wrong or dead state fails the run instead of being measured.
+WINDOWS = {
+    "v(inp)": (0.05, 0.35),             # X1, the first cell's input common mode
+    "v(xdut.xq1.o1p)": (0.9, 1.35),     # OUT1, held at vref1 by cmfb1
+    "v(xdut.xq2.o2p)": (1.15, 1.6),     # OUT2
+    "v(outp)": (0.8, 1.0),              # output common mode, held at vcm by cmfb2
+    "v(outn)": (0.8, 1.0),
+    "-i(vdd)": (0.3e-3, 1.6e-3),        # supply current: alive, and not runaway
+}
+# A resistor probe beside the filter: its value over temperature is the R term of the drift.
+_PROBE = """
+vrprobe rprobe 0 1
+xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w=1 l=20
+"""
+
+
+def open_filter(name, extra=""):
+    """A session on clepipe in the benches' fixture (source, load, pins)."""
+    body = f".include {ROOT / 'benches' / 'fixture.spice'}\n{_PROBE}\n{extra}"
+    s = Session(body, name)
+    s.temp = corner()[2]
+    return s
+
+
+def set_point(s, code=None, temp=None, vdd=None):
+    """Change code, temperature and supply; re-parse; check the temperature took."""
+    for key, value in (("code", code), ("vdd", vdd)):
+        if value is not None:
+            s.cmd(f"alterparam {key}={value:g}")
+    s.cmd("reset")
+    if temp is None:
+        temp = s.temp
+    s.cmd(f"option temp={temp:g}")
+    out = s.cmd("op")
+    m = re.search(r"TEMP = (\S+)", out)
+    if not m or abs(float(m.group(1)) - temp) > 1e-6:
+        raise SimError(f"operating point not at {temp} C: {out[-300:]!r}")
+    s.temp = temp
+    check_state(s)
+
+
+def check_state(s):
+    """Raise unless every window of the operating point holds."""
+    for vec, (lo, hi) in WINDOWS.items():
+        out = s.cmd(f"print {vec}")
+        m = re.search(r"=\s*(\S+)", out)
+        if not m:
+            raise SimError(f"no operating-point reading for {vec}: {out!r}")
+        value = float(m.group(1))
+        if not lo <= value <= hi:
+            raise SimError(f"operating point out of its window: {vec} = {value:.4g}, "
+                           f"window {lo:g} .. {hi:g}")
+
+
+def response(s, fstart=10e3, fstop=30e6, ppd=40):
+    """AC response per leg at the present point: (freq, complex H)."""
+    d = s.data(f"ac dec {ppd} {fstart:g} {fstop:g}", ["i(vlp)", "i(vln)"])
+    return d["scale"], (d["i(vlp)"] - d["i(vln)"]) / 2
+
+
+def readings(s, code):
+    """The production readings at one code: (frequency, amplitude) at 200 kHz and 2.8 MHz."""
+    set_point(s, code=code)
+    # 14 points, 200 kHz apart, so both reading frequencies are on the grid
+    d = s.data(f"ac lin 14 {trim.F_LOW:g} {trim.F_CUT:g}", ["i(vlp)", "i(vln)"])
+    h = np.abs((d["i(vlp)"] - d["i(vln)"]) / 2)
+    return list(zip(d["scale"], h))
+
+
+def resistor_ohm(s):
+    """Value of the res_high_po probe at the present point (1 V across it)."""
+    out = s.cmd("op\nprint i(vrprobe)")
+    m = re.search(r"i\(vrprobe\) = (\S+)", out)
+    if not m:
+        raise SimError(f"no resistor probe reading: {out!r}")
+    return 1.0 / abs(float(m.group(1)))
+
+
+def trimmed(name, extra=""):
+    """Open the filter, trim it at 27 C and 1.8 V with the corner's process, return
+    (session, trim result). The session is left at the corner's own temperature and
+    supply with the trimmed code."""
+    cname, vdd, temp = corner()
+    s = open_filter(name, extra)
+    set_point(s, temp=27.0, vdd=1.8)
+    result = trim.trim(lambda code: readings(s, code))
+    set_point(s, code=result.code, temp=temp, vdd=vdd)
+    return s, result
+
+
+def cutoff_at(s, code=None, temp=None, vdd=None):
+    set_point(s, code=code, temp=temp, vdd=vdd)
+    f, h = response(s)
+    return measure.cutoff(f, np.abs(h))
+
+
+def show(name, value):
+    """Print a figure the way signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,99 @@
+* biquad1: first current biquad of clepipe (Q1 = 0.541, w0 = 2*pi*2.8 MHz), with its
+* C1 and C2 trim banks and its common-mode loop cmfb1. One leg (+) is described; the
+* - leg mirrors it and every matched device is its own instance (independent mismatch).
+*
+*   inp (X+) --Ms1p-- vss             sink, sets the stack current Is1 = 250 uA
+*   X+ --Ma1p(g = m-)-- m+ --Mb1p(g = vb)-- o1p      cross-connected pair + cascode
+*   vdd --Mp1p(g = vg1)-- o1p --Mf1p(g = vbp1)-- outp   top source Is1 + If1, fold If1
+*   C1 bank floating X+ to X-, C2 bank floating m+ to m- (code 0..31, C = (28 + code) Cu)
+*
+* Per leg with C1' = 2 C1, C2' = 2 C2 and Gs = 1/2 kohm + gds(Ms1):
+*   w0 = sqrt(ga*gmb)/sqrt(C1'C2'),  1/Q = ((ga + Gs)/G) sqrt(C2'/C1') + (D/G) sqrt(C1'/C2')
+* gm of the pair ~ 4.3 mS at tt (gm*Rs ~ 8.6) -> C1'/C2' predistorted to ~0.37 (R1).
+* Signal: +i into inp lowers Ma1p/Mb1p by i, so the fold Mf1p delivers +i more into outp.
+*
+* Ports: inp inn = X nodes (current in); outp outn = fold drains (current out, into the
+* next cell's X nodes); vns = sink gate line (unit w=10 l=4 carries 2.5 uA at VDS = X);
+* vb = cascode gate; vref1 = OUT1 common-mode target; vbp1 = fold gate line;
+* ga_k = C1 bank bit k, gb_k = C2 bank bit k (high = capacitor in).
+.subckt biquad1 vdd vss inp inn outp outn vns vb vref1 vbp1
++ ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
+
+*** stack, + leg
+* Ms: 100 sink units (250 uA); L = 4 for flicker (Id/L^2) and 0.25 uA/um so VDSsat ~0.1 V
+*     at X ~0.18 V; its ro (~15 kohm at that VDS) adds ~13% to Gs, taken into C1'/C2'.
+xms1p inp vns vss vss sky130_fd_pr__nfet_01v8 w=1000 l=4 nf=100 ad=290 as=290 pd=2000 ps=2000
+* Ma, Mb: 1 uA/um at L = 1 (gm/Id ~17, gm ~4.3 mS), isolated p-wells, body at source so
+*     gmb drops out and vb stays below vdd at ss cold.
+xma1p mp mn inp inp sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=72.5 as=72.5 pd=500 ps=500
+xmb1p o1p vb mp mp sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=72.5 as=72.5 pd=500 ps=500
+* Mp: Is1 + If1 = 290 uA at 0.5 uA/um, L = 4: ro ~110 kohm, > 50/gm(fold) (R4),
+*     gm/Id ~7 keeps its thermal noise near 7 nA; gate from cmfb1.
+xmp1p o1p vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4 nf=58 ad=168 as=168 pd=1160 ps=1160
+* Mf: fold, If1 = 40 uA at 0.5 uA/um, L = 1 (1/gm ~2.1 kohm), in its own n-well with body
+*     at its source (no body effect: VSG ~0.59 V); gate from the bias replica.
+xmf1p outp vbp1 o1p o1p sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23 as=23 pd=160 ps=160
+
+* Mc: OUT1 clamp. A differential current above If1 cuts one fold off; that side's OUT1 then
+*     fell until Mb went into triode, which broke Ma/Mb's equal-VGS balance, put a DM
+*     voltage on X and drove current through the 2 kohm sources: the filter stayed latched
+*     after a 100 uA kick (design notes). Mc (isolated p-well, body at OUT1, gate on vb)
+*     starts to source current once OUT1 < vb - ~0.45 V, ~0.2 V above m, so Mb stays
+*     saturated; at OUT1 = vref1 it is 0.15 V further off (a few nA).
+xmc1p vdd vb o1p o1p sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
+
+*** stack, - leg
+xms1n inn vns vss vss sky130_fd_pr__nfet_01v8 w=1000 l=4 nf=100 ad=290 as=290 pd=2000 ps=2000
+xma1n mn mp inn inn sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=72.5 as=72.5 pd=500 ps=500
+xmb1n o1n vb mn mn sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=72.5 as=72.5 pd=500 ps=500
+xmp1n o1n vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4 nf=58 ad=168 as=168 pd=1160 ps=1160
+xmf1n outn vbp1 o1n o1n sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23 as=23 pd=160 ps=160
+xmc1n vdd vb o1n o1n sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
+
+*** C1 bank, floating X+ to X-: unit Cu1 = 30 x 30 um MIM = 1.818 pF
+* C(code) = (28 + code) Cu1: 50.9 pF at code 0 (0.70 C_nom), 72.7 pF at code 12 (C_nom),
+* 107 pF at 31 (1.475 C_nom), the range R2 asks for. Switches at X (CM ~0.18 V, body vss),
+* ends alternating between the legs; Ron ~60 ohm x 29 pF (bit 4) < 1/(2 pi 50 MHz).
+xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=28
+xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
+xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1b1 inn n1a1 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
+xs1b1 n1a1 ga1 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b2 inp n1a2 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=4
+xs1b2 n1a2 ga2 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1b3 inn n1a3 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=8
+xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=16
+xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+
+*** C2 bank, floating m+ to m-: unit Cu2 = 49.5 x 49.5 um MIM = 4.93 pF (Cu1/Cu2 = 0.369)
+* Switches at m (CM ~0.84 V) in Mb's isolated p-well, body at that side's m: a grounded
+* body would leave them almost no overdrive at ss cold. Ron ~40 ohm x 79 pF (bit 4).
+xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=28
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=1
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=2
+xs2b1 n2b1 gb1 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=4
+xs2b2 n2b2 gb2 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=8
+xs2b3 n2b3 gb3 mp mp sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=16
+xs2b4 n2b4 gb4 mn mn sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
+
+*** cmfb1: OUT1 common mode held at vref1 by the top sources Mp1
+* Sense: 250 kohm res_high_po per side (> 100/gm of the fold, R4: -0.09 dB), bypassed by
+* 0.5 pF so the sense node adds no pole near the loop's crossover.
+xrs1p o1p cm1 vss sky130_fd_pr__res_high_po w=0.35 l=267
+xrs1n o1n cm1 vss sky130_fd_pr__res_high_po w=0.35 l=267
+xcs1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* Error amplifier: nmos pair at 1 uA/um, tail 8 sink units (20 uA); pfet loads at Mp1's
+* density (0.5 uA/um, L = 4), so at balance vg1 sits where Mp1 carries 29 x 10 uA.
+* cm1 up -> vg1 up -> Mp1 down -> OUT1 down. Dominant pole: vg1 with Mp1's ~26 pF of gate.
+xe1a na1 cm1 tl1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe1b vg1 vref1 tl1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe1t tl1 vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23 as=23 pd=160 ps=160
+xe1c na1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40 ps=40
+xe1d vg1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40 ps=40
+.ends biquad1

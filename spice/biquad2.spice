@@ -1,0 +1,86 @@
+* biquad2: second current biquad of clepipe (Q2 = 1.307, w0 = 2*pi*2.8 MHz), biquad1
+* impedance-scaled tenfold (currents, gm, W and every capacitance / 10, same densities and
+* so the same gate voltages: vb and vns are shared), with its trim banks, the output fold,
+* the output sinks Io and the output common-mode loop cmfb2. One leg (+) is described.
+*
+*   inp (X2+): fold current If1 = 40 uA from cell 1 in, Ms2p sinks Is2 = 65 uA, so the pair
+*              carries I2 = 25 uA
+*   X2+ --Ma2p(g = m-)-- m+ --Mb2p(g = vb)-- o2p
+*   vdd --Mp2p(g = vpp2)-- o2p --Mf2p(g = vbp2)-- outp --Io2p(g = vgo)-- vss
+*   outp/outn drive the 20 kohm loads to 0.9 V outside; cmfb2 holds their CM at vcm.
+* Here Gs is only gds of Ms2 and of the fold (~1/60 kohm), so C1'/C2' is set near
+* Q2^2 corrected for Gs and D: ~1.9 (R1).
+* Signal: +i into inp -> fold Mf2p delivers +i more -> +i into the + load.
+.subckt biquad2 vdd vss inp inn outp outn vns vb vbp2 vpp2 vcm
++ ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
+
+*** stack, + leg
+* Ms2: 26 sink units = 65 uA (If1 + I2), L = 4 for flicker (R6: it sinks 65 uA, not 25).
+xms2p inp vns vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 nf=26 ad=75 as=75 pd=520 ps=520
+* Ma2, Mb2: a tenth of cell 1's pair, 1 uA/um at L = 1, isolated p-wells, bodies at sources.
+xma2p mp mn inp inp sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
+xmb2p o2p vb mp mp sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
+* Mp2: I2 + If2 = 55 uA, 22 units of the vpp2 mirror (w=5 l=2, 2.5 uA): ro ~300 kohm
+*      against the fold's 1/gm ~2.9 kohm (-0.08 dB).
+xmp2p o2p vpp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=2 nf=22 ad=32 as=32 pd=220 ps=220
+* Mf2: output fold, takes the rest (If2 = 30 uA) at 0.5 uA/um; vbp2 puts o2p near
+*      vcm + 0.5 V so outp may swing 0.9 +- 0.3 V with Mf2 saturated; own n-well, body at
+*      its source like the first fold.
+xmf2p outp vbp2 o2p o2p sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120 ps=120
+* Io: output sink, 30 uA at sink density, L = 4 (flicker, and ro >> 20 kohm load: R4).
+xio2p outp vgo vss vss sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=69.6 as=69.6 pd=480 ps=480
+
+*** stack, - leg
+xms2n inn vns vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 nf=26 ad=75 as=75 pd=520 ps=520
+xma2n mn mp inn inn sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
+xmb2n o2n vb mn mn sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
+xmp2n o2n vpp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=2 nf=22 ad=32 as=32 pd=220 ps=220
+xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120 ps=120
+xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=69.6 as=69.6 pd=480 ps=480
+
+*** C1 bank, floating X2+ to X2-: unit Cu1 = 14.36 um square MIM = 0.421 pF, (28 + code) Cu1
+* Switches at X (body vss), ends alternating; Ron x C stays < 1/(2 pi 50 MHz).
+xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=28
+xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=1
+xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc1b1 inn n1a1 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=2
+xs1b1 n1a1 ga1 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc1b2 inp n1a2 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=4
+xs1b2 n1a2 ga2 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1b3 inn n1a3 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=8
+xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=16
+xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+*** C2 bank, floating m+ to m-: unit Cu2 = 10.37 um square MIM = 0.221 pF (Cu1/Cu2 = 1.9)
+* Switches in Mb2's isolated p-wells, body at that side's m.
+xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=28
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=1
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=2
+xs2b1 n2b1 gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=4
+xs2b2 n2b2 gb2 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=8
+xs2b3 n2b3 gb3 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=16
+xs2b4 n2b4 gb4 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*** cmfb2: output common mode held at vcm by the output sinks Io
+* Sense: 1.2 Mohm res_high_po per side (60 x the 20 kohm load, R4: -0.07 dB), bypassed by
+* 0.2 pF so the sense node (~0.1 pF) adds no pole in the loop.
+xrs2p outp cm2 vss sky130_fd_pr__res_high_po w=0.35 l=1288
+xrs2n outn cm2 vss sky130_fd_pr__res_high_po w=0.35 l=1288
+xcs2p outp cm2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcs2n outn cm2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* Error amplifier: nmos pair, tail 4 sink units (10 uA), pfet mirror load.
+* cm2 up -> vgo up -> Io up -> outputs down. Dominant pole at vgo (Io gates + ccomp).
+xe2a na2 cm2 tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe2b vgo vcm tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe2t tl2 vns vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80 ps=80
+xe2c na2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe2d vgo na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* compensation: with the ~10 kohm CM load and ~2 pF on the outputs the second pole sits
+* near 8 MHz; 10 pF at vgo keeps the crossover well below it.
+xcc2 vgo vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+.ends biquad2

@@ -1,0 +1,52 @@
+"""Short tests of the ngspice session runner (needs ngspice on PATH)."""
+import numpy as np
+import pytest
+
+from clepipe.spice import Session, SimError
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return tmp_path
+
+
+RC = """
+v1 a 0 dc {vdd} ac 1
+r1 a b 1k
+c1 b 0 1n
+"""
+
+
+def test_ac_data_is_complex_and_on_the_sweep(signoff_env):
+    with Session(RC, "rc") as s:
+        s.op()
+        d = s.data("ac dec 10 1k 1meg", ["v(b)"])
+    f, vb = d["scale"], d["v(b)"]
+    assert len(f) == 31 and np.iscomplexobj(vb)
+    expect = 1 / (1 + 2j * np.pi * f * 1e-6)
+    assert np.allclose(vb, expect, rtol=1e-6)
+
+
+def test_ngspice_error_voids_the_run(signoff_env):
+    with pytest.raises(SimError):
+        with Session(RC, "bad") as s:
+            s.cmd("print v(nonexistent_node)")
+
+
+def test_unknown_model_voids_the_run(signoff_env):
+    with pytest.raises(SimError):
+        with Session(RC + "x1 a 0 0 no_such_subckt\n", "nomodel") as s:
+            s.op()
+
+
+def test_missing_header_is_an_error(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SimError):
+        Session(RC, "noenv")
