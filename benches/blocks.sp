@@ -1,7 +1,9 @@
 * blocks: each biquad alone, for its fitted w0 and Q (design review R1)
 * cell 1 with its Norton source (2 kohm res_high_po per leg), its outputs into 0.18 V, the
-* level of the next cell's X nodes; cell 2 from an ideal current source, its DC input (If1 =
-* 40 uA per leg) from ideal sources, into the 20 kohm loads. Both at code 12.
+* level of the next cell's X nodes; cell 2 from an ideal current source, into the 20 kohm
+* loads, its DC input If1 = 16 I_U per leg (what cell 1's folds give it) from behavioural
+* sources that copy a sink unit's current, so the pair gets its own current at every corner.
+* Both at code 12, at the corner's own temperature and supply (no trim).
 .param code=12
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -28,8 +30,14 @@ vo1n o1n 0 0.18
 * cell 2
 xq2 vdd 0 x2p x2n outp outn vns vb vbp2 vpp2 vcm
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
-if2p vdd x2p dc 40u ac 1
-if2n vdd x2n dc 40u ac -1
+* a sink unit with its drain at the X level: I_U
+vxu xu 0 0.166
+vum xu xud 0
+xunit xud vns 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4
+bf2p vdd x2p i = {16} * i(vum)
+bf2n vdd x2n i = {16} * i(vum)
+if2p vdd x2p dc 0 ac 1
+if2n vdd x2n dc 0 ac -1
 vlp outp lp 0
 vln outn ln 0
 xrlp lp vcm 0 sky130_fd_pr__res_high_po w=1 l=60.4

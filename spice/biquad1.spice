@@ -9,11 +9,12 @@
 *
 * Per leg with C1' = 2 C1, C2' = 2 C2 and Gs = 1/2 kohm + gds(Ms1):
 *   w0 = sqrt(ga*gmb)/sqrt(C1'C2'),  1/Q = ((ga + Gs)/G) sqrt(C2'/C1') + (D/G) sqrt(C1'/C2')
-* gm of the pair ~ 4.3 mS at tt (gm*Rs ~ 8.6) -> C1'/C2' predistorted to ~0.37 (R1).
+* gm of the pair 4.0 mS at tt from the bias (gm*Rs = 8) -> C1'/C2' predistorted to 0.39 (R1),
+* set on the blocks bench.
 * Signal: +i into inp lowers Ma1p/Mb1p by i, so the fold Mf1p delivers +i more into outp.
 *
 * Ports: inp inn = X nodes (current in); outp outn = fold drains (current out, into the
-* next cell's X nodes); vns = sink gate line (unit w=10 l=4 carries 2.5 uA at VDS = X);
+* next cell's X nodes); vns = sink gate line (unit w=10 l=4 carries I_U = I_B/4, 2.28 uA at tt, at VDS = X);
 * vb = cascode gate; vref1 = OUT1 common-mode target; vbp1 = fold gate line;
 * ga_k = C1 bank bit k, gb_k = C2 bank bit k (high = capacitor in).
 .subckt biquad1 vdd vss inp inn outp outn vns vb vref1 vbp1
@@ -50,9 +51,10 @@ xmp1n o1n vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4 nf=58 ad=168 as=168 
 xmf1n outn vbp1 o1n o1n sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23 as=23 pd=160 ps=160
 xmc1n vdd vb o1n o1n sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
 
-*** C1 bank, floating X+ to X-: unit Cu1 = 30 x 30 um MIM = 1.818 pF
-* C(code) = (28 + code) Cu1: 50.9 pF at code 0 (0.70 C_nom), 72.7 pF at code 12 (C_nom),
-* 107 pF at 31 (1.475 C_nom), the range R2 asks for. Switches at X (CM ~0.18 V, body vss),
+*** C1 bank, floating X+ to X-: unit Cu1 = 28.64 um square MIM = 1.658 pF
+* C(code) = (28 + code) Cu1: 46.4 pF at code 0 (0.70 C_nom), 66.3 pF at code 12 (C_nom),
+* 97.8 pF at 31 (1.475 C_nom), the range R2 asks for. Sizes set on the blocks bench
+* (f0 2.79 MHz, Q 0.542 at code 12, tt). Switches at X (CM ~0.18 V, body vss),
 * ends alternating between the legs; Ron ~60 ohm x 29 pF (bit 4) < 1/(2 pi 50 MHz).
 xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=28
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
@@ -66,9 +68,9 @@ xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=16
 xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
-*** C2 bank, floating m+ to m-: unit Cu2 = 49.5 x 49.5 um MIM = 4.93 pF (Cu1/Cu2 = 0.369)
+*** C2 bank, floating m+ to m-: unit Cu2 = 45.97 um square MIM = 4.254 pF (Cu1/Cu2 = 0.390)
 * Switches at m (CM ~0.84 V) in Mb's isolated p-well, body at that side's m: a grounded
-* body would leave them almost no overdrive at ss cold. Ron ~40 ohm x 79 pF (bit 4).
+* body would leave them almost no overdrive at ss cold. Ron ~40 ohm x 68 pF (bit 4).
 xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=28
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=1
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

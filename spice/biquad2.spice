@@ -9,7 +9,7 @@
 *   vdd --Mp2p(g = vpp2)-- o2p --Mf2p(g = vbp2)-- outp --Io2p(g = vgo)-- vss
 *   outp/outn drive the 20 kohm loads to 0.9 V outside; cmfb2 holds their CM at vcm.
 * Here Gs is only gds of Ms2 and of the fold (~1/60 kohm), so C1'/C2' is set near
-* Q2^2 corrected for Gs and D: ~1.9 (R1).
+* Q2^2 corrected for Gs and D: 2.05 (R1).
 * Signal: +i into inp -> fold Mf2p delivers +i more -> +i into the + load.
 .subckt biquad2 vdd vss inp inn outp outn vns vb vbp2 vpp2 vcm
 + ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
@@ -20,8 +20,8 @@ xms2p inp vns vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 nf=26 ad=75 as=75 pd=520
 * Ma2, Mb2: a tenth of cell 1's pair, 1 uA/um at L = 1, isolated p-wells, bodies at sources.
 xma2p mp mn inp inp sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
 xmb2p o2p vb mp mp sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
-* Mp2: I2 + If2 = 55 uA, 22 units of the vpp2 mirror (w=5 l=2, 2.5 uA): ro ~300 kohm
-*      against the fold's 1/gm ~2.9 kohm (-0.08 dB).
+* Mp2: I2 + If2 = 22 I_U (50 uA at tt), 22 units of the vpp2 mirror (w=5 l=2, I_U each): ro
+*      against the fold's 1/gm ~2.9 kohm (dc bench: 2.3% of the signal at tt).
 xmp2p o2p vpp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=2 nf=22 ad=32 as=32 pd=220 ps=220
 * Mf2: output fold, takes the rest (If2 = 30 uA) at 0.5 uA/um; vbp2 puts o2p near
 *      vcm + 0.5 V so outp may swing 0.9 +- 0.3 V with Mf2 saturated; own n-well, body at
@@ -38,32 +38,33 @@ xmp2n o2n vpp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=2 nf=22 ad=32 as=32 p
 xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120 ps=120
 xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=69.6 as=69.6 pd=480 ps=480
 
-*** C1 bank, floating X2+ to X2-: unit Cu1 = 14.36 um square MIM = 0.421 pF, (28 + code) Cu1
+*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.73 um square MIM = 0.385 pF, (28 + code) Cu1
 * Switches at X (body vss), ends alternating; Ron x C stays < 1/(2 pi 50 MHz).
-xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=28
-xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=1
+xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=28
+xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
 xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1b1 inn n1a1 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=2
+xc1b1 inn n1a1 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=2
 xs1b1 n1a1 ga1 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1b2 inp n1a2 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=4
+xc1b2 inp n1a2 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=4
 xs1b2 n1a2 ga2 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc1b3 inn n1a3 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=8
+xc1b3 inn n1a3 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
 xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=12.88 l=12.88 m=16
+xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=16
 xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-*** C2 bank, floating m+ to m-: unit Cu2 = 10.37 um square MIM = 0.221 pF (Cu1/Cu2 = 1.9)
+*** C2 bank, floating m+ to m-: unit Cu2 = 9.54 um square MIM = 0.188 pF (Cu1/Cu2 = 2.05,
+* set on the blocks bench: Q2 1.316 tt, 1.282 ss_cold, 1.323 ff_hot at code 12)
 * Switches in Mb2's isolated p-wells, body at that side's m.
-xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=28
-xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=1
+xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=28
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=2
+xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
 xs2b1 n2b1 gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=4
+xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
 xs2b2 n2b2 gb2 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=8
+xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
 xs2b3 n2b3 gb3 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=9.08 l=9.08 m=16
+xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=16
 xs2b4 n2b4 gb4 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** cmfb2: output common mode held at vcm by the output sinks Io

@@ -34,3 +34,49 @@ integration while the logic is below threshold.
 iip3 transient stopped with "timestep too small" at a load probe. Fix: reltol = 1e-4 with
 gear integration. The result was checked by halving the tones: IM3 fell 8.0x and IIP3
 stayed at 5.90 mA (stand-in bias, tt), so the figure is third-order and not numerical noise.
+
+**The filter latched after a large differential input.** Symptom: with the bias block in
+place the operating point came out with OUT1+ at 1.76 V and OUT1- at 0.52 V, X1+ at 0.02 V
+and X1- at 0.31 V, and cell 2's + pair off; a DC sweep of the input current showed the
+state held with no input, and after a 1 us, 100 uA differential pulse the transient stayed
+there for good (a 20 uA pulse recovered). Cause: a differential current larger than the
+fold current If1 cuts one fold off; that side's OUT1 then has nothing to hold it and falls
+until Mb goes into triode. With Mb saturated, Ma and Mb carry one current at one VGS, which
+forces X+ = X- whatever the signal; with Mb in triode that identity breaks, a differential
+voltage appears on X, and the 2 kohm sources carry the current that keeps the state. Fix:
+a clamp per leg, Mc1 (nfet, isolated p-well, body at OUT1, gate on vb), which starts to
+source current once OUT1 falls to about vb - 0.45 V, some 0.2 V above m, so Mb stays
+saturated; at the normal OUT1 it is 0.15 V further off. After the fix the operating point is
+the balanced one and the kick bench (1 mA, 1 us) recovers to 0 mV at OUT1.
+
+**vbp2 broke into a 25 MHz limit cycle after an en step.** Symptom: the startup bench's
+en-step run never settled: the supply current wandered by 5% and fold 2's current by 27%,
+with vbp2 swinging 0.45 V peak to peak at about 25 MHz; the supply-ramp run settled. Cause:
+the vbp2 amplifier is a single-stage OTA with its pole on vbp2, sized against the folds'
+gate capacitance; in the filter the folds' sources follow their gates, so that capacitance
+is mostly bootstrapped away and the amplifier's bandwidth reached its other poles. Fix:
+5 pF MIM from vbp2 to vdd in the bias block; the en-step run then settles in 8.2 us.
+
+**Caps re-centred on the real bias.** Symptom: with the beta-multiplier bias (I_U = 2.28 uA,
+gm(pair) = 4.0 mS) the blocks bench gave f0 = 2.48 / 2.21 MHz at code 12 and Q = 0.526 /
+1.278 (2.7% and 2.2% low), and the trim landed on code 6. Cause: the cap sizes were worked
+out for 4.3 mS; cell 2's X2 carries the first fold's and Ms2's drain capacitance too. Fix:
+unit caps scaled to 28.64 / 45.97 um (cell 1) and 12.88 / 9.08 um (cell 2) squares, with the
+C1/C2 ratios raised by 5.7% and 4.6%: blocks then gives f0 = 2.79 / 2.79 MHz and Q = 0.5422 /
+1.3086 (0.2%, 0.1%), and the trim lands on code 14.
+
+**Cell 2 alone was fed the wrong current.** Symptom: the blocks bench gave cell 2 f0 = 1.05
+MHz and Q 2.7% low at ss_cold, 4.73 MHz at ff_hot. Cause: the bench fed X2 a fixed 40 uA
+per leg where cell 1's folds give 16 I_U (27.8 uA at ss_cold, 36.6 uA at tt), so cell 2's
+pair ran at the wrong current; the first cap re-centring was done on that feed too. Fix:
+the bench feeds 16 copies of a sink unit's current (behavioural sources), and cell 2's unit
+caps went to 13.73 / 9.54 um squares, ratio 2.05 (f0 2.80 MHz at tt, Q2 within 1.9% at all
+three corners).
+
+**Operating-point windows set without the corner spread.** Symptom: the first whole sign-off
+run failed op_is1 (173 uA) and op_if1 (27.8 uA) at ss_cold. Cause: the windows were set
+around the typical currents, but the bias makes gm, not current, constant (I_B falls 12% at
+ss_cold and rises 15% at ff_hot, more with the resistor corners); nothing in the filter was
+wrong (every margin, node and figure met). Fix: the windows follow the design, 100 I_U,
+16 I_U and 10 I_U with their corner spread and room to spare; they still catch a dead or
+latched state (the latched state had Is1 = 79 uA and I2 = 0).

@@ -1,0 +1,82 @@
+# clepipe
+
+clepipe is a SKY130 hard macro for the baseband of a cellular IoT receiver: a fully
+differential, current-mode, fourth-order Butterworth channel filter with a 2.8 MHz
+cut-off. A passive current-mode mixer drives it directly (2 kohm per side), and it delivers
+current to the ADC driver (20 kohm loads to 0.9 V). It is two "pipe" current biquads, each a
+cross-connected, cascoded nfet_01v8 pair with C1 and C2 forming an active inductor; a
+beta-multiplier bias makes gm track 1/R, a resistive-sensing common-mode loop holds each
+cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
+
+```
+          2k || i     biquad1 (Q 0.541, gm 4.0 mS)            biquad2 (Q 1.307, gm / 10)
+ inp  o--+------> X1+ ==[Ma/Mb pair]==> OUT1+ -fold1-> X2+ ==[pair]==> OUT2+ -fold2-> outp -> 20k to 0.9 V
+         |  C1 bank X1+..X1-, C2 bank m1+..m1-, cmfb1 (OUT1 CM = vref1)  C1/C2 banks, cmfb2 (outp/outn CM = vcm)
+ inn  o--+------> X1- ==[Ma/Mb pair]==> OUT1- -fold1-> X2- ==[pair]==> OUT2- -fold2-> outn -> 20k to 0.9 V
+ en, trim[4:0] -> ctrl (sky130_fd_sc_hd) -> bias enable, bank switch gates
+ bias: cascoded beta multiplier + start-up -> vns (sinks), vb (cascodes, replica-held), vref1, vbp1, vbp2, vpp2
+```
+
+## Results
+
+Schematic (transistor-level) results of `signoff run signoff/clepipe.toml` on this
+repository's first-cut design (SIGNOFF OPEN: 37 of 38 rows met, the model row not built
+yet; see signoff/pending). Worst over the three corners tt (27 C, 1.8 V), ss_cold (ss,
+-40 C, 1.7 V, R and C high) and ff_hot (ff, 105 C, 1.95 V, R and C low), and over 30
+mismatch samples at tt where the row has them.
+
+| row | limit | tt | worst (where) |
+|---|---|---|---|
+| power | <= 3.6 mW | 1.34 mW | tt only |
+| DC current gain | -1.5 .. 0 dB | -0.75 dB | -0.88 dB (ss_cold); mismatch -0.79 dB |
+| cut-off after trim | <= 3 % | 0.38 % (code 12) | 0.94 % (ff_hot); mismatch 1.55 % |
+| cut-off drift, 9 points | <= 10 % | 4.77 % | 4.87 % (ff_hot) |
+| attenuation at 10 MHz | >= 38 dB | 45.1 dB | 44.4 dB (ss_cold) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.9 nA | 23.2 nA (ff_hot) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.9 mA | 4.3 mA (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | 2.6 us | 5.5 us (ss_cold) |
+| cmfb1 phase margin | >= 55 deg | 80.5 deg | 79.9 deg (ff_hot) |
+| cmfb2 phase margin | >= 55 deg | 68.6 deg | 66.5 deg (ff_hot) |
+| model cut-off | <= 3 % | not built | pending |
+| extracted core DC gain | -1.5 .. 0 dB | not drawn | pending |
+
+The project's own rows (fitted Q of each cell, trim range, no latch after a 1 mA kick,
+operating-point margins and windows, bias and power-down currents) are in
+signoff/clepipe.toml and printed by `make sim`.
+
+## Two commands
+
+```
+python3 -m pip install -r requirements.txt && make sim    # simulate the filter at typical, print its table
+make test                                                 # Python tests, then the whole sign-off
+```
+
+CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints
+signoff/pending.
+
+## Pins
+
+| pin | what |
+|---|---|
+| vdd, vss | supply 1.7 .. 1.95 V |
+| inp, inn | signal current in, from a 2 kohm-per-side Norton source (currents per leg) |
+| outp, outn | signal current out, into 20 kohm loads returned to 0.9 V |
+| vcm | 0.9 V common-mode reference, high impedance |
+| en | enable, 1.8 V logic, high = on; low turns every bias current off |
+| trim0 .. trim4 | cut-off code, static; the cut-off falls as the code rises |
+
+## Sign-off
+
+`signoff` is a tool the project needs (on PATH; the project neither edits nor wraps it).
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means every failure is listed in signoff/pending.
+
+## Where things are
+
+- spice/: one block a file (ctrl, bias, biquad1, biquad2) and the macro's wiring (clepipe).
+- benches/: ngspice decks (dc, op, power, startup, kick, cmfb, blocks) and command benches
+  (trim, noise, iip3) with their post-processing.
+- clepipe/: the production trim procedure (trim.py), measurement code (measure.py), the
+  ngspice session runner and bench helpers; tests/ has their tests.
+- doc/review.md: the design review's findings and the runs that cover them;
+  doc/design-notes.md: each design failure met, its cause and fix.

@@ -1,0 +1,16 @@
+# clepipe review table
+
+The findings of the design review of the architecture plan (clepipe design review, its
+table R1..R7), the run that covers each, the figure it gave and its status. Figures are
+from `signoff run signoff/clepipe.toml` on the schematic (transistors, no layout yet) at the
+three corners and 30 mismatch samples, unless a row says otherwise.
+
+| id | finding | run that covers it | figure | status |
+|---|---|---|---|---|
+| R1 | Q loaded by the source and by D; no device at m | `blocks` (each cell alone, fitted w0 and Q, code 12, every corner); `trim` atten_10m_db (own row >= 41 dB at tt); `kick` (1 mA, 1 us differential pulse, OUT1 offset 30 us later) | Q1 0.5422 / 0.5384 / 0.5393 (tt / ss_cold / ff_hot, within 0.48%); Q2 1.3158 / 1.2819 / 1.3226 (within 1.92%); atten 45.1 dB at tt; kick 0 mV at every corner | met. The kick found a real latch in the first cut (design notes), fixed by the OUT1 clamp Mc1 |
+| R2 | trim range must span 0.71..1.45 C_nom | `trim`: fc at codes 0 and 31 at 27 C, 1.8 V per process corner (own rows), trimmed code at ff_hot (own row <= 29) | fc(0) >= 3.23 MHz (ss_cold), fc(31) <= 2.45 MHz (ff_hot); ff_hot trims at code 24 | met |
+| R3 | binary search must end with the nearer of two codes | tests/test_trim.py (true setting at 0.25, 0.4, 0.6, 0.75 of a step at both ends); `trim` prints fc at the chosen code and its neighbours | tests pass; tt: code 12 at 2.789 MHz, code 11 at 2.866, code 13 at 2.722 MHz | met |
+| R4 | DC-gain budget left out the plan's own shunts | `dc`: two DC points, each shunt's share printed, every corner and 30 mismatch samples | -0.754 dB tt (shares: Io 2.5%, Mp2 2.3%, Mp1 1.8%, sense2 1.4%, sense1 0.8%, source 0.8%); worst -0.883 dB ss_cold | met at the schematic; the same on the extracted core (core_dc) is pending with the layout |
+| R5 | fc drift did not close at 105 C | `trim`: nine-point drift table with the resistor term (rterm_*) per process corner; the bias block's gm*R was read over the nine points on its own bench (bias block's first cut, 0.91% peak to peak at tt) | drift worst 4.87% (ff_hot); at tt -4.77% at 105 C, 1.7 V with R +4.5% | met; the gm*R figure of the bias is not yet a signoff figure (it was read on a scratch bench) |
+| R6 | sinks' VDSsat and flicker | `op`: VDS - VDSsat of Ms1, Ms2, Io, Mb1, Mb2, Mf1, Mf2, Mp1, Mp2 (own rows >= 30 mV) at each corner's own temperature and supply; `noise` lists each device's share | smallest margin 63 mV (Ms2, ss_cold); noise 18.9 nA tt, 23.2 nA ff_hot, largest shares Ms1 8.4, Mb1 6.0, Ms2 4.9 nA per device at tt | partly met: the sweep over {-40, 27, 105} C x {1.7, 1.95} V at each process is pending (op_temp_supply) |
+| R7 | benches could measure a wrong state | command benches: one ngspice session per run (pipe mode), every operating point checked against windows and for ngspice errors or a transient fallback, fresh data files, exit status checked (clepipe/spice.py, clepipe/bench.py, tests/test_spice.py); decks: own rows hold the operating point (op_*), the bias current and the power-down current in windows | the windows caught the latched first cut (Is1 79 uA, I2 0); SIGNOFF OPEN with every failure listed | partly met: the planted cases (a forced operating-point failure, one mismatch sample run twice) are pending (faults) |
