@@ -1,19 +1,25 @@
-# clepipe: make sim (the main job: every bench at the typical corner, then the results
-# table), make test (the Python tests, then the whole sign-off), make signoff.
+# clepipe: make sim (the main job: every bench at the typical corner in one signoff sim
+# call, then signoff's own table of that run), make test (the Python tests, then the whole
+# sign-off), make signoff, make sim-BENCH (one bench at the typical corner).
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
 BENCHES := dc op power startup kick cmfb blocks trim noise iip3
 CONFIG  := signoff/clepipe.toml
 PYTHON  ?= python3
-export PYTHONPATH := $(CURDIR)
+JOBS    ?= 2
+SIM_OUT := build/sim
 
 .PHONY: sim test pytest signoff clean $(BENCHES:%=sim-%)
 
-sim: $(BENCHES:%=sim-%)
-	$(PYTHON) -m clepipe.table $(BENCHES)
+# signoff's table is printed even when a bench failed; make sim then still fails.
+sim:
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(SIM_OUT) || status=$$?; \
+	echo; cat $(SIM_OUT)/spec/table.md || status=1; \
+	exit $$status
 
 $(BENCHES:%=sim-%): sim-%:
-	-signoff sim $(CONFIG) $* --corner tt --samples 0
+	signoff sim $(CONFIG) $* --corner tt --samples 0 -j $(JOBS) --out build/sim-$*
 
 pytest:
 	$(PYTHON) -m pytest -q tests

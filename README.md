@@ -42,12 +42,13 @@ mismatch samples at tt where the row has them.
 
 The project's own rows (fitted Q of each cell, trim range, no latch after a 1 mA kick,
 operating-point margins and windows, bias and power-down currents) are in
-signoff/clepipe.toml and printed by `make sim`.
+signoff/clepipe.toml; `make sim` runs every bench at tt in one `signoff sim` call and prints
+that run's table (signoff's spec/table.md, left in build/sim/).
 
 ## Two commands
 
 ```
-python3 -m pip install -r requirements.txt && make sim    # simulate the filter at typical, print its table
+python3 -m pip install -r requirements.txt && make sim    # every bench at typical, then signoff's table
 make test                                                 # Python tests, then the whole sign-off
 ```
 
@@ -77,6 +78,8 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
 - benches/: ngspice decks (dc, op, power, startup, kick, cmfb, blocks) and command benches
   (trim, noise, iip3) with their post-processing.
 - clepipe/: the production trim procedure (trim.py), measurement code (measure.py), the
-  ngspice session runner and bench helpers; tests/ has their tests.
+  ngspice session runner and bench helpers; tests/ has their tests and design review R7's
+  planted cases (tests/test_r7_faults.py, with its deliberate test bug in tests/faults/),
+  which run `signoff sim` on copies of the project.
 - doc/review.md: the design review's findings and the runs that cover them;
   doc/design-notes.md: each design failure met, its cause and fix.

@@ -13,4 +13,4 @@ three corners and 30 mismatch samples, unless a row says otherwise.
 | R4 | DC-gain budget left out the plan's own shunts | `dc`: two DC points, each shunt's share printed, every corner and 30 mismatch samples | -0.754 dB tt (shares: Io 2.5%, Mp2 2.3%, Mp1 1.8%, sense2 1.4%, sense1 0.8%, source 0.8%); worst -0.883 dB ss_cold | met at the schematic; the same on the extracted core (core_dc) is pending with the layout |
 | R5 | fc drift did not close at 105 C | `trim`: nine-point drift table with the resistor term (rterm_*) per process corner; the bias block's gm*R was read over the nine points on its own bench (bias block's first cut, 0.91% peak to peak at tt) | drift worst 4.87% (ff_hot); at tt -4.77% at 105 C, 1.7 V with R +4.5% | met; the gm*R figure of the bias is not yet a signoff figure (it was read on a scratch bench) |
 | R6 | sinks' VDSsat and flicker | `op`: VDS - VDSsat of Ms1, Ms2, Io, Mb1, Mb2, Mf1, Mf2, Mp1, Mp2 (own rows >= 30 mV) at each corner's own temperature and supply; `noise` lists each device's share | smallest margin 63 mV (Ms2, ss_cold); noise 18.9 nA tt, 23.2 nA ff_hot, largest shares Ms1 8.4, Mb1 6.0, Ms2 4.9 nA per device at tt | partly met: the sweep over {-40, 27, 105} C x {1.7, 1.95} V at each process is pending (op_temp_supply) |
-| R7 | benches could measure a wrong state | command benches: one ngspice session per run (pipe mode), every operating point checked against windows and for ngspice errors or a transient fallback, fresh data files, exit status checked (clepipe/spice.py, clepipe/bench.py, tests/test_spice.py); decks: own rows hold the operating point (op_*), the bias current and the power-down current in windows | the windows caught the latched first cut (Is1 79 uA, I2 0); SIGNOFF OPEN with every failure listed | partly met: the planted cases (a forced operating-point failure, one mismatch sample run twice) are pending (faults) |
+| R7 | benches could measure a wrong state | command benches: one ngspice session per run (pipe mode), every operating point checked against windows and for ngspice errors or a transient fallback, fresh data files, exit status checked (clepipe/spice.py, clepipe/bench.py, tests/test_spice.py); decks: own rows hold the operating point (op_*), the bias current and the power-down current in windows. Planted cases (tests/test_r7_faults.py, `signoff sim` at tt on copies of the project): tests/faults/op_no_convergence.patch (gminsteps=0, srcsteps=0, itl1=3 in benches/fixture.spice) must make the trim bench fail, and an unpatched copy must give trim.fc_error_pct; trim and op with 2 mismatch samples, run twice, must print the same figures for each sample; tests/test_trim.py feeds the trim a non-monotonic sequence | the windows caught the latched first cut (Is1 79 uA, I2 0). Patched: ngspice notes "Transient op started", the runner raises SimError, signoff gives no trim figure; the transient-op state's node voltages lie inside their windows (by hand, same deck, tt: X1 0.1644 V, OUT1 1.1395 V, OUT2 1.4042 V, output 0.8970 V), so the fallback check, not the windows, is what catches it. Twice: values.csv and every printed figure equal for both samples (trim: 22 figures and 189 ten-digit operating-point prints per sample; op: 30 figures) | met for the command benches (trim shown; noise and iip3 take their operating points through the same runner); the forced op failure has not been run on the decks (op, dc, power, ...), which check for no fallback themselves and whose op_out1, op_out2 and op_outcm windows those voltages would pass |
