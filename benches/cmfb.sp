@@ -18,10 +18,10 @@ xctrl vdd 0 en t0 t1 t2 t3 t4 ben benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 ctrl
 xbias vdd 0 ben benb vcm vns vb vref1 vbp1 vbp2 vpp2 bias
 vr1ac vref1 vref1q dc 0 ac 0
-xq1 vdd 0 inp inn x2p x2n vns vb vref1q vbp1
+xq1 vdd 0 inp inn x2p x2n vns vb vref1q vbp1 ben
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4 biquad1
 vcmac vcm vcmq dc 0 ac 0
-xq2 vdd 0 x2p x2n outp outn vns vb vbp2 vpp2 vcmq
+xq2 vdd 0 x2p x2n outp outn vns vb vbp2 vpp2 vcmq benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
 * the source and loads of the fixture
 xrsp inp ns 0 sky130_fd_pr__res_high_po w=1 l=4.99

@@ -16,8 +16,9 @@
 * Ports: inp inn = X nodes (current in); outp outn = fold drains (current out, into the
 * next cell's X nodes); vns = sink gate line (unit w=10 l=4 carries I_U = I_B/4, 2.28 uA at tt, at VDS = X);
 * vb = cascode gate; vref1 = OUT1 common-mode target; vbp1 = fold gate line;
-* ga_k = C1 bank bit k, gb_k = C2 bank bit k (high = capacitor in).
-.subckt biquad1 vdd vss inp inn outp outn vns vb vref1 vbp1
+* ben = enable (low: vg1 held at vdd, Mp1 off); ga_k = C1 bank bit k, gb_k = C2 bank bit k
+* (high = capacitor in).
+.subckt biquad1 vdd vss inp inn outp outn vns vb vref1 vbp1 ben
 + ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
 
 *** stack, + leg
@@ -68,19 +69,21 @@ xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=16
 xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
-*** C2 bank, floating m+ to m-: unit Cu2 = 45.97 um square MIM = 4.254 pF (Cu1/Cu2 = 0.390)
+*** C2 bank, floating m+ to m-: unit Cu2 = 4.254 pF (Cu1/Cu2 = 0.390) as three 26.48 um
+* square MIM plates in parallel (a plate may be 30 um a side at most); all plates of both
+* banks are squares of 26.5..28.6 um, so the edge term moves C1 and C2 alike and Q tracks.
 * Switches at m (CM ~0.84 V) in Mb's isolated p-well, body at that side's m: a grounded
 * body would leave them almost no overdrive at ss cold. Ron ~40 ohm x 68 pF (bit 4).
-xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=28
-xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=1
+xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=84
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=2
+xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=6
 xs2b1 n2b1 gb1 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=4
+xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=12
 xs2b2 n2b2 gb2 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=8
+xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=24
 xs2b3 n2b3 gb3 mp mp sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=45.97 l=45.97 m=16
+xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=48
 xs2b4 n2b4 gb4 mn mn sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 
 *** cmfb1: OUT1 common mode held at vref1 by the top sources Mp1
@@ -93,9 +96,57 @@ xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * Error amplifier: nmos pair at 1 uA/um, tail 8 sink units (20 uA); pfet loads at Mp1's
 * density (0.5 uA/um, L = 4), so at balance vg1 sits where Mp1 carries 29 x 10 uA.
 * cm1 up -> vg1 up -> Mp1 down -> OUT1 down. Dominant pole: vg1 with Mp1's ~26 pF of gate.
-xe1a na1 cm1 tl1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xe1b vg1 vref1 tl1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Pair w=40 l=2 (0.25 uA/um): its offset moves OUT1 and with it the fold's VSG against the
+* bias's fold replica, so If1 and cell 2's I2 = Is2 - If1 (design review R10).
+xe1a na1 cm1 tl1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=41.2 ps=81.2
+xe1b vg1 vref1 tl1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=41.2 ps=81.2
 xe1t tl1 vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23 as=23 pd=160 ps=160
 xe1c na1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40 ps=40
 xe1d vg1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40 ps=40
+* power-down: with en low (ben low) vg1 is held at vdd and Mp1 is off (design review R9)
+xe1off vg1 ben vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*** estimated loads (floorplan estimate, not drawn devices: design review R12); this group
+* goes once biquad1 is drawn, its extraction then gives the real loads.
+* Wiring on metal 2/3 at ~0.1 fF/um: X and m ~500 um each side through the banks, OUT1
+* ~200 um, the outputs ~300 um to cell 2. MIM bottom plates (metal 3 over substrate,
+* 12.4 aF/um2 + 41 aF/um): a C1 unit (28.64 um) ~15 fF, a C2 unit (three 26.48 um
+* plates) ~39 fF; the fixed parts have their bottom plates on the - side, the bits on
+* their switch nodes.
+cw_xp inp vss 50f
+cw_xn inn vss 50f
+cw_mp mp vss 50f
+cw_mn mn vss 50f
+cw_o1p o1p vss 20f
+cw_o1n o1n vss 20f
+cw_outp outp vss 30f
+cw_outn outn vss 30f
+cb_c1f inn vss 420f
+cb_c1b0 n1a0 vss 15f
+cb_c1b1 n1a1 vss 30f
+cb_c1b2 n1a2 vss 60f
+cb_c1b3 n1a3 vss 120f
+cb_c1b4 n1a4 vss 240f
+cb_c2f mn vss 1.09p
+cb_c2b0 n2b0 vss 39f
+cb_c2b1 n2b1 vss 78f
+cb_c2b2 n2b2 vss 156f
+cb_c2b3 n2b3 vss 312f
+cb_c2b4 n2b4 vss 624f
+* well junctions: Ma's isolated p-well (body at X, 1000 um2, 150 um), Mb's with the C2
+* switches (body at m, 1300 um2, 180 um) and the clamp's (body at OUT1, 300 um2) to the
+* deep n-well at vdd; the folds' n-wells (body at OUT1, 400 um2) to the substrate.
+* The kit's parasitic diode models here (pw2dn, ps2dn) made the macro's operating point
+* fail to converge (design notes), so each junction stands as its capacitance at its
+* operating reverse bias, from the kit's pw2dn and ps2dn parameters (cj, mj, pb); their
+* forward conduction is not modelled: during the 1 mA kick m rises 0.48 V above vdd,
+* where a 1300 um2 pw2dn junction carries under 1 uA.
+cj_xp inp vss 250f
+cj_xn inn vss 250f
+cj_mp mp vss 350f
+cj_mn mn vss 350f
+cj_cp o1p vss 90f
+cj_cn o1n vss 90f
+cj_fp o1p vss 21f
+cj_fn o1n vss 21f
 .ends biquad1
