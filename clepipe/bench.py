@@ -31,10 +31,11 @@ xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w=1 l=20
 """
 
 
-def open_filter(name, extra=""):
-    """A session on clepipe in the benches' fixture (source, load, pins)."""
+def open_filter(name, extra="", netlist=None):
+    """A session on clepipe in the benches' fixture (source, load, pins); netlist: the
+    bench's own copy of the cells in place of $SIGNOFF_NETLIST."""
     body = f".include {ROOT / 'benches' / 'fixture.spice'}\n{_PROBE}\n{extra}"
-    s = Session(body, name)
+    s = Session(body, name, netlist=netlist)
     s.temp = corner()[2]
     return s
 

@@ -75,6 +75,64 @@ def cutoff(freq, mag, ref_freq=10e3, drop_db=3.0103):
     return float(10 ** (lf[i] + (lf[i + 1] - lf[i]) * d[i] / (d[i] - d[i + 1])))
 
 
+def middlebrook(tv, ti):
+    """Loop gain T = (Tv*Ti - 1) / (Tv + Ti + 2) from the voltage- and current-injection
+    ratios at one break (Middlebrook; sign conventions in clepipe.loops)."""
+    tv, ti = (np.asarray(v, dtype=complex) for v in (tv, ti))
+    if tv.shape != ti.shape or tv.ndim != 1 or tv.size == 0:
+        raise MeasureError("tv, ti: need 1-D arrays of one length")
+    for v, name in ((tv, "tv"), (ti, "ti")):
+        if not np.all(np.isfinite(v)):
+            raise MeasureError(f"{name}: NaN or infinite value")
+    den = tv + ti + 2
+    if np.any(den == 0):
+        raise MeasureError("Tv + Ti + 2 = 0: the two injections do not describe one loop")
+    return (tv * ti - 1) / den
+
+
+def unity_gain(freq, loop):
+    """(unity-gain frequency, phase margin in deg) of a loop gain T(f), complex.
+
+    T is positive at DC for negative feedback, so the phase is unwrapped from the lowest
+    frequency, where Re T > 0 is required, and PM = 180 + phase(T) at the crossing. |T|
+    must start above 1 and cross 1 exactly once (so only going down). A phase that leads
+    at the crossing, or rises past +180 deg below it, is refused: with |T| falling only
+    right-half-plane poles of T give that, the margin would read up to 360 deg too high, and
+    the loop's stability then needs a Nyquist count with those poles. |T| and the phase
+    are interpolated linearly against log10(f).
+    """
+    freq, mag = _sweep(freq, np.abs(np.asarray(loop, dtype=complex)), "|T|")
+    loop = np.asarray(loop, dtype=complex)
+    if not loop[0].real > 0:
+        raise MeasureError(f"T at {freq[0]:.4g} Hz is not positive (phase "
+                           f"{np.degrees(np.angle(loop[0])):.1f} deg): not negative feedback "
+                           "there, or a wrong sign convention")
+    lf, d = np.log10(freq), 20 * np.log10(mag)
+    low = d < 0
+    idx = np.flatnonzero(low[1:] != low[:-1])
+    if low[0]:
+        raise MeasureError(f"|T| is below 1 at {freq[0]:.4g} Hz")
+    if idx.size == 0:
+        raise MeasureError("|T| never crosses 1")
+    if idx.size > 1:
+        raise MeasureError(f"{idx.size} crossings of |T| = 1 (first near "
+                           f"{freq[idx[0]]:.4g} Hz, then {freq[idx[1]]:.4g} Hz): not one "
+                           "unity-gain frequency")
+    i = idx[0]
+    x = d[i] / (d[i] - d[i + 1])
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    ugf = 10 ** (lf[i] + (lf[i + 1] - lf[i]) * x)
+    at = phase[i] + (phase[i + 1] - phase[i]) * x
+    lead = np.flatnonzero(phase[:i + 1] > 180)
+    if lead.size or at > 0:
+        k = lead[0] if lead.size else i
+        raise MeasureError(f"the phase of T leads (+{phase[k]:.0f} deg near {freq[k]:.4g} Hz, "
+                           f"|T| = {mag[k]:.4g}) where |T| falls: T has right-half-plane poles "
+                           "(the loop opened at this break is unstable by itself), and a phase "
+                           "margin does not decide its stability")
+    return float(ugf), float(180 + at)
+
+
 def level_db(freq, mag, f, ref_freq=10e3):
     """Attenuation 20*log10(|H(ref_freq)| / |H(f)|) in dB, positive when attenuated."""
     freq, mag = _sweep(freq, mag)

@@ -43,13 +43,18 @@ def corner():
 class Session:
     """An ngspice process in pipe mode on a deck built from signoff's header and netlist."""
 
-    def __init__(self, body, name="run", run_dir=None):
+    def __init__(self, body, name="run", run_dir=None, netlist=None):
+        """netlist: a bench's own copy of the cells (default: signoff's $SIGNOFF_NETLIST)."""
+        if netlist is None:
+            netlist = env("SIGNOFF_NETLIST")
+        elif not Path(netlist).is_file():
+            raise SimError(f"no netlist at {netlist}")
         self.dir = Path(run_dir or env("SIGNOFF_DIR"))
         self.dir.mkdir(parents=True, exist_ok=True)
         self.name = name
         deck = (f"* clepipe {name}\n"
                 f".include {env('SIGNOFF_HEADER')}\n"
-                f".include {env('SIGNOFF_NETLIST')}\n"
+                f".include {netlist}\n"
                 f".include {ROOT / 'spice' / 'clepipe.spice'}\n"
                 f"{body}\n.end\n")
         self.deck = self.dir / f"{name}.sp"

@@ -4,7 +4,7 @@ import pytest
 from scipy import signal
 
 from clepipe.measure import (MeasureError, coherent_amplitudes, cutoff, iip3,
-                             integrate_rms, level_db, refer_noise)
+                             integrate_rms, level_db, middlebrook, refer_noise, unity_gain)
 
 FC = 2.8e6
 F = np.logspace(3, 8, 501)                     # 100 points/decade, as an AC sweep
@@ -113,3 +113,72 @@ def test_iip3_cubic():
     assert iip3(a, im3, 1.0) == pytest.approx(np.sqrt(4 / (3 * k)), rel=0.02)
     with pytest.raises(MeasureError):
         iip3(a, 0.0, 1.0)
+
+
+# ---- loop gain: a two-pole loop T = A0 / ((1 + s/p1)(1 + s/p2)), the second pole being the
+# gate's loading of the sense side: A = A0 / (1 + s/p1) behind Zs = R, gate side Zg = 1/(sC),
+# so T = A Zg / (Zs + Zg) and p2 = 1/(RC). Tv and Ti follow clepipe.loops' conventions.
+A0, P1, P2 = 1000.0, 2 * np.pi * 2e3, 2 * np.pi * 5e6
+FL = np.logspace(0, 9, 451)                    # 50 points/decade, as the cmfb bench
+
+
+def two_pole(a0=A0, f=FL):
+    s = 2j * np.pi * f
+    a = a0 / (1 + s / P1)
+    zs, zg = 1.0, P2 / s                       # R = 1, C = 1/P2
+    return a * zg / (zs + zg), a + zs / zg, (1 + a) * zg / zs
+
+
+def test_middlebrook_combines_the_two_injections():
+    t, tv, ti = two_pole()
+    assert np.allclose(middlebrook(tv, ti), t, rtol=1e-9)
+    assert not np.allclose(tv, t, rtol=1e-2)   # the voltage injection alone is off
+
+
+def test_unity_gain_two_pole():
+    t, tv, ti = two_pole()
+    w = np.sqrt(-P1 * P1 / 2 - P2 * P2 / 2 + np.sqrt((P1 * P1 + P2 * P2) ** 2 / 4
+                                                        + (A0 ** 2 - 1) * P1 * P1 * P2 * P2))
+    pm = 180 - np.degrees(np.arctan(w / P1) + np.arctan(w / P2))
+    ugf, margin = unity_gain(FL, middlebrook(tv, ti))
+    assert ugf == pytest.approx(w / (2 * np.pi), rel=2e-3)
+    assert margin == pytest.approx(pm, abs=0.1)
+    # the voltage injection alone is off by more than 5 deg at the crossing
+    k = np.argmin(np.abs(FL - ugf))
+    assert abs(np.degrees(np.angle(tv[k] / t[k]))) > 5
+
+
+def test_unity_gain_unwraps_past_minus_180():
+    # a third pole at 2 MHz: the phase passes -180 deg before |T| = 1, so PM < 0
+    t = two_pole(a0=1e5)[0] / (1 + 2j * np.pi * FL / (2 * np.pi * 2e6))
+    assert unity_gain(FL, t)[1] < 0
+
+
+def test_unity_gain_raises():
+    t = two_pole()[0]
+    with pytest.raises(MeasureError, match="not positive"):
+        unity_gain(FL, -t)                     # positive feedback, or a sign slip
+    with pytest.raises(MeasureError, match="below 1"):
+        unity_gain(FL, two_pole(a0=0.5)[0])
+    with pytest.raises(MeasureError, match="never crosses"):
+        unity_gain(FL[:200], t[:200])          # sweep ends before the crossing
+    s = 2j * np.pi * FL
+    w0 = 2 * np.pi * 20e6                      # a resonance past the crossing comes back above 1
+    peak = (s**2 + w0 / 1.0 * s + w0**2) / (s**2 + w0 / 300 * s + w0**2)
+    with pytest.raises(MeasureError, match="crossings"):
+        unity_gain(FL, t * peak)
+    with pytest.raises(MeasureError):
+        middlebrook(np.where(FL > 1e6, np.nan, t), t)
+
+
+def test_unity_gain_refuses_right_half_plane_poles():
+    # a pole pair at 30 kHz with negative damping: |T| falls, the phase rises toward +180
+    s = 2j * np.pi * FL
+    w1 = 2 * np.pi * 30e3
+    pair = w1**2 / (s**2 - w1 / 2 * s + w1**2)
+    t = 1e4 * pair / (1 + s / (2 * np.pi * 5e6))
+    with pytest.raises(MeasureError, match="right-half-plane"):
+        unity_gain(FL, t)
+    # and with a lead that carries the phase past +180 deg (as cmfb1 at ss_cold)
+    with pytest.raises(MeasureError, match="right-half-plane"):
+        unity_gain(FL, t * (1 + s / (2 * np.pi * 100e3)) / (1 + s / (2 * np.pi * 1e6)))

@@ -35,10 +35,17 @@ mismatch samples at tt where the row has them.
 | input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.9 nA | 23.2 nA (ff_hot) |
 | out-of-band IIP3 | >= 1 mA (stretch 2) | 5.9 mA | 4.3 mA (ss_cold) |
 | bias settling after a supply ramp | <= 20 us | 2.6 us | 5.5 us (ss_cold) |
-| cmfb1 phase margin | >= 55 deg | 80.5 deg | 79.9 deg (ff_hot) |
-| cmfb2 phase margin | >= 55 deg | 68.6 deg | 66.5 deg (ff_hot) |
+| cmfb1 phase margin | >= 55 deg | 74.0 deg | 73.0 deg (ff_slowrc); none at ss_cold, ss_fastrc (see below) |
+| cmfb2 phase margin | >= 55 deg | 67.3 deg | 62.3 deg (ff_hot) |
 | model cut-off | <= 3 % | not built | pending |
 | extracted core DC gain | -1.5 .. 0 dB | not drawn | pending |
+
+The loop rows come from the cmfb bench as rebuilt for design review R11 (each loop broken at
+its amplifier's sensing gate, Middlebrook's two injections; `signoff sim` at each of the
+five corners, not yet a whole sign-off run): the bias amplifiers' own rows read 77.0 deg
+(vb, ss_cold), 78.4 deg (vbp1, ff_hot) and 89.2 deg (vbp2, ff_hot) at worst. cmfb1's loop
+gain has a right-half-plane pole pair at the two ss corners, so no margin is measured there
+(doc/design-notes.md, signoff/pending).
 
 The project's own rows (fitted Q of each cell, trim range, no latch after a 1 mA kick,
 operating-point margins and windows, bias and power-down currents) are in
@@ -74,9 +81,10 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
 ## Where things are
 
 - spice/: one block a file (ctrl, bias, biquad1, biquad2) and the macro's wiring (clepipe).
-- benches/: ngspice decks (dc, op, power, startup, kick, cmfb, blocks) and command benches
-  (trim, noise, iip3) with their post-processing.
+- benches/: ngspice decks (dc, op, power, startup, kick, blocks) and command benches
+  (cmfb, trim, noise, iip3) with their post-processing.
 - clepipe/: the production trim procedure (trim.py), measurement code (measure.py), the
-  ngspice session runner and bench helpers; tests/ has their tests.
+  ngspice session runner and bench helpers, the loop breaks for Middlebrook's method
+  (loops.py); tests/ has their tests.
 - doc/review.md: the design review's findings and the runs that cover them;
   doc/design-notes.md: each design failure met, its cause and fix.

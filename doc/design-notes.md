@@ -80,3 +80,45 @@ ss_cold and rises 15% at ff_hot, more with the resistor corners); nothing in the
 wrong (every margin, node and figure met). Fix: the windows follow the design, 100 I_U,
 16 I_U and 10 I_U with their corner spread and room to spare; they still catch a dead or
 latched state (the latched state had Is1 = 79 uA and I2 = 0).
+
+## Loops broken at the sensing gate (design review R11)
+
+Runs: `signoff sim signoff/clepipe.toml cmfb --corner C`, the cmfb bench (benches/cmfb.py,
+clepipe/loops.py), which breaks each loop at its amplifier's sensing gate and combines
+Middlebrook's voltage and current injections.
+
+**The voltage injection alone overstated the common-mode loops.** Symptom: at tt the
+voltage-injection ratio Tv alone gives cmfb1 76.2 deg and cmfb2 71.0 deg, the combined T
+74.0 and 67.3 deg (the old closed-loop G/(1 - G) at the reference read 80.5 and 67.4).
+Cause: Tv = A + Zs/Zg; at the crossover (3.6..3.9 MHz) the sense node's impedance
+(cm1: 2 x 250 kohm with 2 x 0.5 pF; cm2: 2 x 1.2 Mohm with 2 x 0.2 pF) is not small
+against the sensing gate's, so Zs/Zg is some tenths and adds phase lead. The bias
+amplifiers drive their sensing gates from low impedances (Tv and T within 0.4 deg). Fix:
+the bench measures both injections; tests/test_loops.py checks the combination in ngspice
+against a nodal solution of a synthetic loop.
+
+**Scratch decks read different loop gains.** Symptom: a hand deck on the bench's broken
+netlist gave cmfb1 72.5 deg at tt and a 1 kHz phase of -1.1 deg against the bench's 74.0
+and -0.6 deg. Cause: the deck ran without signoff's start-up file (ngbehavior=hsa and
+others, build/signoff/.../spice/.spiceinit). Fix: scratch runs copy that .spiceinit; with
+it they match the bench to 4 digits.
+
+**cmfb1 opened at its gate is unstable at the ss corners.** Symptom: at ss_cold the phase
+of cmfb1's T rises from 0 to +267 deg while |T| falls from 550 to 2 (the unwrapped margin
+read 430 deg); it crosses the negative real axis at |T| = 70 (115 kHz), and so at
+ss_fastrc (|T| = 151, 105 kHz). At tt and the ff corners the same pole pair, near 30 kHz,
+is in the left half-plane: the phase dips to -149 deg at 100 kHz with |T| near 110 (tt),
+-131 and -135 deg (ff_hot, ff_slowrc).
+Cause: T has a right-half-plane pole pair, i.e. the circuit with xe1a's gate held is
+unstable by itself. The pair goes when biquad1's vref1 input is fed from a passive 200 kohm
+source at the same voltage (T then has one dominant pole, 84 deg at ss_cold), or when
+biquad2's vns input is held by an ideal source; holding biquad1's vb, vns or vbp1 (singly,
+vb with vns, or all three) does not remove it, nor does 0.5..5 pF from vref1 to vss in
+biquad1. So the parasitic loop runs from the floating OUT1/X2 common mode through
+biquad2's sinks into vns, through the bias to vref1 (vref1 = (vb + mc)/2 with mc on a vns
+sink: inferred, not probed) and into xe1b. Fix (measurement): unity_gain refuses a phase
+that leads where |T| falls, so cmfb1 prints no margin at ss_cold and ss_fastrc and its row
+fails as not measured. The closed loop is stable by Nyquist if T has exactly those two
+right-half-plane poles (one counter-clockwise crossing left of -1, two with its mirror
+image), and it sits 70.3 deg (ss_cold) and 74.4 deg (ss_fastrc) from -180 deg at the
+crossing; neither is a sign-off figure. Circuit fix: open (signoff/pending).

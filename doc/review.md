@@ -1,7 +1,7 @@
 # clepipe review table
 
 The findings of the design review of the architecture plan (clepipe design review, its
-table R1..R7), the run that covers each, the figure it gave and its status. Figures are
+table R1..R7, and R11 of the review of the first cut), the run that covers each, the figure it gave and its status. Figures are
 from `signoff run signoff/clepipe.toml` on the schematic (transistors, no layout yet) at the
 three corners and 30 mismatch samples, unless a row says otherwise.
 
@@ -14,3 +14,4 @@ three corners and 30 mismatch samples, unless a row says otherwise.
 | R5 | fc drift did not close at 105 C | `trim`: nine-point drift table with the resistor term (rterm_*) per process corner; the bias block's gm*R was read over the nine points on its own bench (bias block's first cut, 0.91% peak to peak at tt) | drift worst 4.87% (ff_hot); at tt -4.77% at 105 C, 1.7 V with R +4.5% | met; the gm*R figure of the bias is not yet a signoff figure (it was read on a scratch bench) |
 | R6 | sinks' VDSsat and flicker | `op`: VDS - VDSsat of Ms1, Ms2, Io, Mb1, Mb2, Mf1, Mf2, Mp1, Mp2 (own rows >= 30 mV) at each corner's own temperature and supply; `noise` lists each device's share | smallest margin 63 mV (Ms2, ss_cold); noise 18.9 nA tt, 23.2 nA ff_hot, largest shares Ms1 8.4, Mb1 6.0, Ms2 4.9 nA per device at tt | partly met: the sweep over {-40, 27, 105} C x {1.7, 1.95} V at each process is pending (op_temp_supply) |
 | R7 | benches could measure a wrong state | command benches: one ngspice session per run (pipe mode), every operating point checked against windows and for ngspice errors or a transient fallback, fresh data files, exit status checked (clepipe/spice.py, clepipe/bench.py, tests/test_spice.py); decks: own rows hold the operating point (op_*), the bias current and the power-down current in windows | the windows caught the latched first cut (Is1 79 uA, I2 0); SIGNOFF OPEN with every failure listed | partly met: the planted cases (a forced operating-point failure, one mismatch sample run twice) are pending (faults) |
+| R11 | not every feedback amplifier's stability shown; G/(1 - G) at the reference overstates | `cmfb` (benches/cmfb.py): cmfb1, cmfb2 and the bias amplifiers A2 (vb), A4 (vbp1), A5 (vbp2), each broken at its sensing gate (nets cm1, cm2, xq, vs1, tp), Middlebrook's voltage and current injections combined, code 12, each corner's own temperature and supply; rows cmfb1_pm, cmfb2_pm and own rows pm_vb, pm_vbp1, pm_vbp2 (>= 55 deg, every corner); tests/test_loops.py, tests/test_measure.py | `signoff sim ... cmfb --corner C`, one corner at a time. tt: cmfb1 74.0, cmfb2 67.3, vb 79.4, vbp1 80.8, vbp2 89.4 deg. ss_cold: cmfb1 none, 73.0, 77.0, 85.2, 89.7. ff_hot: 75.4, 62.3, 81.3, 78.4, 89.2. ss_fastrc: none, 65.0, 77.4, 80.8, 89.3. ff_slowrc: 73.0, 67.2, 81.3, 83.5, 89.6. Voltage injection alone at tt: cmfb1 76.2, cmfb2 71.0 | partly met: cmfb1's T has a right-half-plane pole pair at ss_cold and ss_fastrc, so it has no margin there (design notes; pending) |
