@@ -1,6 +1,6 @@
 * blocks: each biquad alone, for its fitted w0 and Q (design review R1)
-* cell 1 with its Norton source (2 kohm res_high_po per leg), its outputs into 0.18 V, the
-* level of the next cell's X nodes; cell 2 from an ideal current source, into the 20 kohm
+* cell 1 with its Norton source (2 kohm res_high_po per leg), its outputs held at the bias's
+* X target, the level of the next cell's X nodes; cell 2 from an ideal current source, into the 20 kohm
 * loads, its DC input If1 = 16 I_U per leg (what cell 1's folds give it) from behavioural
 * sources that copy a sink unit's current, so the pair gets its own current at every corner.
 * Both at code 12, at the corner's own temperature and supply (no trim).
@@ -25,13 +25,16 @@ vinj1 inj inp 0
 fin1 inn ns vinj1 1
 xrsp inp ns 0 sky130_fd_pr__res_high_po w=1 l=4.99
 xrsn inn ns 0 sky130_fd_pr__res_high_po w=1 l=4.99
-vo1p o1p 0 0.18
-vo1n o1n 0 0.18
+* cell 1's outputs at the X target, the level of the next cell's X nodes at this corner
+eo1p o1pe 0 xbias.xt 0 1
+eo1n o1ne 0 xbias.xt 0 1
+vo1p o1p o1pe 0
+vo1n o1n o1ne 0
 * cell 2
-xq2 vdd 0 x2p x2n outp outn vns vb vbp2 vpp2 vcm benb
+xq2 vdd 0 x2p x2n outp outn vns vb vbp2 vpp2 vcm ben benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
-* a sink unit with its drain at the X level: I_U
-vxu xu 0 0.166
+* a sink unit with its drain at the X target: I_U
+exu xu 0 xbias.xt 0 1
 vum xu xud 0
 xunit xud vns 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4
 bf2p vdd x2p i = {16} * i(vum)

@@ -43,6 +43,10 @@ let iop = (abs(@m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq
 let ion = (abs(@m.xdut.xq2.xio2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xio2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_io_mv = (iop + ion - abs(iop - ion)) / 2
 echo margin_io_mv = $&margin_io_mv
+let iofp = (abs(@m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let iofn = (abs(@m.xdut.xq2.xiof2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xiof2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_iof_mv = (iofp + iofn - abs(iofp - iofn)) / 2
+echo margin_iof_mv = $&margin_iof_mv
 let is1_ua = abs(@m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]) * 1e6
 echo is1_ua = $&is1_ua
 let if1_ua = abs(@m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
@@ -55,7 +59,7 @@ let i2_ua = abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8[id]) * 1e6
 echo i2_ua = $&i2_ua
 let if2_ua = abs(@m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 echo if2_ua = $&if2_ua
-let io_ua = abs(@m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let io_ua = (abs(@m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id])) * 1e6
 echo io_ua = $&io_ua
 let x1_v = v(inp)
 echo x1_v = $&x1_v

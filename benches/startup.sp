@@ -19,41 +19,55 @@ vt4 t4 0 pwl(0 {run2*vdd*(floor(code/16)%2)} {tramp} {vdd*(floor(code/16)%2)})
 xdut vdd 0 inp inn outp outn vcm en t0 t1 t2 t3 t4 clepipe
 xrsp inp ns 0 sky130_fd_pr__res_high_po w=1 l=4.99
 xrsn inn ns 0 sky130_fd_pr__res_high_po w=1 l=4.99
-xrlp outp vcm 0 sky130_fd_pr__res_high_po w=1 l=60.4
-xrln outn vcm 0 sky130_fd_pr__res_high_po w=1 l=60.4
+* the loads return to their own 0.9 V source, so that the power-down figure counts the
+* current of every pin: supply, vcm and the load return (design review R9)
+vret ret 0 0.9
+xrlp outp ret 0 sky130_fd_pr__res_high_po w=1 l=60.4
+xrln outn ret 0 sky130_fd_pr__res_high_po w=1 l=60.4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
 * the filter's bias currents: every sink, source and fold of both cells, and the supply
-save i(vdd)
+save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 tran 20n 60u
 wrdata startup_ramp.data i(vdd)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 * run 2: supply up from the start, en low until 5 us
 alterparam run2=1
 reset
-save i(vdd)
+save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 tran 20n 60u
-meas tran iq_off avg i(vdd) from=3u to=4.9u
-let iq_off_na = -iq_off * 1e9
+* en low, supply up: the current of every pin, and where the outputs sit
+meas tran iq_vdd avg i(vdd) from=3u to=4.9u
+meas tran iq_vcm avg i(vcm) from=3u to=4.9u
+meas tran iq_ret avg i(vret) from=3u to=4.9u
+meas tran outp_off avg v(outp) from=3u to=4.9u
+meas tran outn_off avg v(outn) from=3u to=4.9u
+let iq_off_na = (abs(iq_vdd) + abs(iq_vcm) + abs(iq_ret)) * 1e9
+let iq_vdd_na = abs(iq_vdd) * 1e9
+let iq_ret_na = abs(iq_ret) * 1e9
+let outcm_off_v = (outp_off + outn_off) / 2
 echo iq_off_na = $&iq_off_na
+echo iq_vdd_na = $&iq_vdd_na
+echo iq_ret_na = $&iq_ret_na
+echo outcm_off_v = $&outcm_off_v
 wrdata startup_en.data i(vdd)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

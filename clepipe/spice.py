@@ -18,8 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 _END = "__clepipe_end__"
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 # Output that voids a run: ngspice errors, failed convergence, a transient operating point.
+# A failed dynamic gmin stepping is not among them: ngspice then tries true gmin stepping
+# and source stepping, and either gives a converged operating point ("... completed") or
+# ends in the transient operating point, which voids the run here ("transient op").
 _BAD = ("error", "transient op", "timestep too small", "singular matrix",
-        "gmin stepping failed", "source stepping failed", "no convergence",
+        "true gmin stepping failed", "source stepping failed", "no convergence",
         "could not find a valid modelname", "unknown subckt", "fatal",
         "is not available", "no such vector")
 

@@ -57,42 +57,67 @@ xmc1n vdd vb o1n o1n sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=20
 * 97.8 pF at 31 (1.475 C_nom), the range R2 asks for. Sizes set on the blocks bench
 * (f0 2.79 MHz, Q 0.542 at code 12, tt). Switches at X (CM ~0.18 V, body vss),
 * ends alternating between the legs; Ron ~60 ohm x 29 pF (bit 4) < 1/(2 pi 50 MHz).
-xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=28
+* the fixed part in two halves of opposite orientation, so its bottom plates load X+ and
+* X- alike (a one-sided metal-3 plate turns common mode into differential)
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=14
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=14
+* bits 1..4 in two halves of opposite orientation, each with its own switch, so the
+* bottom plates load both legs alike at every code; bit 0 is one unit
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
 xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc1b1 inn n1a1 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
-xs1b1 n1a1 ga1 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b2 inp n1a2 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=4
-xs1b2 n1a2 ga2 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1b3 inn n1a3 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=8
-xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=16
-xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xc1b1a inp n1a1a sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
+xs1b1a n1a1a ga1 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1b1b inn n1a1b sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
+xs1b1b n1a1b ga1 inp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1b2a inp n1a2a sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
+xs1b2a n1a2a ga2 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b2b inn n1a2b sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
+xs1b2b n1a2b ga2 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b3a inp n1a3a sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=4
+xs1b3a n1a3a ga3 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1b3b inn n1a3b sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=4
+xs1b3b n1a3b ga3 inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1b4a inp n1a4a sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=8
+xs1b4a n1a4a ga4 inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=8
+xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** C2 bank, floating m+ to m-: unit Cu2 = 4.254 pF (Cu1/Cu2 = 0.390) as three 26.48 um
 * square MIM plates in parallel (a plate may be 30 um a side at most); all plates of both
 * banks are squares of 26.5..28.6 um, so the edge term moves C1 and C2 alike and Q tracks.
 * Switches at m (CM ~0.84 V) in Mb's isolated p-well, body at that side's m: a grounded
 * body would leave them almost no overdrive at ss cold. Ron ~40 ohm x 68 pF (bit 4).
-xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=84
+* the fixed part in two halves of opposite orientation (bottom plates on m+ and m- alike)
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=42
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=42
+* bits 1..4 in two halves of opposite orientation, each with its own switch
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=6
-xs2b1 n2b1 gb1 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=12
-xs2b2 n2b2 gb2 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=24
-xs2b3 n2b3 gb3 mp mp sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=48
-xs2b4 n2b4 gb4 mn mn sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
+xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
+xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
+xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=6
+xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=6
+xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=12
+xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=12
+xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=24
+xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=24
+xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 *** cmfb1: OUT1 common mode held at vref1 by the top sources Mp1
 * Sense: 250 kohm res_high_po per side (> 100/gm of the fold, R4: -0.09 dB), bypassed by
-* 0.5 pF so the sense node adds no pole near the loop's crossover.
+* 1.2 pF each, so that against the pair's ~0.7 pF of gate the sense node adds no pole and
+* little loss near the loop's crossover.
 xrs1p o1p cm1 vss sky130_fd_pr__res_high_po w=0.35 l=267
 xrs1n o1n cm1 vss sky130_fd_pr__res_high_po w=0.35 l=267
-xcs1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 * Error amplifier: nmos pair at 1 uA/um, tail 8 sink units (20 uA); pfet loads at Mp1's
 * density (0.5 uA/um, L = 4), so at balance vg1 sits where Mp1 carries 29 x 10 uA.
 * cm1 up -> vg1 up -> Mp1 down -> OUT1 down. Dominant pole: vg1 with Mp1's ~26 pF of gate.
@@ -111,8 +136,8 @@ xe1off vg1 ben vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * Wiring on metal 2/3 at ~0.1 fF/um: X and m ~500 um each side through the banks, OUT1
 * ~200 um, the outputs ~300 um to cell 2. MIM bottom plates (metal 3 over substrate,
 * 12.4 aF/um2 + 41 aF/um): a C1 unit (28.64 um) ~15 fF, a C2 unit (three 26.48 um
-* plates) ~39 fF; the fixed parts have their bottom plates on the - side, the bits on
-* their switch nodes.
+* plates) ~39 fF; the fixed parts' halves have their bottom plates on either side, the
+* bits on their switch nodes.
 cw_xp inp vss 50f
 cw_xn inn vss 50f
 cw_mp mp vss 50f
@@ -121,18 +146,28 @@ cw_o1p o1p vss 20f
 cw_o1n o1n vss 20f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cb_c1f inn vss 420f
-cb_c1b0 n1a0 vss 15f
-cb_c1b1 n1a1 vss 30f
-cb_c1b2 n1a2 vss 60f
-cb_c1b3 n1a3 vss 120f
-cb_c1b4 n1a4 vss 240f
-cb_c2f mn vss 1.09p
-cb_c2b0 n2b0 vss 39f
-cb_c2b1 n2b1 vss 78f
-cb_c2b2 n2b2 vss 156f
-cb_c2b3 n2b3 vss 312f
-cb_c2b4 n2b4 vss 624f
+cb_c1fa inn vss 210f
+cb_c1fb inp vss 210f
+cb_n1a0 n1a0 vss 15f
+cb_n1a1a n1a1a vss 15f
+cb_n1a1b n1a1b vss 15f
+cb_n1a2a n1a2a vss 30f
+cb_n1a2b n1a2b vss 30f
+cb_n1a3a n1a3a vss 60f
+cb_n1a3b n1a3b vss 60f
+cb_n1a4a n1a4a vss 120f
+cb_n1a4b n1a4b vss 120f
+cb_c2fa mn vss 546f
+cb_c2fb mp vss 546f
+cb_n2b0 n2b0 vss 39f
+cb_n2b1a n2b1a vss 39f
+cb_n2b1b n2b1b vss 39f
+cb_n2b2a n2b2a vss 78f
+cb_n2b2b n2b2b vss 78f
+cb_n2b3a n2b3a vss 156f
+cb_n2b3b n2b3b vss 156f
+cb_n2b4a n2b4a vss 312f
+cb_n2b4b n2b4b vss 312f
 * well junctions: Ma's isolated p-well (body at X, 1000 um2, 150 um), Mb's with the C2
 * switches (body at m, 1300 um2, 180 um) and the clamp's (body at OUT1, 300 um2) to the
 * deep n-well at vdd; the folds' n-wells (body at OUT1, 400 um2) to the substrate.

@@ -6,12 +6,12 @@
 *   inp (X2+): fold current If1 = 40 uA from cell 1 in, Ms2p sinks Is2 = 65 uA, so the pair
 *              carries I2 = 25 uA
 *   X2+ --Ma2p(g = m-)-- m+ --Mb2p(g = vb)-- o2p
-*   vdd --Mp2p(g = vpp2)-- o2p --Mf2p(g = vbp2)-- outp --Io2p(g = vgo)-- vss
+*   vdd --Mp2p(g = vpp2)-- o2p --Mf2p(g = vbp2)-- outp --Io2p(g = vgo) + Iof2p(g = vns)-- vss
 *   outp/outn drive the 20 kohm loads to 0.9 V outside; cmfb2 holds their CM at vcm.
 * Here Gs is only gds of Ms2 and of the fold (~1/60 kohm), so C1'/C2' is set near
 * Q2^2 corrected for Gs and D: 2.05 (R1).
 * Signal: +i into inp -> fold Mf2p delivers +i more -> +i into the + load.
-.subckt biquad2 vdd vss inp inn outp outn vns vb vbp2 vpp2 vcm benb
+.subckt biquad2 vdd vss inp inn outp outn vns vb vbp2 vpp2 vcm ben benb
 + ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
 
 *** stack, + leg
@@ -29,8 +29,12 @@ xmp2p o2p vpp2 vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=4 nf=22 ad=128 as=128 pd=
 *      = 1.35 V, so outp may swing 0.9 +- 0.25 V with Mf2 saturated; own n-well, body at
 *      its source like the first fold.
 xmf2p outp vbp2 o2p o2p sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120 ps=120
-* Io: output sink, 30 uA at sink density, L = 4 (flicker, and ro >> 20 kohm load: R4).
-xio2p outp vgo vss vss sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=69.6 as=69.6 pd=480 ps=480
+* Output sink If2 = 12 I_U (27 uA at tt) in two parts: Iof, 8 sink units on vns (fixed), and
+* Io, the rest (4 I_U) on cmfb2's vgo. Only a third of the sink is in the loop, so the loop
+* crosses well below cell 2's 2.8 MHz resonance (the whole sink on vgo left 50..58 deg);
+* L = 8 and 4 keep flicker down and ro >> the 20 kohm load (R4).
+xio2p outp vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=160 ps=160
+xiof2p outp vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 
 *** stack, - leg
 xms2n inn vns vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 nf=26 ad=75 as=75 pd=520 ps=520
@@ -38,36 +42,59 @@ xma2n mn mp inn inn sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 
 xmb2n o2n vb mn mn sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
 xmp2n o2n vpp2 vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=4 nf=22 ad=128 as=128 pd=880 ps=880
 xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120 ps=120
-xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=69.6 as=69.6 pd=480 ps=480
+xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=160 ps=160
+xiof2n outn vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 
 *** C1 bank, floating X2+ to X2-: unit Cu1 = 13.73 um square MIM = 0.385 pF, (28 + code) Cu1
 * Switches at X (body vss), ends alternating; Ron x C stays < 1/(2 pi 50 MHz).
-xc1f inp inn sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=28
+* fixed parts in two halves of opposite orientation: bottom plates on both legs alike
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=14
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=14
+* bits 1..4 in two halves of opposite orientation, each with its own switch, so the
+* bottom plates load both legs alike at every code; bit 0 is one unit
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
-xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1b1 inn n1a1 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=2
-xs1b1 n1a1 ga1 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1b2 inp n1a2 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=4
-xs1b2 n1a2 ga2 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc1b3 inn n1a3 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
-xs1b3 n1a3 ga3 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b4 inp n1a4 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=16
-xs1b4 n1a4 ga4 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b1a inp n1a1a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
+xs1b1a n1a1a ga1 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b1b inn n1a1b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
+xs1b1b n1a1b ga1 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b2a inp n1a2a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=2
+xs1b2a n1a2a ga2 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b2b inn n1a2b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=2
+xs1b2b n1a2b ga2 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b3a inp n1a3a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=4
+xs1b3a n1a3a ga3 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1b3b inn n1a3b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=4
+xs1b3b n1a3b ga3 inp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1b4a inp n1a4a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
+xs1b4a n1a4a ga4 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
+xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** C2 bank, floating m+ to m-: unit Cu2 = 9.54 um square MIM = 0.188 pF (Cu1/Cu2 = 2.05,
 * set on the blocks bench: Q2 1.316 tt, 1.282 ss_cold, 1.323 ff_hot at code 12)
 * Switches in Mb2's isolated p-wells, body at that side's m.
-xc2f mp mn sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=28
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=14
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=14
+* bits 1..4 in two halves of opposite orientation, each with its own switch
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc2b1 mn n2b1 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
-xs2b1 n2b1 gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc2b2 mp n2b2 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
-xs2b2 n2b2 gb2 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2b3 mn n2b3 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
-xs2b3 n2b3 gb3 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b4 mp n2b4 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=16
-xs2b4 n2b4 gb4 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
+xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
+xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
+xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
+xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
+xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
+xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
+xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
+xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *** cmfb2: output common mode held at vcm by the output sinks Io
 * Sense: 1.2 Mohm res_high_po per side (60 x the 20 kohm load, R4: -0.07 dB), bypassed by
@@ -76,25 +103,33 @@ xrs2p outp cm2 vss sky130_fd_pr__res_high_po w=0.35 l=1288
 xrs2n outn cm2 vss sky130_fd_pr__res_high_po w=0.35 l=1288
 xcs2p outp cm2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs2n outn cm2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-* Error amplifier: nmos pair, tail 4 sink units (10 uA), pfet mirror load.
-* cm2 up -> vgo up -> Io up -> outputs down. Dominant pole at vgo (Io gates + ccomp).
+* Error amplifier: nmos pair, tail one sink unit (2.5 uA: the loop crosses near 0.6 MHz,
+* below the second pole near 3 MHz), pfet mirror load.
+* cm2 up -> vga, vgo up -> Io up -> outputs down. Dominant pole at vga (ccomp).
 xe2a na2 cm2 tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xe2b vgo vcm tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xe2t tl2 vns vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80 ps=80
+xe2b vga vcm tl2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe2t tl2 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xe2c na2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xe2d vgo na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xe2d vga na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * compensation: with the ~10 kohm CM load and ~2 pF on the outputs the second pole sits
-* near 8 MHz; 10 pF at vgo keeps the crossover well below it.
-xcc2 vgo vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-* power-down: with en low the amplifier's tail is off and its pfet loads would pull vgo
-* to vdd, turning Io on against the loads (design review R9); benb holds vgo at vss.
+* near 8 MHz; 16 pF at vga keeps the crossover well below it (10 pF left 53 deg once
+* the estimated loads were in).
+xcc2 vga vss sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
+* power-down: with en low the amplifier's tail is off and its pfet loads would pull its
+* output to vdd, turning Io on against the loads (design review R9). A pass device (on
+* while enabled: ~0.5 kohm against Io's ~11 pF of gate, a pole near 30 MHz) joins the
+* amplifier's output vga to Io's gates vgo, and benb holds vgo at vss; a plain pull-down on
+* the amplifier's output would draw 70 uA through the loads and the pair, whose gates sit
+* at 0.9 V with the tail off.
+xe2pass vga ben vgo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xe2off vgo benb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** estimated loads (floorplan estimate, not drawn devices: design review R12)
 * Wiring on metal 2/3 at ~0.1 fF/um: X2 and m2 ~200 um each side (banks and pair), OUT2
 * ~100 um, the outputs ~300 um to the pins. MIM bottom plates (metal 3 over substrate,
 * 12.4 aF/um2 + 41 aF/um): C1 units 13.73 um square ~4.6 fF, C2 units 9.54 um ~2.7 fF;
-* the fixed parts have their bottom plates on the - side, the bits on their switch nodes.
+* the fixed parts' halves have their bottom plates on either leg, the bits on their
+* switch nodes.
 cw_x2p inp vss 20f
 cw_x2n inn vss 20f
 cw_m2p mp vss 20f
@@ -103,18 +138,28 @@ cw_o2p o2p vss 10f
 cw_o2n o2n vss 10f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cb_c1f inn vss 129f
-cb_c1b0 n1a0 vss 4.6f
-cb_c1b1 n1a1 vss 9.2f
-cb_c1b2 n1a2 vss 18.4f
-cb_c1b3 n1a3 vss 36.8f
-cb_c1b4 n1a4 vss 73.6f
-cb_c2f mn vss 76f
-cb_c2b0 n2b0 vss 2.7f
-cb_c2b1 n2b1 vss 5.4f
-cb_c2b2 n2b2 vss 10.8f
-cb_c2b3 n2b3 vss 21.6f
-cb_c2b4 n2b4 vss 43.2f
+cb_c1fa inn vss 65f
+cb_c1fb inp vss 65f
+cb_n1a0 n1a0 vss 4.6f
+cb_n1a1a n1a1a vss 4.6f
+cb_n1a1b n1a1b vss 4.6f
+cb_n1a2a n1a2a vss 9.2f
+cb_n1a2b n1a2b vss 9.2f
+cb_n1a3a n1a3a vss 18.4f
+cb_n1a3b n1a3b vss 18.4f
+cb_n1a4a n1a4a vss 36.8f
+cb_n1a4b n1a4b vss 36.8f
+cb_c2fa mn vss 38f
+cb_c2fb mp vss 38f
+cb_n2b0 n2b0 vss 2.7f
+cb_n2b1a n2b1a vss 2.7f
+cb_n2b1b n2b1b vss 2.7f
+cb_n2b2a n2b2a vss 5.4f
+cb_n2b2b n2b2b vss 5.4f
+cb_n2b3a n2b3a vss 10.8f
+cb_n2b3b n2b3b vss 10.8f
+cb_n2b4a n2b4a vss 21.6f
+cb_n2b4b n2b4b vss 21.6f
 * well junctions: Ma2's isolated p-well (body at X2, 200 um2) and Mb2's with the C2
 * switches (body at m2, 250 um2) to the deep n-well at vdd; the folds' n-wells (body at
 * OUT2, 300 um2) to the substrate.
