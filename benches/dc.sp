@@ -11,7 +11,7 @@ save i(vlp) i(vln) i(vsp) i(vsn) v(inp) v(inn) v(outp) v(outn)
 + @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xms2n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xmf2n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xio2n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2n.msky130_fd_pr__nfet_01v8[id]
@@ -32,7 +32,7 @@ let sh_mp1 = -ddm(@m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id], @m.xdut.xq
 let sh_sense1 = ddm(@r.xdut.xq1.xrs1p.rbody[i], @r.xdut.xq1.xrs1n.rbody[i])
 let sh_ms2 = -ddm(@m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id], @m.xdut.xq2.xms2n.msky130_fd_pr__nfet_01v8[id])
 let i_f2 = ddm(@m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id], @m.xdut.xq2.xmf2n.msky130_fd_pr__pfet_01v8_lvt[id])
-let sh_mp2 = -ddm(@m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id], @m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8[id])
+let sh_mp2 = -ddm(@m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id], @m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8_lvt[id])
 let sh_io = -ddm(@m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id], @m.xdut.xq2.xio2n.msky130_fd_pr__nfet_01v8[id]) - ddm(@m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id], @m.xdut.xq2.xiof2n.msky130_fd_pr__nfet_01v8[id])
 let sh_sense2 = ddm(@r.xdut.xq2.xrs2p.rbody[i], @r.xdut.xq2.xrs2n.rbody[i])
 echo share_src = $&sh_src

@@ -35,8 +35,8 @@ let mf2p = (abs(@m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd
 let mf2n = (abs(@m.xdut.xq2.xmf2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.xmf2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_mf2_mv = (mf2p + mf2n - abs(mf2p - mf2n)) / 2
 echo margin_mf2_mv = $&margin_mf2_mv
-let mp2p = (abs(@m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let mp2n = (abs(@m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let mp2p = (abs(@m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let mp2n = (abs(@m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_mp2_mv = (mp2p + mp2n - abs(mp2p - mp2n)) / 2
 echo margin_mp2_mv = $&margin_mp2_mv
 let iop = (abs(@m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[vdsat])) * 1000

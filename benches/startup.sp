@@ -33,13 +33,13 @@ option method=gear
 save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 tran 20n 60u
 wrdata startup_ramp.data i(vdd)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 * run 2: supply up from the start, en low until 5 us
 alterparam run2=1
@@ -47,7 +47,7 @@ reset
 save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 tran 20n 60u
 * en low, supply up: the current of every pin, and where the outputs sit
@@ -67,7 +67,7 @@ echo outcm_off_v = $&outcm_off_v
 wrdata startup_en.data i(vdd)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -20,11 +20,11 @@ xms2p inp vns vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 nf=26 ad=75 as=75 pd=520
 * Ma2, Mb2: a tenth of cell 1's pair, 1 uA/um at L = 1, isolated p-wells, bodies at sources.
 xma2p mp mn inp inp sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
 xmb2p o2p vb mp mp sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
-* Mp2: I2 + If2 = 22 I_U (50 uA at tt), 22 units of the vpp2 mirror (pfet_01v8 w=20 l=4,
-*      I_U each). W/L = 5 a unit keeps VSDsat near 0.2 V at ff 105 C, and L = 4 doubles ro
-*      against the fold's 1/gm ~2.9 kohm: at 1.7 V the old w=5 l=2 units sat 52 mV from
-*      triode and shunted 10% of the signal (design review R8).
-xmp2p o2p vpp2 vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=4 nf=22 ad=128 as=128 pd=880 ps=880
+* Mp2: I2 + If2 = 22 I_U (50 uA at tt), 22 units of the vpp2 mirror (pfet_01v8_lvt w=20
+*      l=8, I_U each). L = 8 quadruples ro against the fold's 1/gm ~2.9 kohm, and OUT2 at
+*      1.5 vcm leaves it 0.35 V at 1.7 V: with the old w=5 l=2 units and OUT2 at 1.4 V it
+*      sat 52 mV from triode and shunted 10% of the signal (design review R8).
+xmp2p o2p vpp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=8 nf=22 ad=128 as=128 pd=880 ps=880
 * Mf2: output fold, takes the rest (If2 = 30 uA) at 0.5 uA/um; vbp2 puts o2p at 1.5 vcm
 *      = 1.35 V, so outp may swing 0.9 +- 0.25 V with Mf2 saturated; own n-well, body at
 *      its source like the first fold.
@@ -40,7 +40,7 @@ xiof2p outp vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd
 xms2n inn vns vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 nf=26 ad=75 as=75 pd=520 ps=520
 xma2n mn mp inn inn sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
 xmb2n o2n vb mn mn sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=50 ps=50
-xmp2n o2n vpp2 vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=4 nf=22 ad=128 as=128 pd=880 ps=880
+xmp2n o2n vpp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=8 nf=22 ad=128 as=128 pd=880 ps=880
 xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120 ps=120
 xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 xiof2n outn vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160

@@ -122,3 +122,62 @@ fails as not measured. The closed loop is stable by Nyquist if T has exactly tho
 right-half-plane poles (one counter-clockwise crossing left of -1, two with its mirror
 image), and it sits 70.3 deg (ss_cold) and 74.4 deg (ss_fastrc) from -180 deg at the
 crossing; neither is a sign-off figure. Circuit fix: open (signoff/pending).
+
+## Corners, crossings and mismatch (issue: corners, crossings and mismatch closed)
+
+**The cell-1 stack current spread 6.8 % over mismatch.** Symptom: `signoff sim
+signoff/clepipe.toml op --corner tt` with the own row is1_spread (30 samples): sigma/mean
+of op.is1_ua 0.068; X1 sigma 11.6 mV, I2 sigma 12.8 %. Cause: the bias, not the MIM units
+(the first issue's closing note blamed the MIM units' shared draw; that was wrong, the
+stack current does not see the caps). The kit's threshold mismatch is 3.36 mV um for
+nfet_01v8 and 10.9 mV um for pfet_01v8_lvt; the beta multiplier's N1/N2 offset and its
+P1/P2 mirror error come back about 1.6x in its current (1/(gm1 R + gm1/gm2 - 1)), the
+vpp2 mirror was pfet_01v8_lvt w=5 l=2 written with m=4 (one unit's sigma for all four), and
+the vns reference was one m=4 instance. Fix: the vpp2 mirror in pfet_01v8 units of w=20
+l=4, each its own instance; N1 w=40 l=4 (the pair's W/L and density, 16x the gate area),
+N2 four such units; the vns reference four separate sink units; A2's input pair pfet_01v8
+w=20 l=4 (its offset moves X); the fold-1 replica four fingers at 8 I_U and A4's pair w=40
+l=2, cmfb1's pair w=40 l=2 (their offsets move If1 and so I2 = Is2 - If1). After: sigma/mean
+1.50 % at tt on the first run (3.32 uA of 221.5 uA), X1 sigma 3.2 mV, I2 sigma 5.8 %.
+
+**The kit's well diodes stopped the operating point.** Symptom: with the isolated p-well
+and n-well junctions written as the kit's parasitic diodes (pw2dn, ps2dn) in the three
+blocks, the op bench's operating point failed (gmin and source stepping failed, the
+transient operating point timed out) at tt. Cause: not found within the time given; the
+op converged again with the diodes taken out. Fix: each junction is written as its
+capacitance at its operating reverse bias, worked out from the kit's pw2dn and ps2dn
+parameters; forward conduction is not modelled (in the 1 mA kick m rises 0.48 V above vdd,
+where such a junction carries under 1 uA).
+
+**One-sided MIM bottom plates broke the common-mode loops.** Symptom: with the estimated
+loads in, the rebuilt cmfb bench found three crossings of |T| = 1 for cmfb1, cmfb2, vb and
+vbp1 at tt (no margin could be read); without the estimated loads every loop had one.
+Taking the groups out one at a time (`signoff sim ... cmfb --corner tt` on copies) showed
+the metal-3 bottom plates on the banks' switch nodes were the cause: every bit, and the
+fixed part, had its bottom plate on one leg (740 fF more on m+ than on m- at code 12).
+Fix: the fixed part of each bank and bits 1..4 are two halves of opposite orientation, each
+half with its own switch, so the bottom plates load both legs alike at every code (bit 0 is
+one unit). Then every loop has one crossing.
+
+**cmfb2 had 50..58 deg.** Symptom: after the fix above, cmfb2 read 52.9 deg at tt; a
+larger compensation cap (10 to 16 pF) and a quarter of the amplifier's tail current moved
+it only to 57.7 deg. Cause: T's phase falls steeply from 1 MHz on, towards cell 2's
+2.8 MHz resonance, so the loop must cross well below 1 MHz. Fix: the output sink is split,
+two thirds fixed on vns (Iof, 8 sink units) and a third on cmfb2 (Io), which lowers the
+loop gain threefold: cmfb2 70.2 deg at tt, 68.7 at ff_hot, 68.5 at ff_slowrc.
+
+**Power-down left 70 uA in cmfb2.** Symptom: the startup bench's power-down figure, now the
+current of every pin, read 70.6 uA at tt. Cause: the new pull-down on vgo (design review
+R9) drew current from the amplifier's pfet loads through the input pair, whose gates sit
+at 0.9 V while the tail is off. Fix: a pass device (gate ben) between the amplifier's output
+vga and Io's gates vgo, with the pull-down on vgo: 0.32 nA from every pin at tt.
+
+**The command benches failed at the ss corners on "Dynamic gmin stepping failed".**
+Symptom: trim and cmfb exited at ss_cold and ss_fastrc; ngspice had gone on to true gmin
+stepping, which completed. Cause: with the new bias, dynamic gmin stepping stalls at those
+corners; the runner (clepipe/spice.py) voided a run on any "gmin stepping failed". Tried:
+.nodeset on the bias lines (no change), gminsteps=0 (source stepping then failed at every
+corner and ngspice fell back to a transient operating point). Fix: the runner voids a run
+on a failed true gmin stepping, a failed source stepping and the transient operating point,
+as before, but not on a failed dynamic gmin stepping that ngspice follows with a converged
+true gmin stepping.
