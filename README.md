@@ -19,38 +19,33 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Schematic (transistor-level) results of `signoff run signoff/clepipe.toml` on this
-repository's first-cut design (SIGNOFF OPEN: 37 of 38 rows met, the model row not built
-yet; see signoff/pending). Worst over the three corners tt (27 C, 1.8 V), ss_cold (ss,
--40 C, 1.7 V, R and C high) and ff_hot (ff, 105 C, 1.95 V, R and C low), and over 30
-mismatch samples at tt where the row has them.
+Schematic (transistor-level, with estimated wiring, bottom-plate and well loads) results of
+`signoff run signoff/clepipe.toml` at the end of the second issue (SIGNOFF OPEN: every row
+not met is on signoff/pending, with its reason). Worst over the five corners tt (27 C,
+1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
+ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
+and over 30 mismatch samples at tt where the row has them.
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|
-| power | <= 3.6 mW | 1.34 mW | tt only |
-| DC current gain | -1.5 .. 0 dB | -0.75 dB | -0.88 dB (ss_cold); mismatch -0.79 dB |
-| cut-off after trim | <= 3 % | 0.38 % (code 12) | 0.94 % (ff_hot); mismatch 1.55 % |
-| cut-off drift, 9 points | <= 10 % | 4.77 % | 4.87 % (ff_hot) |
-| attenuation at 10 MHz | >= 38 dB | 45.1 dB | 44.4 dB (ss_cold) |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.9 nA | 23.2 nA (ff_hot) |
-| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.9 mA | 4.3 mA (ss_cold) |
-| bias settling after a supply ramp | <= 20 us | 2.6 us | 5.5 us (ss_cold) |
-| cmfb1 phase margin | >= 55 deg | 74.0 deg | 73.0 deg (ff_slowrc); none at ss_cold, ss_fastrc (see below) |
-| cmfb2 phase margin | >= 55 deg | 67.3 deg | 62.3 deg (ff_hot) |
+| power | <= 3.6 mW | 1.32 mW | tt only |
+| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point (ff_hot, 105 C, 1.7 V) |
+| cut-off after trim | <= 3 % | 1.27 % | 1.27 % (tt); mismatch: 29 of 30 samples met, one had no operating point (pending) |
+| cut-off drift, 9 points | <= 10 % | 3.78 % | 4.67 % (ss_fastrc) |
+| attenuation at 10 MHz | >= 38 dB | 45.5 dB | 43.4 dB (ss_fastrc) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.7 nA | 22.8 nA (ff_hot) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.6 mA | 4.1 mA (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | met | no figure at ss_cold (pending) |
+| cmfb1 phase margin | >= 55 deg | no margin | 66.9 deg (ff_slowrc); no margin at tt, ss_cold, ss_fastrc (pending) |
+| cmfb2 phase margin | >= 55 deg | 69.8 deg | 68.1 deg (ff_slowrc) |
 | model cut-off | <= 3 % | not built | pending |
 | extracted core DC gain | -1.5 .. 0 dB | not drawn | pending |
 
-The loop rows come from the cmfb bench as rebuilt for design review R11 (each loop broken at
-its amplifier's sensing gate, Middlebrook's two injections; `signoff sim` at each of the
-five corners, not yet a whole sign-off run): the bias amplifiers' own rows read 77.0 deg
-(vb, ss_cold), 78.4 deg (vbp1, ff_hot) and 89.2 deg (vbp2, ff_hot) at worst. cmfb1's loop
-gain has a right-half-plane pole pair at the two ss corners, so no margin is measured there
-(doc/design-notes.md, signoff/pending).
-
-The project's own rows (fitted Q of each cell, trim range, no latch after a 1 mA kick,
-operating-point margins and windows, bias and power-down currents) are in
-signoff/clepipe.toml; `make sim` runs every bench at tt in one `signoff sim` call and prints
-that run's table (signoff's spec/table.md, left in build/sim/).
+The project's own rows (fitted Q of each cell at every temperature and supply point, trim
+range over mismatch, stack-current spread, no latch after a 1 mA kick, operating-point
+margins and windows at every point, the bias amplifiers' phase margins, bias, power-down
+currents of every pin) are in signoff/clepipe.toml; `make sim` runs every bench at tt in one
+`signoff sim` call and prints that run's table (signoff's spec/table.md, left in build/sim/).
 
 ## Two commands
 

@@ -123,22 +123,36 @@ right-half-plane poles (one counter-clockwise crossing left of -1, two with its 
 image), and it sits 70.3 deg (ss_cold) and 74.4 deg (ss_fastrc) from -180 deg at the
 crossing; neither is a sign-off figure. Circuit fix: open (signoff/pending).
 
-## Corners, crossings and mismatch (issue: corners, crossings and mismatch closed)
+## Corners, crossings and mismatch (the second issue)
 
 **The cell-1 stack current spread 6.8 % over mismatch.** Symptom: `signoff sim
 signoff/clepipe.toml op --corner tt` with the own row is1_spread (30 samples): sigma/mean
 of op.is1_ua 0.068; X1 sigma 11.6 mV, I2 sigma 12.8 %. Cause: the bias, not the MIM units
 (the first issue's closing note blamed the MIM units' shared draw; that was wrong, the
 stack current does not see the caps). The kit's threshold mismatch is 3.36 mV um for
-nfet_01v8 and 10.9 mV um for pfet_01v8_lvt; the beta multiplier's N1/N2 offset and its
-P1/P2 mirror error come back about 1.6x in its current (1/(gm1 R + gm1/gm2 - 1)), the
-vpp2 mirror was pfet_01v8_lvt w=5 l=2 written with m=4 (one unit's sigma for all four), and
-the vns reference was one m=4 instance. Fix: the vpp2 mirror in pfet_01v8 units of w=20
-l=4, each its own instance; N1 w=40 l=4 (the pair's W/L and density, 16x the gate area),
-N2 four such units; the vns reference four separate sink units; A2's input pair pfet_01v8
-w=20 l=4 (its offset moves X); the fold-1 replica four fingers at 8 I_U and A4's pair w=40
-l=2, cmfb1's pair w=40 l=2 (their offsets move If1 and so I2 = Is2 - If1). After: sigma/mean
-1.50 % at tt on the first run (3.32 uA of 221.5 uA), X1 sigma 3.2 mV, I2 sigma 5.8 %.
+nfet_01v8, 5.86 for pfet_01v8 and 10.9 for pfet_01v8_lvt; the beta multiplier's N1/N2
+offset and its P1/P2 mirror error come back about 1.6x in its current (1/(gm1 R + gm1/gm2
+- 1)), the vpp2 mirror was pfet_01v8_lvt w=5 l=2 written with m=4 (one unit's sigma for
+all four), and the vns reference was one m=4 instance. Fix: N1 w=40 l=4 (the pair's W/L
+and density, 16x the gate area), N2 four such units; the vns reference four separate sink
+units; A2's input pair pfet_01v8 w=20 l=4 (its offset moves X); the fold-1 replica four
+fingers at 8 I_U and A4's pair w=40 l=2, cmfb1's pair w=40 l=2 (their offsets move If1 and
+so I2 = Is2 - If1); the vpp2 mirror in separate units, first pfet_01v8 w=20 l=4, then
+pfet_01v8_lvt w=20 l=8 (next note). With the pfet_01v8 units: sigma/mean 1.50 % at tt
+(3.32 uA of 221.5 uA), X1 sigma 3.2 mV, I2 sigma 5.8 %.
+
+**pfet_01v8 mirror units left ngspice without an operating point.** Symptom: the whole
+sign-off run after the repairs had runs at ss_fastrc, ss_cold and in tt mismatch samples
+whose operating point came only from ngspice's transient fallback (signoff's note on the
+decks; "True gmin stepping failed" in the command benches), one of them a dead state
+(dc.gain_db -201.6 dB at ss_fastrc, -40 C, 1.7 V), and is1_spread read 0.189 from such
+samples. Cause: with pfet_01v8 units vpp2 sat 0.5 V lower (0.45 V at ss_fastrc, -40 C,
+1.7 V); every device kept its saturation margin there, but neither gmin nor source
+stepping converged, and with a .nodeset on the bias lines the transient fallback landed in
+a different state (vpp2 0.71 V against 0.45 V). Fix: the vpp2 mirror back to
+pfet_01v8_lvt, the old device and W/L = 2.5, so the old levels, in units of w=20 l=8
+(16x the old unit's area), each its own instance; Mp2 is 22 such units (w=440 l=8). Then
+all 45 op runs (five corners x nine points) converge without the fallback.
 
 **The kit's well diodes stopped the operating point.** Symptom: with the isolated p-well
 and n-well junctions written as the kit's parasitic diodes (pw2dn, ps2dn) in the three
@@ -181,3 +195,16 @@ corner and ngspice fell back to a transient operating point). Fix: the runner vo
 on a failed true gmin stepping, a failed source stepping and the transient operating point,
 as before, but not on a failed dynamic gmin stepping that ngspice follows with a converged
 true gmin stepping.
+
+**The shortest benches at sf and fs, once, outside CI.** Run: `signoff sim build/sffs.toml
+op startup cmfb dc --corner sf,fs --samples 0` (a scratch configuration that includes
+signoff/clepipe.toml and adds sf: -40 C, 1.7 V, R and C high, and fs: 105 C, 1.95 V, R and C
+low; the op and dc rows run at their nine temperature and supply points). sf: every op
+margin met (smallest Ms2 59.7 mV), dc gain -0.58..-0.86 dB, settling 10.1 us, power-down
+0.14 nA from every pin, cmfb2 69.1, vb 66.3, vbp1 73.1, vbp2 89.6 deg, cmfb1 no margin (the
+open cmfb1 finding). fs: op margins met (Mp2 85 mV, Mp1 140 mV at 105 C, 1.7 V), dc gain
+-1.527 dB at 105 C, 1.7 V (Mp1's share 8.3 %: 27 mV over the limit; -0.90 dB at 1.8 V),
+settling 9.3 us, power-down 818.5 nA from every pin (517 nA supply, 302 nA load return;
+the review's run read 646 nA from the supply alone), cmfb1 71.6, cmfb2 69.8, vb 67.3, vbp1
+61.1, vbp2 88.7 deg. fs is not a corner of the specification's table; the gain at fs,
+105 C, 1.7 V is recorded here as a finding for the next round (Mp1's headroom).
