@@ -157,7 +157,10 @@ def test_sample_figures_repeat_in_each_log(two_runs, bench):
     samples = sorted(name for name in runs_a if "sample" in name)
     assert len(samples) == SAMPLES and set(runs_a) == set(runs_b), texts
     log = FIGURE_LOG[bench]
-    nominal = dict(figures(runs_a["tt"] / log))
+    # the nominal run: "tt", or, where the bench's rows sweep temperature and supply
+    # (`at`), its run at the corner's own 27 C and 1.8 V
+    nominal_run = runs_a.get("tt") or runs_a["tt_temp_27_vdd_1.8"]
+    nominal = dict(figures(nominal_run / log))
     for name in samples:
         fa, fb = figures(runs_a[name] / log), figures(runs_b[name] / log)
         assert len(fa) >= 10, f"{bench} {name}: too few figures in {runs_a[name] / log}"
