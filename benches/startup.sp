@@ -28,6 +28,10 @@ xrln outn ret 0 sky130_fd_pr__res_high_po w=1 l=60.4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* gear integration; the step is held at 5 ns because the supply current, summed over the
+* large gate and MIM capacitances on vdd, shows gear's step-to-step alternation at the
+* step rate (11 uA peak to peak at 20 ns, 2.7 uA at 5 ns, at ss_cold after the en step,
+* with node voltages still to a few uV: numerical, it scales with the step)
 option method=gear
 * the filter's bias currents: every sink, source and fold of both cells, and the supply
 save i(vdd) i(vcm) i(vret) v(outp) v(outn)
@@ -35,7 +39,7 @@ save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
-tran 20n 60u
+tran 5n 60u 0 5n
 wrdata startup_ramp.data i(vdd)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -49,7 +53,7 @@ save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
-tran 20n 60u
+tran 5n 60u 0 5n
 * en low, supply up: the current of every pin, and where the outputs sit
 meas tran iq_vdd avg i(vdd) from=3u to=4.9u
 meas tran iq_vcm avg i(vcm) from=3u to=4.9u

@@ -5,7 +5,7 @@
 *   inp (X+) --Ms1p-- vss             sink, sets the stack current Is1 = 250 uA
 *   X+ --Ma1p(g = m-)-- m+ --Mb1p(g = vb)-- o1p      cross-connected pair + cascode
 *   vdd --Mp1p(g = vg1)-- o1p --Mf1p(g = vbp1)-- outp   top source Is1 + If1, fold If1
-*   C1 bank floating X+ to X-, C2 bank floating m+ to m- (code 0..31, C = (28 + code) Cu)
+*   C1 bank floating X+ to X-, C2 bank floating m+ to m- (code 0..31, C = (26 + code) Cu)
 *
 * Per leg with C1' = 2 C1, C2' = 2 C2 and Gs = 1/2 kohm + gds(Ms1):
 *   w0 = sqrt(ga*gmb)/sqrt(C1'C2'),  1/Q = ((ga + Gs)/G) sqrt(C2'/C1') + (D/G) sqrt(C1'/C2')
@@ -53,14 +53,16 @@ xmf1n outn vbp1 o1n o1n sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23 as=23 pd
 xmc1n vdd vb o1n o1n sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
 
 *** C1 bank, floating X+ to X-: unit Cu1 = 28.64 um square MIM = 1.658 pF
-* C(code) = (28 + code) Cu1: 46.4 pF at code 0 (0.70 C_nom), 66.3 pF at code 12 (C_nom),
-* 97.8 pF at 31 (1.475 C_nom), the range R2 asks for. Sizes set on the blocks bench
-* (f0 2.79 MHz, Q 0.542 at code 12, tt). Switches at X (CM ~0.18 V, body vss),
+* C(code) = (26 + code) Cu1: 43.1 pF at code 0, 94.5 pF at 31, 2.19x. The fixed part was
+* 28 units (the range R2 asks for at the nominal corners); 26 gives the slow corner's -3
+* sigma part its range at code 0 (design review R10: 2.873 MHz with 28, against 2.884), with
+* the fast corner's +3 sigma part still inside at code 31. Unit sizes set on the blocks
+* bench (f0 2.79 MHz, Q 0.542 at code 12, tt, first cut). Switches at X (CM ~0.18 V, body vss),
 * ends alternating between the legs; Ron ~60 ohm x 29 pF (bit 4) < 1/(2 pi 50 MHz).
 * the fixed part in two halves of opposite orientation, so its bottom plates load X+ and
 * X- alike (a one-sided metal-3 plate turns common mode into differential)
-xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=14
-xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=14
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=13
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch, so the
 * bottom plates load both legs alike at every code; bit 0 is one unit
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
@@ -86,29 +88,31 @@ xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * square MIM plates in parallel (a plate may be 30 um a side at most); all plates of both
 * banks are squares of 26.5..28.6 um, so the edge term moves C1 and C2 alike and Q tracks.
 * Switches at m (CM ~0.84 V) in Mb's isolated p-well, body at that side's m: a grounded
-* body would leave them almost no overdrive at ss cold. Ron ~40 ohm x 68 pF (bit 4).
+* body would leave them almost no overdrive at ss cold. At ss, -40 C, 1.7 V the gate has
+* only ~0.17 V over threshold: the first widths (half these) let Q1 and Q2 fall 1.5 and
+* 5.8 % there (design review R8), so each half bit's switch is 1 um per 0.4 pF.
 * the fixed part in two halves of opposite orientation (bottom plates on m+ and m- alike)
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=42
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=42
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=39
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=39
 * bits 1..4 in two halves of opposite orientation, each with its own switch
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
-xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
-xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
-xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=6
-xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=6
-xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=12
-xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=12
-xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=24
-xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=24
-xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 *** cmfb1: OUT1 common mode held at vref1 by the top sources Mp1
 * Sense: 250 kohm res_high_po per side (> 100/gm of the fold, R4: -0.09 dB), bypassed by
@@ -146,8 +150,8 @@ cw_o1p o1p vss 20f
 cw_o1n o1n vss 20f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cb_c1fa inn vss 210f
-cb_c1fb inp vss 210f
+cb_c1fa inn vss 195f
+cb_c1fb inp vss 195f
 cb_n1a0 n1a0 vss 15f
 cb_n1a1a n1a1a vss 15f
 cb_n1a1b n1a1b vss 15f
@@ -157,8 +161,8 @@ cb_n1a3a n1a3a vss 60f
 cb_n1a3b n1a3b vss 60f
 cb_n1a4a n1a4a vss 120f
 cb_n1a4b n1a4b vss 120f
-cb_c2fa mn vss 546f
-cb_c2fb mp vss 546f
+cb_c2fa mn vss 507f
+cb_c2fb mp vss 507f
 cb_n2b0 n2b0 vss 39f
 cb_n2b1a n2b1a vss 39f
 cb_n2b1b n2b1b vss 39f

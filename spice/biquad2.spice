@@ -45,11 +45,12 @@ xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.
 xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 xiof2n outn vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 
-*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.73 um square MIM = 0.385 pF, (28 + code) Cu1
+*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.73 um square MIM = 0.385 pF, (26 + code) Cu1
+* (fixed part 26 units, as cell 1's banks)
 * Switches at X (body vss), ends alternating; Ron x C stays < 1/(2 pi 50 MHz).
 * fixed parts in two halves of opposite orientation: bottom plates on both legs alike
-xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=14
-xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=14
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=13
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch, so the
 * bottom plates load both legs alike at every code; bit 0 is one unit
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
@@ -73,28 +74,29 @@ xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 *** C2 bank, floating m+ to m-: unit Cu2 = 9.54 um square MIM = 0.188 pF (Cu1/Cu2 = 2.05,
 * set on the blocks bench: Q2 1.316 tt, 1.282 ss_cold, 1.323 ff_hot at code 12)
-* Switches in Mb2's isolated p-wells, body at that side's m.
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=14
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=14
+* Switches in Mb2's isolated p-wells, body at that side's m; twice the first widths, for
+* the ~0.17 V of overdrive at ss, -40 C, 1.7 V (design review R8).
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=13
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
-xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
-xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
-xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
-xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
-xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
-xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** cmfb2: output common mode held at vcm by the output sinks Io
 * Sense: 1.2 Mohm res_high_po per side (60 x the 20 kohm load, R4: -0.07 dB), bypassed by
@@ -138,8 +140,8 @@ cw_o2p o2p vss 10f
 cw_o2n o2n vss 10f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cb_c1fa inn vss 65f
-cb_c1fb inp vss 65f
+cb_c1fa inn vss 60f
+cb_c1fb inp vss 60f
 cb_n1a0 n1a0 vss 4.6f
 cb_n1a1a n1a1a vss 4.6f
 cb_n1a1b n1a1b vss 4.6f
@@ -149,8 +151,8 @@ cb_n1a3a n1a3a vss 18.4f
 cb_n1a3b n1a3b vss 18.4f
 cb_n1a4a n1a4a vss 36.8f
 cb_n1a4b n1a4b vss 36.8f
-cb_c2fa mn vss 38f
-cb_c2fb mp vss 38f
+cb_c2fa mn vss 35f
+cb_c2fb mp vss 35f
 cb_n2b0 n2b0 vss 2.7f
 cb_n2b1a n2b1a vss 2.7f
 cb_n2b1b n2b1b vss 2.7f
