@@ -72,31 +72,32 @@ xs1b4a n1a4a ga4 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
 xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-*** C2 bank, floating m+ to m-: unit Cu2 = 9.54 um square MIM = 0.188 pF (Cu1/Cu2 = 2.05,
+*** C2 bank, floating m+ to m-: unit Cu2 = 9.57 um square MIM = 0.189 pF (Cu1/Cu2 = 2.04,
 * set on the blocks bench: Q2 1.316 tt, 1.282 ss_cold, 1.323 ff_hot at code 12)
-* Switches in Mb2's isolated p-wells, body at that side's m; twice the first widths, for
-* the ~0.17 V of overdrive at ss, -40 C, 1.7 V (design review R8).
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=13
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=13
+* Switches in Mb2's isolated p-wells, body at that side's m; four times the first widths,
+* for the ~0.17 V of overdrive at ss, -40 C, 1.7 V (design review R8); the unit 9.57 um
+* (was 9.54) centres Q2 over the corners and points (1.280..1.326 with 9.54).
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=13
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch
-xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=1
-xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
-xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=2
-xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
-xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=4
-xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
-xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.54 l=9.54 m=8
-xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=1
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=1
+xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=1
+xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=2
+xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=2
+xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=4
+xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=4
+xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=8
+xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=8
+xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 *** cmfb2: output common mode held at vcm by the output sinks Io
 * Sense: 1.2 Mohm res_high_po per side (60 x the 20 kohm load, R4: -0.07 dB), bypassed by

@@ -208,3 +208,28 @@ settling 9.3 us, power-down 818.5 nA from every pin (517 nA supply, 302 nA load 
 the review's run read 646 nA from the supply alone), cmfb1 71.6, cmfb2 69.8, vb 67.3, vbp1
 61.1, vbp2 88.7 deg. fs is not a corner of the specification's table; the gain at fs,
 105 C, 1.7 V is recorded here as a finding for the next round (Mp1's headroom).
+
+**Q2 fell 5.8 % at ss, -40 C, 1.7 V (design review R8's second case).** Symptom: the blocks
+rows at every temperature and supply point: Q2 2.2..5.8 % low at 1.7 V on ss_cold and
+ss_fastrc, Q1 1.5 % low at ss_fastrc, -40 C, 1.7 V; every operating-point margin met there.
+Cause: the C2 switches sit at m (~0.84 V) with their gates at vdd: at ss, -40 C, 1.7 V
+they have about 0.17 V over threshold, and their on-resistance against the bank's halves
+lowers Q. Fix: every C2 switch (both cells) twice as wide: Q2 1.74 % low at worst
+(ss_fastrc, -40 C, 1.7 V), Q1 0.36 % (`signoff sim ... blocks --corner
+ss_fastrc,ss_cold,tt --at temp=-40,27 --at vdd=1.7`).
+
+**The slow corner's -3 sigma part fell short of range at code 0.** Symptom: row
+trim_range_code0_3sigma, fc(code 0) at ss_cold, mean - 3 sigma over 30 samples 2.873 MHz
+against 2.884 MHz. Fix: the fixed part of every bank 26 units instead of 28 (the C2/C1
+ratios, so Q, unchanged): fc(code 0) at ss_cold 3.348 MHz nominal, ff_hot trims at code 24
+with fc(code 31) 2.457 MHz, tt at code 13 (`signoff sim ... trim --corner
+tt,ss_cold,ff_hot --samples 0`).
+
+**The bias "still moving" at ss_cold.** Symptom: the startup post-processing found the
+supply current alternating by 11 uA (2 %) from one 20 ns sample to the next for the whole
+en-step run at ss_cold (a one-point spike at ss_fastrc the run before). Cause: numerical:
+the node voltages alternate by a few uV only, the alternation halves with the step (2.7 uA
+peak to peak at 5 ns) and sits at the step rate, i.e. gear's step-to-step ripple
+multiplied by the large gate and MIM capacitances on vdd. Fix: the startup bench's
+transients at a 5 ns step: every corner settles (11.2 us worst after the ramp, 14.0 us
+after the en step, ff_slowrc).
