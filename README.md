@@ -29,15 +29,15 @@ and over 30 mismatch samples at tt where the row has them.
 | row | limit | tt | worst (where) |
 |---|---|---|---|
 | power | <= 3.6 mW | 1.32 mW | tt only |
-| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point (ff_hot, 105 C, 1.7 V) |
-| cut-off after trim | <= 3 % | 1.27 % | 1.27 % (tt); mismatch: 29 of 30 samples met, one had no operating point (pending) |
-| cut-off drift, 9 points | <= 10 % | 3.78 % | 4.67 % (ss_fastrc) |
-| attenuation at 10 MHz | >= 38 dB | 45.5 dB | 43.4 dB (ss_fastrc) |
+| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point (ff_hot, 105 C, 1.7 V); mismatch -0.61 dB |
+| cut-off after trim | <= 3 % | 1.36 % | 1.36 % (tt); mismatch 1.39 % |
+| cut-off drift, 9 points | <= 10 % | 3.60 % | 3.60 % (tt) |
+| attenuation at 10 MHz | >= 38 dB | 45.7 dB | 44.2 dB (ss_fastrc) |
 | input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.7 nA | 22.8 nA (ff_hot) |
-| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.6 mA | 4.1 mA (ss_cold) |
-| bias settling after a supply ramp | <= 20 us | met | no figure at ss_cold (pending) |
-| cmfb1 phase margin | >= 55 deg | no margin | 66.9 deg (ff_slowrc); no margin at tt, ss_cold, ss_fastrc (pending) |
-| cmfb2 phase margin | >= 55 deg | 69.8 deg | 68.1 deg (ff_slowrc) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.7 mA | 4.1 mA (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | 7.3 us | 11.2 us (ss_cold) |
+| cmfb1 phase margin | >= 55 deg | no margin | no margin at tt, ss_cold, ss_fastrc (pending) |
+| cmfb2 phase margin | >= 55 deg | 74.0 deg | 72.3 deg (ff_hot) |
 | model cut-off | <= 3 % | not built | pending |
 | extracted core DC gain | -1.5 .. 0 dB | not drawn | pending |
 

@@ -214,9 +214,10 @@ rows at every temperature and supply point: Q2 2.2..5.8 % low at 1.7 V on ss_col
 ss_fastrc, Q1 1.5 % low at ss_fastrc, -40 C, 1.7 V; every operating-point margin met there.
 Cause: the C2 switches sit at m (~0.84 V) with their gates at vdd: at ss, -40 C, 1.7 V
 they have about 0.17 V over threshold, and their on-resistance against the bank's halves
-lowers Q. Fix: every C2 switch (both cells) twice as wide: Q2 1.74 % low at worst
-(ss_fastrc, -40 C, 1.7 V), Q1 0.36 % (`signoff sim ... blocks --corner
-ss_fastrc,ss_cold,tt --at temp=-40,27 --at vdd=1.7`).
+lowers Q. Fix: every C2 switch of cell 1 twice as wide, of cell 2 four times (cell 2 is not drawn),
+and cell 2's C2 unit 9.57 um (was 9.54) to centre Q2: Q2 1.2963..1.3252 over the 45 points
+(-0.82..+1.39 %), Q1 within 0.83 % (`signoff sim ... blocks --corner
+ss_fastrc,ff_slowrc,tt,ss_cold,ff_hot --samples 0`; the whole run's rows agree).
 
 **The slow corner's -3 sigma part fell short of range at code 0.** Symptom: row
 trim_range_code0_3sigma, fc(code 0) at ss_cold, mean - 3 sigma over 30 samples 2.873 MHz
