@@ -83,6 +83,7 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
   ngspice session runner and bench helpers, the loop breaks for Middlebrook's method
   (loops.py); tests/ has their tests and design review R7's planted cases
   (tests/test_r7_faults.py, with its deliberate test bug in tests/faults/), which run
-  `signoff sim` on copies of the project.
+  `signoff sim` on copies of the project; tests/faults/ also holds the circuit fault that
+  signoff plants for its faults check (signoff/clepipe.toml, [[fault]]).
 - doc/review.md: the design review's findings and the runs that cover them;
   doc/design-notes.md: each design failure met, its cause and fix.
