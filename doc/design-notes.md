@@ -234,3 +234,36 @@ peak to peak at 5 ns) and sits at the step rate, i.e. gear's step-to-step ripple
 multiplied by the large gate and MIM capacitances on vdd. Fix: the startup bench's
 transients at a 5 ns step: every corner settles (11.2 us worst after the ramp, 14.0 us
 after the en step, ff_slowrc).
+
+**cmfb1's second loop: the cells' sink line moved vb and vref1.** Symptom: with cmfb1
+broken at cm1 (gate of xe1a), T had a right-half-plane pole pair near 30..80 kHz at tt,
+ss_cold and ss_fastrc (no margin; the previous note). Runs: scratch copies of the cmfb
+bench's broken netlist (build/, not kept), each holding one gate connection at its DC value
+through an ideal buffer and a very slow low-pass, and a second break at xe1b's gate (vref1, cmfb1's
+reference input) with cm1 held. Holding vref1 at xe1b alone removes the pair (75.7 deg at
+ss_cold), as does holding vb at the vref1 generator (XNb2, XRd1), biquad2's sinks' vns or
+the replica sink XNsr's vns; holding vref1's follower sink XNs2, the tails, vbp1, vbp2 or
+vpp2 does not. The loop opened at xe1b has |T2| = 1.52 at -180 deg near 50 kHz at ss_cold
+(1.01 at tt, 0.72 at ff_hot: hence clean figures only at the ff corners). Cause: with cm1
+held, OUT1 and X2 are high-impedance common-mode nodes (X2 moves 1150 V per V of vref1).
+X2 couples into vns through Ms2's gate-drain capacitance (vns/X2 ~ 2 pF x 7 kohm); vns sets
+the vb replica's current (XNsr), so A2 moves vb by 2.1 V/V of vns and vref1 = (vb + mc)/2
+by 1.5 V/V; vref1 drives xe1b, vg1, Mp1 and OUT1, and OUT1 drives X2 through the fold: a
+positive loop. The earlier fixes (vref1 or vns capacitors, pair size) only moved its peak.
+Fix (spice/bias.spice): the bias's own replicas (XNsr for vb, XNs2 for vref1) read vnb, a
+second copy of the vns reference (four vpp2 units, cascode, XNc2, four sink units; I_B more,
++8.9 uA at tt) that no cell loads, so the cells' X nodes no longer reach vb or vref1
+(|T2| 0.09 at ss_cold). Three follow-ups, each found on the cmfb bench: with XNsr on the
+quiet line the vb loop crossed higher (54 deg at ss_fastrc), so A2's Miller cap went from
+1.8 to 2.9 pF (66..76 deg); OUT1 still couples into vb through Mb1 and Mc near cmfb1's
+crossover (60 deg with the split alone), so 1.8 pF on vref1 (a 0.4 MHz pole with the
+200 kohm divider) keeps it from xe1b; and cmfb2's T had a bump near 15 MHz through vbp1
+(|T| 0.85 at ff_slowrc in the unchanged circuit, 1.06 after the Miller change: three
+crossings), so 1 pF from vbp1 to vdd damps it (0.38 at ff_slowrc, scratch run). Result (`signoff sim ... cmfb
+--corner tt,ss_cold,ss_fastrc,ff_hot,ff_slowrc`): cmfb1 76.2, 76.7, 78.2, 78.2, 74.8 deg in
+that order; cmfb2 68.1..71.7, vb 66.2..75.6, vbp1 66.5..74.7, vbp2 88.9..89.4 deg. blocks and op at tt
+and ss_cold unchanged to 0.1 % (f0 2.710/2.715 MHz, Q1 0.5413, Q2 1.3087 at tt); the
+startup bench now gives figures at all five corners (settling 10.7 us worst, ss_cold),
+where the unchanged circuit gave none at ss_cold (why it did not settle there before was
+not looked into).
+
