@@ -263,7 +263,7 @@ crossings), so 1 pF from vbp1 to vdd damps it (0.38 at ff_slowrc, scratch run). 
 --corner tt,ss_cold,ss_fastrc,ff_hot,ff_slowrc`): cmfb1 76.2, 76.7, 78.2, 78.2, 74.8 deg in
 that order; cmfb2 68.1..71.7, vb 66.2..75.6, vbp1 66.5..74.7, vbp2 88.9..89.4 deg. blocks and op at tt
 and ss_cold unchanged to 0.1 % (f0 2.710/2.715 MHz, Q1 0.5413, Q2 1.3087 at tt); the
-startup bench now gives figures at all five corners (settling 10.7 us worst, ss_cold),
-where the unchanged circuit gave none at ss_cold (why it did not settle there before was
-not looked into).
+startup bench (at its old 20 ns step on that branch) gave figures at all five corners
+(settling 10.7 us worst, ss_cold); the 5 ns step of the note on the bias "still moving"
+stays.
 
