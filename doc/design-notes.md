@@ -197,17 +197,19 @@ as before, but not on a failed dynamic gmin stepping that ngspice follows with a
 true gmin stepping.
 
 **The shortest benches at sf and fs, once, outside CI.** Run: `signoff sim build/sffs.toml
-op startup cmfb dc --corner sf,fs --samples 0` (a scratch configuration that includes
-signoff/clepipe.toml and adds sf: -40 C, 1.7 V, R and C high, and fs: 105 C, 1.95 V, R and C
-low; the op and dc rows run at their nine temperature and supply points). sf: every op
-margin met (smallest Ms2 59.7 mV), dc gain -0.58..-0.86 dB, settling 10.1 us, power-down
-0.14 nA from every pin, cmfb2 69.1, vb 66.3, vbp1 73.1, vbp2 89.6 deg, cmfb1 no margin (the
-open cmfb1 finding). fs: op margins met (Mp2 85 mV, Mp1 140 mV at 105 C, 1.7 V), dc gain
--1.527 dB at 105 C, 1.7 V (Mp1's share 8.3 %: 27 mV over the limit; -0.90 dB at 1.8 V),
-settling 9.3 us, power-down 818.5 nA from every pin (517 nA supply, 302 nA load return;
-the review's run read 646 nA from the supply alone), cmfb1 71.6, cmfb2 69.8, vb 67.3, vbp1
-61.1, vbp2 88.7 deg. fs is not a corner of the specification's table; the gain at fs,
-105 C, 1.7 V is recorded here as a finding for the next round (Mp1's headroom).
+op startup cmfb dc blocks --corner sf,fs --samples 0` on the final schematic of this issue
+(build/sffs.toml, a scratch configuration not committed, includes signoff/clepipe.toml and
+adds sf: -40 C, 1.7 V, R and C high, and fs: 105 C, 1.95 V, R and C low; op, dc and blocks
+run at their nine temperature and supply points). sf: every op margin met (smallest Ms1
+61.0 mV), settling 9.5 us, power-down 0.14 nA from every pin, cmfb1 76.1, cmfb2 73.4, vb
+70.7, vbp1 76.5, vbp2 89.6 deg, Q1 and Q2 within 1.07 %. fs: op margins met (Mp2 85 mV,
+Mp1 140 mV at 105 C, 1.7 V), settling 10.1 us, power-down 848.8 nA from every pin (547 nA
+supply, 302 nA load return; the review's run read 646 nA from the supply alone), cmfb1
+80.0, cmfb2 73.8, vb 70.4, vbp1 63.9, vbp2 88.8 deg, Q1 within 0.79 %; dc gain -1.527 dB
+at 105 C, 1.7 V (27 mdB over the -1.5 dB limit; Mp1's share 8.3 % in the first of these
+runs), -0.90 dB at 1.8 V. fs is not a corner of the specification's table; the gain there
+at 105 C, 1.7 V is a finding for the next round (Mp1's headroom against OUT1), not changed
+here because biquad1 was being drawn.
 
 **Q2 fell 5.8 % at ss, -40 C, 1.7 V (design review R8's second case).** Symptom: the blocks
 rows at every temperature and supply point: Q2 2.2..5.8 % low at 1.7 V on ss_cold and
