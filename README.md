@@ -11,17 +11,18 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 ```
           2k || i     biquad1 (Q 0.541, gm 4.0 mS)            biquad2 (Q 1.307, gm / 10)
  inp  o--+------> X1+ ==[Ma/Mb pair]==> OUT1+ -fold1-> X2+ ==[pair]==> OUT2+ -fold2-> outp -> 20k to 0.9 V
-         |  C1 bank X1+..X1-, C2 bank m1+..m1-, cmfb1 (OUT1 CM = vref1)  C1/C2 banks, cmfb2 (outp/outn CM = vcm)
+         |  C1 bank X1+..X1-, C2 bank m1+..m1-, cmfb1 (OUT1 CM = vref1)  C1/C2 banks, Io + Iof sinks, cmfb2 (outp/outn CM = vcm)
  inn  o--+------> X1- ==[Ma/Mb pair]==> OUT1- -fold1-> X2- ==[pair]==> OUT2- -fold2-> outn -> 20k to 0.9 V
- en, trim[4:0] -> ctrl (sky130_fd_sc_hd) -> bias enable, bank switch gates
- bias: cascoded beta multiplier + start-up -> vns (sinks), vb (cascodes, replica-held), vref1, vbp1, vbp2, vpp2
+ en, trim[4:0] -> ctrl (sky130_fd_sc_hd) -> bias enable, bank switch gates (en low: every gate line at its off level)
+ bias: cascoded beta multiplier + start-up -> vns (sinks), vnb (the bias's own replicas), vb (cascodes,
+       replica-held), vref1, vbp1, vbp2, vpp2
 ```
 
 ## Results
 
 Schematic (transistor-level, with estimated wiring, bottom-plate and well loads) results of
 `signoff run signoff/clepipe.toml` at the end of the second issue (SIGNOFF OPEN: model_fc, the
-model's row, is the one row not met, on signoff/pending). Worst over the five corners tt (27 C,
+model's row, is the one row not met, on signoff/pending; the drawn core is not there yet). Worst over the five corners tt (27 C,
 1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
 ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
 and over 30 mismatch samples at tt where the row has them.
