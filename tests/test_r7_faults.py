@@ -26,8 +26,8 @@ FAULT = ROOT / "tests" / "faults" / "op_no_convergence.patch"
 # signoff sim takes --samples 0 or 2 or more: two samples, each compared between the runs.
 SAMPLES = 2
 # Where each bench prints its figures in its run folder: a command bench's output is
-# command.log, a deck's ngspice output is run.log.
-FIGURE_LOG = {"trim": "command.log", "op": "run.log"}
+# command.log (op too: it runs its deck through benches/deckrun.py).
+FIGURE_LOG = {"trim": "command.log", "op": "command.log"}
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # ngspice's own prints in the trim session log, e.g. "v(inp) = 1.6440775293e-01"
 _PRINT = re.compile(r"^(\S+) = (\S+)\s*$")

@@ -1,0 +1,97 @@
+"""Device probes that survive extraction.
+
+The decks read a few of biquad1's devices by their schematic names (for example
+@m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]). An extracted biquad1 has the same nets
+but renumbered, and possibly split, devices. rewrite() maps each such probe onto the
+extracted devices that stand in the schematic device's place: same model, same gate and
+body nets, the same two channel nets (either way round). A current is the sum over the
+parallel devices, signed by their orientation; any other parameter is read from the first
+of them. On the schematic netlist the deck is left as it is. A probe that matches no
+device, or a schematic device that cannot be read, raises ProbeError.
+"""
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+PROBE = re.compile(r"@m\.xdut\.(xq1)\.(\w+)\.m(sky130_fd_pr__\w+)\[(\w+)\]")
+
+
+class ProbeError(Exception):
+    """A probe cannot be placed on the netlist."""
+
+
+def _lines(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def mos_devices(text, subckt):
+    """{instance: (d, g, s, b, model)} of the MOS devices of one subckt (lower case)."""
+    devices, inside = {}, False
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == subckt
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] not in "xm":
+            continue
+        nodes = [w.lower() for w in words[1:] if "=" not in w]
+        model = next((n for n in nodes if _MOS.match(n)), None)
+        if model is None:
+            continue
+        pins = nodes[:nodes.index(model)]
+        if len(pins) != 4:
+            raise ProbeError(f"{words[0]}: expected 4 pins before {model}, got {pins}")
+        devices[head] = (*pins, model)
+    if not devices:
+        raise ProbeError(f"no MOS device in subckt {subckt}")
+    return devices
+
+
+def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="biquad1"):
+    """The deck with each biquad1 device probe placed on this netlist's devices."""
+    used = {m.group(2).lower() for m in PROBE.finditer(deck)}
+    if not used:
+        return deck
+    have = mos_devices(netlist, subckt)
+    if used <= set(have):
+        return deck                       # the schematic itself: names as in the deck
+    want = mos_devices(Path(schematic).read_text(), subckt)
+
+    def stand_ins(name):
+        if name not in want:
+            raise ProbeError(f"{name} is not a device of the schematic {subckt}")
+        d, g, s, b, model = want[name]
+        found = []
+        for inst, (d2, g2, s2, b2, m2) in sorted(have.items()):
+            if m2 == model and g2 == g and b2 == b and {d2, s2} == {d, s}:
+                found.append((inst, 1 if d2 == d else -1))
+        if not found:
+            raise ProbeError(f"no extracted device stands in for {name} ({d} {g} {s} {b} {model})")
+        return model, found
+
+    def place(match):
+        cell, name, model, param = match.groups()
+        model_x, found = stand_ins(name.lower())
+        if model_x != model.lower():
+            raise ProbeError(f"{name}: the deck reads it as {model}, the schematic has {model_x}")
+        probes = [(f"@m.xdut.{cell}.{inst}.m{model_x}[{param}]", sign) for inst, sign in found]
+        if param == "id":
+            return "(" + " + ".join(f"{sign} * {p}" for p, sign in probes) + ")"
+        return probes[0][0]
+
+    return PROBE.sub(place, deck)

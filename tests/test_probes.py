@@ -1,0 +1,63 @@
+"""clepipe.probes: schematic probes placed on an extracted-like netlist (renumbered and
+split devices, channel ends swapped), and the failures it must raise."""
+import pytest
+
+from clepipe.probes import ProbeError, mos_devices, rewrite
+
+SCHEMATIC = """
+.subckt biquad1 vdd vss inp inn outp vns
+xms1p inp vns vss vss sky130_fd_pr__nfet_01v8 w=1000 l=4 nf=100
+xmp1p o1p vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4
+.ends biquad1
+"""
+# Ms1p split in two and one half drawn with drain and source swapped; Mp1p renumbered;
+# a shorted dummy that must not be taken
+EXTRACTED = """
+.subckt biquad1 vdd vss inp inn outp vns
+X0 inp vns vss vss sky130_fd_pr__nfet_01v8 ad=1 w=500 l=4
+X1 vss vns inp vss sky130_fd_pr__nfet_01v8 w=500
++ l=4
+X2 o1p vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4
+.ends
+"""
+DECK = ("let a = @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]\n"
+        "let b = @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[vdsat]\n"
+        "let c = @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id]\n")
+
+
+@pytest.fixture
+def schematic(tmp_path):
+    path = tmp_path / "biquad1.spice"
+    path.write_text(SCHEMATIC)
+    return path
+
+
+def test_schematic_netlist_leaves_the_deck_alone(schematic):
+    assert rewrite(DECK, SCHEMATIC, schematic) == DECK
+
+
+def test_currents_sum_the_parallel_devices_with_their_orientation(schematic):
+    out = rewrite(DECK, EXTRACTED, schematic)
+    assert ("let a = (1 * @m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[id] + "
+            "-1 * @m.xdut.xq1.x1.msky130_fd_pr__nfet_01v8[id])") in out
+    assert "let b = @m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[vdsat]" in out
+    assert "let c = (1 * @m.xdut.xq1.x2.msky130_fd_pr__pfet_01v8_lvt[id])" in out
+    assert "x3" not in out
+
+
+def test_a_device_with_no_stand_in_raises(schematic):
+    broken = EXTRACTED.replace("X2 o1p vg1 vdd vdd", "X2 o1p vg1 vdd o1p")
+    with pytest.raises(ProbeError, match="xmp1p"):
+        rewrite(DECK, broken, schematic)
+
+
+def test_a_probe_of_no_schematic_device_raises(schematic):
+    with pytest.raises(ProbeError, match="xnope"):
+        rewrite("let z = @m.xdut.xq1.xnope.msky130_fd_pr__nfet_01v8[id]", EXTRACTED, schematic)
+
+
+def test_continuation_lines_and_pins():
+    devs = mos_devices(EXTRACTED, "biquad1")
+    assert devs["x1"] == ("vss", "vns", "inp", "vss", "sky130_fd_pr__nfet_01v8")
+    assert len(devs) == 4
