@@ -135,57 +135,5 @@ xe1d vg1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=
 * power-down: with en low (ben low) vg1 is held at vdd and Mp1 is off (design review R9)
 xe1off vg1 ben vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-*** estimated loads (floorplan estimate, not drawn devices: design review R12); this group
-* goes once biquad1 is drawn, its extraction then gives the real loads.
-* Wiring on metal 2/3 at ~0.1 fF/um: X and m ~500 um each side through the banks, OUT1
-* ~200 um, the outputs ~300 um to cell 2. MIM bottom plates (metal 3 over substrate,
-* 12.4 aF/um2 + 41 aF/um): a C1 unit (28.64 um) ~15 fF, a C2 unit (three 26.48 um
-* plates) ~39 fF; the fixed parts' halves have their bottom plates on either side, the
-* bits on their switch nodes.
-cw_xp inp vss 50f
-cw_xn inn vss 50f
-cw_mp mp vss 50f
-cw_mn mn vss 50f
-cw_o1p o1p vss 20f
-cw_o1n o1n vss 20f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-cb_c1fa inn vss 195f
-cb_c1fb inp vss 195f
-cb_n1a0 n1a0 vss 15f
-cb_n1a1a n1a1a vss 15f
-cb_n1a1b n1a1b vss 15f
-cb_n1a2a n1a2a vss 30f
-cb_n1a2b n1a2b vss 30f
-cb_n1a3a n1a3a vss 60f
-cb_n1a3b n1a3b vss 60f
-cb_n1a4a n1a4a vss 120f
-cb_n1a4b n1a4b vss 120f
-cb_c2fa mn vss 507f
-cb_c2fb mp vss 507f
-cb_n2b0 n2b0 vss 39f
-cb_n2b1a n2b1a vss 39f
-cb_n2b1b n2b1b vss 39f
-cb_n2b2a n2b2a vss 78f
-cb_n2b2b n2b2b vss 78f
-cb_n2b3a n2b3a vss 156f
-cb_n2b3b n2b3b vss 156f
-cb_n2b4a n2b4a vss 312f
-cb_n2b4b n2b4b vss 312f
-* well junctions: Ma's isolated p-well (body at X, 1000 um2, 150 um), Mb's with the C2
-* switches (body at m, 1300 um2, 180 um) and the clamp's (body at OUT1, 300 um2) to the
-* deep n-well at vdd; the folds' n-wells (body at OUT1, 400 um2) to the substrate.
-* The kit's parasitic diode models here (pw2dn, ps2dn) made the macro's operating point
-* fail to converge (design notes), so each junction stands as its capacitance at its
-* operating reverse bias, from the kit's pw2dn and ps2dn parameters (cj, mj, pb); their
-* forward conduction is not modelled: during the 1 mA kick m rises 0.48 V above vdd,
-* where a 1300 um2 pw2dn junction carries under 1 uA.
-cj_xp inp vss 250f
-cj_xn inn vss 250f
-cj_mp mp vss 350f
-cj_mn mn vss 350f
-cj_cp o1p vss 90f
-cj_cn o1n vss 90f
-cj_fp o1p vss 21f
-cj_fn o1n vss 21f
+* wire, bottom-plate and well-junction loads: the drawn layout's extraction now gives these
 .ends biquad1
