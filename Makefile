@@ -1,6 +1,8 @@
 # clepipe: make sim (the main job: every bench at the typical corner in one signoff sim
 # call, then signoff's own table of that run), make test (the Python tests, then the whole
 # sign-off), make signoff, make sim-BENCH (one bench at the typical corner).
+# make layout draws the core (biquad1) with Magic from the kit's device generators into
+# build/layout/biquad1.gds; make drawn runs signoff's drc, lvs and pex on it.
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
 BENCHES := dc op power startup kick cmfb blocks trim noise iip3
@@ -9,7 +11,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim:
@@ -20,6 +22,18 @@ sim:
 
 $(BENCHES:%=sim-%): sim-%:
 	signoff sim $(CONFIG) $* --corner tt --samples 0 -j $(JOBS) --out build/sim-$*
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/biquad1.gds
+
+build/layout/biquad1.gds: layout/biquad1.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad1.tcl > build/layout.log 2>&1 < /dev/null
+	@grep -E "bbox|Error" build/layout.log; test -s $@
+
+drawn: layout
+	signoff run signoff/core.toml --only drc,lvs,pex
 
 pytest:
 	$(PYTHON) -m pytest -q tests
