@@ -22,8 +22,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc sq {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc v1 {x y} { sq via1 $x $y 0.13 }
-proc v2 {x y} { sq via2 $x $y 0.14 }
+# vias with the one-direction overlaps of the metal below and above
+proc v1 {x y} {
+    foreach m {metal1 metal2} { rect $m [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}] }
+    sq via1 $x $y 0.13
+}
+proc v2 {x y} {
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    sq via2 $x $y 0.14
+}
 proc v3 {x y} { sq metal3 $x $y 0.3; sq via3 $x $y 0.16 }
 proc v4 {x y} { sq via4 $x $y 0.59 }
 # a ring pad: li ring -> mcon -> metal 1 -> via 1
@@ -76,20 +83,24 @@ proc track3 {n y x2} {
 proc mos {u x yc} {
     global req
     lassign $u dev w l nf d g s
-    set p [expr {$l + 0.29}]
+    set p [pitch $l $nf]
     set wf [expr {double($w) / $nf}]
-    place [devcell $dev w $w l $l nf $nf guard 0 topc 1 botc 1] [expr {$x + $nf*$p/2.0}] $yc
+    place [devcell $dev w $wf l $l nf $nf guard 0 topc 1 botc 1] [expr {$x + $nf*$p/2.0}] $yc
     set off [expr {[string match nfet* $dev] ? 0.16 : 0.205}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xi [expr {$x + $i*$p}]
         if {$i % 2 == 0} {
-            set y [expr {$yc - $wf/2 + 0.13}]; v1 $xi $y; lappend req(dn) [list $s $xi $y]
+            set y [expr {$yc - $wf/2 + 0.16}]; v1 $xi $y; lappend req(dn) [list $s $xi $y]
         } else {
-            set y [expr {$yc + $wf/2 - 0.13}]; v1 $xi $y; lappend req(up) [list $d $xi $y]
+            set y [expr {$yc + $wf/2 - 0.16}]; v1 $xi $y; lappend req(up) [list $d $xi $y]
         }
     }
+    # gate bars above and below joined, and tied together left of the first strip
     set yb [expr {$yc + $wf/2 + $off}]
+    set ybb [expr {$yc - $wf/2 - $off}]
     rect metal1 [expr {$x-0.73}] $yb [expr {$x + $nf*$p - 0.165}] [expr {$yb+0.23}]
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x + $nf*$p - 0.165}] $ybb
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x-0.47}] [expr {$yb+0.23}]
     v1 [expr {$x-0.6}] [expr {$yb+0.115}]
     lappend req(up) [list $g [expr {$x-0.6}] [expr {$yb+0.115}]]
     return [expr {$x + $nf*$p}]
@@ -179,6 +190,7 @@ proc row {ybot islands} {
             }
             nw {
                 rect nwell [expr {$x1-0.4}] [expr {$ry1-0.4}] [expr {$x2+0.4}] [expr {$ry2+0.4}]
+                box [s5 $x1]um [s5 $ry1]um [s5 $x2]um [s5 $ry2]um
                 sky130::guard_ring_draw nsc nsd
             }
         }
@@ -206,7 +218,9 @@ proc row {ybot islands} {
     }
     return [expr {$yc + $he + 1.0 + 1.2 * [llength $unets]}]
 }
-proc unitw {u x} { lassign $u dev w l nf; return [expr {$x + $nf*($l+0.29)}] }
+proc unitw {u x} { lassign $u dev w l nf; return [expr {$x + $nf*[pitch $l $nf]}] }
+# strip pitch of the generator: gate plus contact, or the alternating poly heads at L = 0.15
+proc pitch {l nf} { return [expr {$l < 0.2 && $nf > 1 ? $l + 0.33 : $l + 0.29}] }
 
 # ------------------------------------------------------------------ capacitor arrays
 # grid: rows (bottom first) of {top bottom} nets; plate w; unit pitch px. The bottom plate
@@ -334,11 +348,11 @@ set y [expr {[row $y [list [list nw vdd [list $dp $mpn $mpp $dp]] \
 # sense resistors side by side, 267 um of res_high_po 0.35 each
 set y [expr {[row $y [list [list none vss [list {res 0.35 267 o1p cm1} {res 0.35 267 o1n cm1}]]]] + 8}]
 # sense capacitors 24.4 um each, then the banks: C2 (9 x 19 plates + ring), C1 (3 x 19 + ring)
-set y [expr {[caparray 24.4 27 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
-set y [expr {[caparray 26.48 29 $y [centroid 9 19 {mp n2b0} {
+set y [expr {[caparray 24.4 27.6 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
+set y [expr {[caparray 26.48 29.6 $y [centroid 9 19 {mp n2b0} {
     {1 {mp n2b0} {mp n2b0}} {39 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
     {6 {mp n2b2a} {mn n2b2b}} {12 {mp n2b3a} {mn n2b3b}} {24 {mp n2b4a} {mn n2b4b}}}]] + 4}]
-set y [caparray 28.64 31.2 $y [centroid 3 19 {inp n1a0} {
+set y [caparray 28.64 31.8 $y [centroid 3 19 {inp n1a0} {
     {13 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
     {4 {inp n1a3a} {inn n1a3b}} {8 {inp n1a4a} {inn n1a4b}}}]]
 
