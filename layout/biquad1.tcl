@@ -76,6 +76,24 @@ proc track3 {n y x2} {
     lappend hits($n) $y
 }
 
+# channel order: by name, which puts each pair (inp inn, mp mn, n1a3a n1a3b ...) side by
+# side; every other row swaps the two of each pair, so that each side of a pair has
+# the same neighbours over the core ("routed alike")
+set flip 0
+proc order {nl} {
+    global flip
+    set nl [lsort -unique $nl]
+    if {!$flip} { return $nl }
+    set o {}
+    for {set i 0} {$i < [llength $nl]} {incr i} {
+        set a [lindex $nl $i]; set b [lindex $nl $i+1]
+        if {$b ne "" && [string range $a 0 end-1] eq [string range $b 0 end-1]} {
+            lappend o $b $a; incr i
+        } else { lappend o $a }
+    }
+    return $o
+}
+
 # ------------------------------------------------------------------ transistor rows
 # unit: {dev w l nf d g s}. Strips alternate source (even) and drain (odd); the gate bars
 # on top are joined and taken out left of the first strip. Sources go down, drains and
@@ -168,7 +186,8 @@ proc row {ybot islands} {
         if {$kind ne "none"} { lappend dnets $body }
         if {$kind eq "iso"} { lappend dnets vdd }
     }
-    set dnets [lsort -unique $dnets]; set unets [lsort -unique $unets]
+    set ::flip [expr {!$::flip}]
+    set dnets [order $dnets]; set unets [order $unets]
     set yc [expr {$ybot + 1.2 * [llength $dnets] + 1.0 + $he}]
     # place units and rings
     foreach isl $pend {
@@ -232,8 +251,9 @@ proc caparray {w px ybot grid} {
     set hp [expr {$w/2 + 0.2}]                 ;# bottom plate half height
     set y $ybot
     foreach rowl $grid {
-        set bots [lsort -unique [lmap u $rowl {lindex $u 1}]]
-        set tops [lsort -unique [lmap u $rowl {lindex $u 0}]]
+        set ::flip [expr {!$::flip}]
+        set bots [order [lmap u $rowl {lindex $u 1}]]
+        set tops [order [lmap u $rowl {lindex $u 0}]]
         set cy [expr {$y + 1.0 + 0.8*[llength $bots] + 0.6 + $hp}]
         set k 0
         foreach n $bots { set by($n) [expr {$cy - $hp - 1.2 - 0.8*$k}]; incr k }
