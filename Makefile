@@ -2,7 +2,7 @@
 # call, then signoff's own table of that run), make test (the Python tests, then the whole
 # sign-off), make signoff, make sim-BENCH (one bench at the typical corner).
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
-# build/layout/biquad1.gds; make drawn runs signoff's drc, lvs and pex on it.
+# build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
 BENCHES := dc op power startup kick cmfb blocks trim noise iip3
@@ -11,7 +11,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim:
@@ -31,6 +31,10 @@ build/layout/biquad1.gds: layout/biquad1.tcl
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad1.tcl > build/layout.log 2>&1 < /dev/null
 	@grep -E "bbox|Error" build/layout.log; test -s $@
+
+# the committed plot of the core (KLayout's Python module)
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad1.gds doc/layout.png
 
 drawn: layout
 	signoff run signoff/core.toml --only drc,lvs,pex

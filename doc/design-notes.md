@@ -269,3 +269,49 @@ startup bench (at its old 20 ns step on that branch) gave figures at all five co
 (settling 10.7 us worst, ss_cold); the 5 ns step of the note on the bias "still moving"
 stays.
 
+
+## The drawn core (layout/biquad1.tcl)
+
+Runs: `make layout`, then Magic's DRC on build/layout/biquad1.mag, then
+`signoff run signoff/core.toml --only drc,lvs,pex` and `signoff extract signoff/core.toml biquad1`.
+
+**Every transistor 10x too wide.** Symptom: the first drc run gave about 135,000 KLayout
+errors, mostly licon spacing and shape, and lvs found every port shorted to the substrate.
+Cause: the kit generator's `w` is the width of one finger, not the total; the script passed
+the schematic's total, so a 100-finger sink was drawn 1000 um tall and overlapped its
+neighbours. Fix: the script passes w/nf.
+
+**Via overlaps.** Symptom: about 16,000 Magic errors, metal 1 and metal 2 overlap of via 1
+and metal 2 overlap of via 2 "in one direction". Cause: a Magic via tile carries only the
+all-round overlap; one pair of sides needs 0.03 (via 1) or 0.045 um (via 2) more. Fix: the
+via procedures paint that metal, and vias on a source or drain strip sit 0.16 um from its end.
+
+**MIM plates too close.** Symptom: 1,284 Magic errors "MiM cap spacing to unrelated metal3
+< 1.34 um (capm.11)". Cause: the plate pitch left only the metal-3 spacing between a plate
+and the next unit's bottom plate. Fix: unit pitch = plate side + 3.0 um or more (C1 31.8,
+C2 29.6, sense caps 27.6 um).
+
+**Switch gates and strips misplaced.** Symptom: metal-1 spacing and area errors in the C2
+switch row only. Cause: at L = 0.15 with several fingers the generator spaces the strips
+0.48 um (poly heads, not L + 0.29) and contacts the gates alternately at the top and the
+bottom, so joining the top bars left half the fingers unconnected. Fix: the pitch rule in
+the script, and every unit's top and bottom gate bars joined and tied together left of its
+first strip.
+
+**N-tap ring on the n-well edge.** Symptom: "N-well overlap of N-tap < 0.18 um" around the
+pfet islands. Cause: the script painted the n-well through the box and then drew the ring
+on that same (grown) box. Fix: the box is set back to the ring before the ring is drawn.
+
+**X and m loaded unequally.** Symptom (extraction): the first layout put 58 fF more on
+inp than inn and 139 fF more on mp than mn, and inp was 36 fF closer to vns than inn.
+Cause: every channel sorted its tracks by name, so the p track always had the same
+neighbour on one side and the n track on the other. Fix: each row swaps the two tracks of
+each pair with respect to the row before; now X+ and X- carry 2202 and 2176 fF to the
+rest of the core, m+ and m- 1360 and 1326 fF to vss.
+
+**MIM units extract about 4.4 % above their model (open).** Magic extracts each
+cap_mim_m3_1 as the device plus a parallel metal-4 to metal-3 capacitance over the plate
+(61.9 fF on a 26.48 um unit, 1.40 pF; 6.09 pF across mp-mn and 2.40 pF across inp-inn in
+the core). The ratio C1/C2 that sets Q is kept (both banks about 5.5 % more), but w0 moves
+down by about 5 % and takes part of the trim range. It is the kit's extraction, not
+the drawing; the trim and blocks benches on the extracted core will show how much.
