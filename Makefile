@@ -1,6 +1,7 @@
 # clepipe: make sim (the main job: every bench at the typical corner in one signoff sim
 # call, then signoff's own table of that run), make test (the Python tests, then the whole
-# sign-off), make signoff, make sim-BENCH (one bench at the typical corner).
+# sign-off of the filter and of the drawn core), make signoff, make sim-BENCH (one bench at
+# the typical corner). The benches simulate the extracted biquad1, so each draws it first.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
@@ -14,13 +15,13 @@ SIM_OUT := build/sim
 .PHONY: sim test pytest signoff clean layout drawn layout-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
-sim:
+sim: layout
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(SIM_OUT) || status=$$?; \
 	echo; cat $(SIM_OUT)/spec/table.md || status=1; \
 	exit $$status
 
-$(BENCHES:%=sim-%): sim-%:
+$(BENCHES:%=sim-%): sim-%: layout
 	signoff sim $(CONFIG) $* --corner tt --samples 0 -j $(JOBS) --out build/sim-$*
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -42,8 +43,9 @@ drawn: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: pytest signoff
 

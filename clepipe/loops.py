@@ -10,7 +10,8 @@ device line whose gate is NET becomes NET_brk, and two sources are added inside 
 Neither changes the operating point. Only MOS lines (X or M lines whose model is a
 sky130_fd_pr__nfet* or pfet* device, gate = second node) are touched, so this works the
 same on the schematic and on an extracted, flat netlist whatever the instance names; the
-number of gates split must be the one expected, or the break is refused.
+number of devices split must be the one expected (an extracted device may come as several
+parallel fingers: same channel and body nets, same model), or the break is refused.
 
 Sign conventions (derived on the unilateral model below, checked in tests/test_loops.py
 and tests/test_measure.py). The sense side is a Thevenin source e = -A v(gate) behind Zs;
@@ -114,7 +115,7 @@ def break_loops(text, loops):
         if sub not in subckts:
             raise SimError(f"loop {loop.name}: no subckt {loop.subckt} in the netlist")
         start, end = subckts[sub]
-        split = 0
+        split, kinds = 0, set()
         for n in range(start + 1, end):
             rec = records[n]
             t = replace.get(rec[0], _text(lines, rec))
@@ -133,9 +134,13 @@ def break_loops(text, loops):
             tok[2] = brk
             replace[rec[0]] = " ".join(tok)
             split += 1
-        if split != loop.gates:
-            raise SimError(f"loop {loop.name}: {split} gates on {loop.net} in {loop.subckt}, "
-                           f"expected {loop.gates}")
+            kinds.add((frozenset(n.lower() for n in (nodes[0], nodes[2])),
+                       nodes[3].lower() if len(nodes) > 3 else "", model.lower()))
+        # an extracted netlist may hold a sensing device as several parallel fingers:
+        # more gates are taken only as parallel copies of the expected devices
+        if split < loop.gates or len(kinds) != loop.gates:
+            raise SimError(f"loop {loop.name}: {split} gates on {loop.net} in {loop.subckt} "
+                           f"({len(kinds)} distinct devices), expected {loop.gates}")
         insert.setdefault(records[start][-1], []).extend([
             f"* loop {loop.name} broken at its sensing gate (Middlebrook injection)",
             f"vbrk_{loop.name} {loop.net} {brk} dc 0 ac 0",

@@ -4,9 +4,13 @@ The decks read a few of biquad1's devices by their schematic names (for example
 @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]). An extracted biquad1 has the same nets
 but renumbered, and possibly split, devices. rewrite() maps each such probe onto the
 extracted devices that stand in the schematic device's place: same model, same gate and
-body nets, the same two channel nets (either way round). A current is the sum over the
-parallel devices, signed by their orientation; any other parameter is read from the first
-of them. On the schematic netlist the deck is left as it is. A probe that matches no
+body nets, the same two channel nets (either way round). In an expression a current is
+the sum over the parallel devices (ngspice gives each finger's drain current with the same
+sign whichever way its channel ends were extracted: the signed sum of a split Ms1 came to
+zero on the first extracted run), any other parameter is read from the first of them; in a
+save or wrdata line each finger is listed by itself. A res_high_po probe
+(@r...rbody[i]) goes to the extracted resistor between the same two nets (inside the kit's
+res_high_po_0pXX wrapper, signed by its terminal order). On the schematic netlist the deck is left as it is. A probe that matches no
 device, or a schematic device that cannot be read, raises ProbeError.
 """
 import re
@@ -15,6 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 _MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 PROBE = re.compile(r"@m\.xdut\.(xq1)\.(\w+)\.m(sky130_fd_pr__\w+)\[(\w+)\]")
+RPROBE = re.compile(r"@r\.xdut\.(xq1)\.(\w+)\.rbody\[(\w+)\]")
+_RES = re.compile(r"^sky130_fd_pr__res_high_po(_\dp\d\d)?$")
 
 
 class ProbeError(Exception):
@@ -62,15 +68,52 @@ def mos_devices(text, subckt):
     return devices
 
 
+def res_devices(text, subckt):
+    """{instance: (r0, r1, model)} of the res_high_po resistors of one subckt."""
+    devices, inside = {}, False
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == subckt
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "x":
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            model = next((n for n in nodes if _RES.match(n)), None)
+            if model is not None:
+                devices[head] = (nodes[0], nodes[1], model)
+    return devices
+
+
 def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="biquad1"):
     """The deck with each biquad1 device probe placed on this netlist's devices."""
     used = {m.group(2).lower() for m in PROBE.finditer(deck)}
-    if not used:
+    used_r = {m.group(2).lower() for m in RPROBE.finditer(deck)}
+    if not used and not used_r:
         return deck
     have = mos_devices(netlist, subckt)
-    if used <= set(have):
+    have_r = res_devices(netlist, subckt)
+    if used <= set(have) and used_r <= set(have_r):
         return deck                       # the schematic itself: names as in the deck
     want = mos_devices(Path(schematic).read_text(), subckt)
+    want_r = res_devices(Path(schematic).read_text(), subckt)
+
+    def res_probes(match):
+        """[(probe, sign)]: the extracted resistor(s) between the same two nets; a
+        resistor's current is signed by its terminal order, so a swapped one counts -1."""
+        cell, name, param = match.groups()
+        if name.lower() not in want_r:
+            raise ProbeError(f"{name} is not a resistor of the schematic {subckt}")
+        r0, r1, _ = want_r[name.lower()]
+        found = []
+        for inst, (a, b, model) in sorted(have_r.items()):
+            if {a, b} == {r0, r1}:
+                inner = f"{inst}.x0" if model != "sky130_fd_pr__res_high_po" else inst
+                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if a == r0 else -1))
+        if not found:
+            raise ProbeError(f"no extracted resistor stands in for {name} ({r0} {r1})")
+        return found
 
     def stand_ins(name):
         if name not in want:
@@ -84,14 +127,30 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
             raise ProbeError(f"no extracted device stands in for {name} ({d} {g} {s} {b} {model})")
         return model, found
 
-    def place(match):
+    def probes(match):
         cell, name, model, param = match.groups()
         model_x, found = stand_ins(name.lower())
         if model_x != model.lower():
             raise ProbeError(f"{name}: the deck reads it as {model}, the schematic has {model_x}")
-        probes = [(f"@m.xdut.{cell}.{inst}.m{model_x}[{param}]", sign) for inst, sign in found]
-        if param == "id":
-            return "(" + " + ".join(f"{sign} * {p}" for p, sign in probes) + ")"
-        return probes[0][0]
+        return [f"@m.xdut.{cell}.{inst}.m{model_x}[{param}]" for inst, _ in found]
 
-    return PROBE.sub(place, deck)
+    def place(match):
+        found = probes(match)
+        if match.group(4) == "id":
+            return "(" + " + ".join(found) + ")"
+        return found[0]
+
+    out, listing = [], False
+    for line in deck.splitlines(keepends=True):
+        word = line.split()[0].lower() if line.split() else ""
+        if word != "+":
+            listing = word in ("save", "wrdata")
+        if listing:
+            # save and wrdata take vectors, not expressions: every finger by itself
+            line = PROBE.sub(lambda m: " ".join(probes(m)), line)
+            out.append(RPROBE.sub(lambda m: " ".join(p for p, _ in res_probes(m)), line))
+        else:
+            line = PROBE.sub(place, line)
+            out.append(RPROBE.sub(lambda m: "(" + " + ".join(
+                f"{sign} * {p}" for p, sign in res_probes(m)) + ")", line))
+    return "".join(out)

@@ -8,6 +8,7 @@ SCHEMATIC = """
 .subckt biquad1 vdd vss inp inn outp vns
 xms1p inp vns vss vss sky130_fd_pr__nfet_01v8 w=1000 l=4 nf=100
 xmp1p o1p vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4
+xrs1p o1p cm1 vss sky130_fd_pr__res_high_po w=0.35 l=267
 .ends biquad1
 """
 # Ms1p split in two and one half drawn with drain and source swapped; Mp1p renumbered;
@@ -19,6 +20,7 @@ X1 vss vns inp vss sky130_fd_pr__nfet_01v8 w=500
 + l=4
 X2 o1p vg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=4
 X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4
+X4 cm1 o1p vss sky130_fd_pr__res_high_po_0p35 l=267
 .ends
 """
 DECK = ("let a = @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]\n"
@@ -37,12 +39,12 @@ def test_schematic_netlist_leaves_the_deck_alone(schematic):
     assert rewrite(DECK, SCHEMATIC, schematic) == DECK
 
 
-def test_currents_sum_the_parallel_devices_with_their_orientation(schematic):
+def test_currents_sum_the_parallel_devices(schematic):
     out = rewrite(DECK, EXTRACTED, schematic)
-    assert ("let a = (1 * @m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[id] + "
-            "-1 * @m.xdut.xq1.x1.msky130_fd_pr__nfet_01v8[id])") in out
+    assert ("let a = (@m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[id] + "
+            "@m.xdut.xq1.x1.msky130_fd_pr__nfet_01v8[id])") in out
     assert "let b = @m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[vdsat]" in out
-    assert "let c = (1 * @m.xdut.xq1.x2.msky130_fd_pr__pfet_01v8_lvt[id])" in out
+    assert "let c = (@m.xdut.xq1.x2.msky130_fd_pr__pfet_01v8_lvt[id])" in out
     assert "x3" not in out
 
 
@@ -61,3 +63,17 @@ def test_continuation_lines_and_pins():
     devs = mos_devices(EXTRACTED, "biquad1")
     assert devs["x1"] == ("vss", "vns", "inp", "vss", "sky130_fd_pr__nfet_01v8")
     assert len(devs) == 4
+
+
+def test_save_lines_list_every_finger(schematic):
+    deck = ("save i(vdd)\n+ @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]\n"
+            "let a = @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id]\n")
+    out = rewrite(deck, EXTRACTED, schematic).splitlines()
+    assert out[1] == ("+ @m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[id] "
+                      "@m.xdut.xq1.x1.msky130_fd_pr__nfet_01v8[id]")
+    assert out[2].startswith("let a = (")
+
+
+def test_a_resistor_probe_goes_inside_the_kit_wrapper_with_its_sign(schematic):
+    out = rewrite("let r = @r.xdut.xq1.xrs1p.rbody[i]\n", EXTRACTED, schematic)
+    assert out == "let r = (-1 * @r.xdut.xq1.x4.x0.rbody[i])\n"
