@@ -20,27 +20,32 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Schematic (transistor-level, with estimated wiring, bottom-plate and well loads) results of
-`signoff run signoff/clepipe.toml` at the end of the second issue (SIGNOFF OPEN: model_fc, the
-model's row, is the one row not met, on signoff/pending; the drawn core is not there yet). Worst over the five corners tt (27 C,
-1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
-ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
-and over 30 mismatch samples at tt where the row has them.
+Results of `signoff run signoff/clepipe.toml` at the end of the second issue: transistor
+level, with biquad1 drawn and extracted (C only) and the other blocks' estimated wiring,
+bottom-plate and well loads (SIGNOFF OPEN: every row not met is on signoff/pending, with
+its reason). Worst over the five corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, R
+and C high), ff_hot (ff, 105 C, 1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and
+C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high), and over 30 mismatch samples at
+tt where the row has them. The last column is the same run on the schematic with
+biquad1's estimated loads, before it was drawn.
 
-| row | limit | tt | worst (where) |
-|---|---|---|---|
-| power | <= 3.6 mW | 1.33 mW | tt only |
-| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point (ff_hot, 105 C, 1.7 V); mismatch -0.61 dB |
-| cut-off after trim | <= 3 % | 1.36 % | 1.36 % (tt); mismatch 1.29 % |
-| cut-off drift, 9 points | <= 10 % | 3.60 % | 3.60 % (tt) |
-| attenuation at 10 MHz | >= 38 dB | 45.7 dB | 44.2 dB (ss_fastrc) |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.7 nA | 22.8 nA (ff_hot) |
-| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.6 mA | 4.1 mA (ss_cold) |
-| bias settling after a supply ramp | <= 20 us | 5.6 us | 10.7 us (ss_cold) |
-| cmfb1 phase margin | >= 55 deg | 76.6 deg | 74.8 deg (ff_slowrc) |
-| cmfb2 phase margin | >= 55 deg | 73.9 deg | 72.3 deg (ff_hot) |
-| model cut-off | <= 3 % | not built | pending |
-| extracted core DC gain | -1.5 .. 0 dB | not drawn | pending |
+| row | limit | tt | worst (where) | schematic, worst |
+|---|---|---|---|---|
+| power | <= 3.6 mW | 1.33 mW | tt only | 1.33 mW |
+| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point | -0.72 dB; -1.14 dB |
+| cut-off after trim | <= 3 % | 0.20 % | 0.68 % (ss_cold); mismatch 1.47 % | 1.36 %; 1.29 % |
+| cut-off drift, 9 points | <= 10 % | 2.36 % | 3.60 % (ss_fastrc) | 3.60 % |
+| attenuation at 10 MHz | >= 38 dB | 45.2 dB | 44.0 dB (ss_fastrc) | 44.2 dB |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.8 nA | no figure at ff_hot (pending) | 22.8 nA (ff_hot) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.7 mA | 4.2 mA (ss_cold) | 4.1 mA |
+| bias settling after a supply ramp | <= 20 us | 5.7 us | 10.9 us (ss_cold) | 10.7 us |
+| cmfb1 phase margin | >= 55 deg | no figure | no figure at any corner (pending) | 74.8 deg (ff_slowrc) |
+| cmfb2 phase margin | >= 55 deg | no figure | no figure at any corner (pending) | 72.3 deg (ff_hot) |
+| model cut-off | <= 3 % | not built | pending | |
+| extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) | |
+
+The drawn core (doc/layout.md): 1.110 mm2, `signoff run signoff/core.toml` ends SIGNOFF
+PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
 
 The project's own rows (fitted Q of each cell at every temperature and supply point, trim
 range over mismatch, stack-current spread, no latch after a 1 mA kick, operating-point
@@ -78,13 +83,17 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
 ## Where things are
 
 - spice/: one block a file (ctrl, bias, biquad1, biquad2) and the macro's wiring (clepipe).
-- benches/: ngspice decks (dc, op, power, startup, kick, blocks) and command benches
-  (cmfb, trim, noise, iip3) with their post-processing.
+- benches/: ngspice decks (dc, op, power, startup, kick, blocks; dc, op and startup run
+  through deckrun.py, which places their biquad1 device probes on the extracted core) and
+  command benches (cmfb, trim, noise, iip3, core_dc) with their post-processing.
 - clepipe/: the production trim procedure (trim.py), measurement code (measure.py), the
   ngspice session runner and bench helpers, the loop breaks for Middlebrook's method
   (loops.py); tests/ has their tests and design review R7's planted cases
   (tests/test_r7_faults.py, with its deliberate test bug in tests/faults/), which run
   `signoff sim` on copies of the project; tests/faults/ also holds the circuit fault that
-  signoff plants for its faults check (signoff/clepipe.toml, [[fault]]).
+  signoff plants for its faults check (signoff/clepipe.toml) and the layout fault
+  (signoff/core.toml).
+- layout/: the drawn core's Magic Tcl script and its plot; doc/layout.md: the core, its
+  checks and the schematic-against-extracted table.
 - doc/review.md: the design review's findings and the runs that cover them;
   doc/design-notes.md: each design failure met, its cause and fix.

@@ -315,3 +315,15 @@ cap_mim_m3_1 as the device plus a parallel metal-4 to metal-3 capacitance over t
 the core). The ratio C1/C2 that sets Q is kept (both banks about 5.5 % more), but w0 moves
 down by about 5 % and takes part of the trim range. It is the kit's extraction, not
 the drawing; the trim and blocks benches on the extracted core will show how much.
+
+**The loops lost their single crossing on the extracted core (open).** Symptom: with
+biquad1's layout key in signoff/clepipe.toml, the cmfb bench finds three to seven
+crossings of abs(T) = 1 for cmfb1, cmfb2, vb and vbp1 at every corner (cmfb1 at
+ss_fastrc: a leading phase), vbp2 54.94 deg at ff_hot, and the noise bench's referral a
+non-positive PSD at ff_hot; every other row holds on the extracted core (the issue's last
+whole run). Cause, not yet proven: the extraction couples cmfb1's sense node cm1 (125
+kohm) to its amplifier's output vg1 (11.6 fF) and mirror node na1 (11.7 fF) and to tl1
+(6.9 fF): with the amplifier's gain that is a local positive path around the break. The
+other loops' causes are not looked into yet. Next: route cm1 away from vg1 and na1 (or
+shield it) in layout/biquad1.tcl's channel order, then look at the bias lines' couplings
+in the extracted netlist.

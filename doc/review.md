@@ -2,9 +2,9 @@
 
 The findings of the clepipe design review (its review of the architecture plan, R1..R7, and
 its review of the first circuit, R8..R13), the run that covers each, the figure it gave and
-its status. Unless a row says otherwise, figures are from the second issue's last whole run,
-`signoff run signoff/clepipe.toml` on the schematic (transistors, estimated loads, no layout
-yet) at the five corners tt, ss_cold, ff_hot, ss_fastrc and ff_slowrc, the nine temperature
+its status. Unless a row says otherwise, figures are from the second issue's last whole run
+on the schematic, `signoff run signoff/clepipe.toml` before biquad1 was drawn (transistors,
+estimated loads) at the five corners tt, ss_cold, ff_hot, ss_fastrc and ff_slowrc, the nine temperature
 and supply points of each where a row has them, and 30 mismatch samples where a row has
 them. R1..R7's figures written before the repairs are marked as from the first cut.
 
@@ -20,6 +20,6 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R8 | output stage out of headroom at 1.7 V | `dc` and `op` with `at` over {-40, 27, 105} C x {1.7, 1.8, 1.95} V at five corners (rows dc_gain_crossings, op_*), `blocks` Q1/Q2 the same | fix: Mp2 22 units of pfet_01v8_lvt w=20 l=8 (L = 8), OUT2 at 1.5 vcm = 1.35 V (was 1.40); C2 switches wider for the low overdrive at ss, -40 C, 1.7 V. dc gain worst -1.136 dB (ff_hot, 105 C, 1.7 V; was -1.84 dB), Mp2 margin >= 95 mV, Q2 within 1.40 % at every point (was 3.99 % low at ss, -40 C, 1.7 V, R and C low) | met |
 | R9 | power-down left the output sinks on | `startup`, en low with the supply up: iq_off_na is the current of every pin (vdd, vcm, the 0.9 V load return, a source of its own in the bench), row off_current <= 1000 nA; outcm_off_v, row outcm_off 0.85..0.95 V | fix: benb holds Io's gates (vgo) at vss behind a pass device from cmfb2's output, ben holds vg1 at vdd; 0.62 nA at tt, 292.6 nA worst (ff_hot); outputs at 0.900..0.901 V | met |
 | R10 | bias mismatch moves fc by several codes | `op` is1 over 30 samples at tt (row is1_spread, sigma/mean <= 0.015); `trim` fc(code 0) at ss_cold and fc(code 31) at ff_hot over 30 samples each, statistic 3sigma | fix: the bias's current-defining devices as separate instances of 16x the area, and the fixed bank part 26 units (design notes); sigma/mean 1.09 % (was 6.8 %); fc(0) mean - 3 sigma 3.067 MHz at ss_cold, fc(31) mean + 3 sigma 2.583 MHz at ff_hot | met; the design note that blamed the MIM units is corrected in the design notes |
-| R11 | not every feedback amplifier's stability shown; G/(1 - G) at the reference overstates | `cmfb` (benches/cmfb.py): cmfb1, cmfb2 and the bias amplifiers A2 (vb), A4 (vbp1), A5 (vbp2), each broken at its sensing gate (nets cm1, cm2, xq, vs1, tp), Middlebrook's voltage and current injections combined, code 12, each corner's own temperature and supply; rows cmfb1_pm, cmfb2_pm and own rows pm_vb, pm_vbp1, pm_vbp2 (>= 55 deg) | cmfb1 74.8 deg worst (ff_slowrc), cmfb2 72.3 (ff_hot), vb 66.3 (ss_fastrc), vbp1 66.5 (ff_hot), vbp2 88.9 (ff_hot). The sensing-gate break first showed cmfb1's open loop with right-half-plane poles (a second loop through its reference input, the vb replica and the cells' sink line), removed by giving the bias's replicas their own sink reference (design notes) | met |
+| R11 | not every feedback amplifier's stability shown; G/(1 - G) at the reference overstates | `cmfb` (benches/cmfb.py): cmfb1, cmfb2 and the bias amplifiers A2 (vb), A4 (vbp1), A5 (vbp2), each broken at its sensing gate (nets cm1, cm2, xq, vs1, tp), Middlebrook's voltage and current injections combined, code 12, each corner's own temperature and supply; rows cmfb1_pm, cmfb2_pm and own rows pm_vb, pm_vbp1, pm_vbp2 (>= 55 deg) | cmfb1 74.8 deg worst (ff_slowrc), cmfb2 72.3 (ff_hot), vb 66.3 (ss_fastrc), vbp1 66.5 (ff_hot), vbp2 88.9 (ff_hot). The sensing-gate break first showed cmfb1's open loop with right-half-plane poles (a second loop through its reference input, the vb replica and the cells' sink line), removed by giving the bias's replicas their own sink reference (design notes) | met on the schematic. On the extracted biquad1 (the issue's last whole run) cmfb1, cmfb2, vb and vbp1 give no figure (three or more crossings of abs(T) = 1) and vbp2 reads 54.94 deg at ff_hot: open, first attempt (pending; extracted coupling of cm1 to vg1 and na1 suspected for cmfb1) |
 | R12 | schematic lacks the layout's loads | biquad1: drawn (layout/biquad1.tcl), its estimated loads removed from spice/biquad1.spice; `signoff run signoff/core.toml --only drc,lvs,pex` (extraction, C only) and the core_dc row on the extracted core. Other blocks: estimated wire loads, MIM bottom plates and the well junctions in a marked group of each block; ad, as, pd, ps on every device of the bias | biquad1 extracted: inp 2202, inn 2176 fF and mp 5102, mn 4879 fF to every net but each other (the estimate put 495 and 907 fF on X and m to ground); core_dc_gain -0.173 dB tt, -0.300 dB worst on the extracted core; Magic adds 4.4 % of each MIM unit in parallel (design notes). Earlier: the bottom plates first broke the common-mode loops (design notes), fixed by splitting each bank's fixed part and bits 1..4 into halves of opposite orientation; the kit's pw2dn/ps2dn diodes stopped the operating point, so the junctions stand as their capacitance at reverse bias (forward conduction not modelled) | partly met: biquad1 drawn and extracted; clepipe.toml does not yet simulate it through a layout key, and the other blocks keep their estimates |
 | R13 | a single strong blocker desensitises the filter well below its IIP3 | a make target with the desensitisation at 10 and 19.5 MHz, recorded in the datasheet | not run | open: comes with the model issue's blocker sweeps and the datasheet |

@@ -1,0 +1,50 @@
+# clepipe drawn core: biquad1
+
+biquad1 (both legs' stacks, the OUT1 clamps, cmfb1 with its sense resistors and
+capacitors, the C1 and C2 banks with their switches) is drawn by one Magic Tcl script,
+layout/biquad1.tcl, from the kit's device generators (`make layout`, about 3 s; GDS in
+build/layout/, not committed). The plot below is made by `make layout-png`
+(layout/plot.py, KLayout's Python module).
+
+![biquad1 layout](layout.png)
+
+- Area: 813.4 um x 1364.9 um = 1.110 mm2 (signoff's biquad1.area_um2 = 1.1102e6, from
+  `signoff run signoff/core.toml`).
+- `signoff run signoff/core.toml` (second issue, last run, 2 min 48 s): SIGNOFF PASS:
+  drc (Magic full rules and the kit's KLayout deck, zero errors), lvs (circuits match,
+  83 devices and 47 nets), pex (C only; biquad1.wiring_fF = 35,221 fF), core_dc_gain
+  (-0.173 dB at tt, -0.300 dB worst of tt, ss_cold, ff_hot, on the extracted core alone),
+  and the planted layout fault tests/faults/c2_bit3_gate.patch caught by lvs.
+- Matching: Ms1 of both legs interdigitated over two rows; Ma and Mb as halves placed
+  crosswise over two rows, each half in its own isolated p-well with its body net, dummy
+  fingers at the ends; C1 (3 x 19 units) and C2 (9 x 19 plates) common-centroid with
+  the bits spread and a ring of dummy units on vss; each pair's tracks (X, m and the
+  others) swap places every other row.
+
+## Schematic against extracted, at tt
+
+Schematic: biquad1 with its estimated loads (wiring, MIM bottom plates, well junctions),
+`signoff sim signoff/clepipe.toml blocks trim noise iip3 cmfb dc --corner tt --samples 0`
+on the commit just before the layout was merged (ffb0389). Extracted: the second issue's
+last whole run, `signoff run signoff/clepipe.toml` with biquad1's layout key (its tt runs).
+Each cell's f0 and Q come from the blocks bench at code 12; the trimmed figures from the
+trim, noise and iip3 benches at each one's own trimmed code.
+
+| figure | schematic, estimated loads | extracted | change |
+|---|---|---|---|
+| cell 1 f0 at code 12 | 2.844 MHz | 2.651 MHz | -6.8 % |
+| cell 2 f0 at code 12 (not drawn) | 2.842 MHz | 2.842 MHz | 0 |
+| Q1 (blocks) | 0.5436 | 0.5434 | -0.04 % |
+| trimmed code | 13 | 11 | -2 codes |
+| cut-off after trim | 2.762 MHz (1.36 %) | 2.806 MHz (0.20 %) | |
+| DC current gain | -0.605 dB | -0.605 dB | 0 |
+| attenuation at 10 MHz | 45.69 dB | 45.20 dB | -0.49 dB |
+| input noise, 10 kHz .. 1.92 MHz | 18.71 nA | 18.76 nA | +0.3 % |
+| out-of-band IIP3 | 5.63 mA | 5.67 mA | +0.7 % |
+| cmfb1 phase margin | 76.6 deg | no figure (three crossings of abs(T) = 1) | open |
+| wiring capacitance (pex) | estimated group: about 4.8 pF in all (wires 0.3 pF, MIM bottom plates 3.1 pF, well junctions 1.4 pF) | 35.2 pF in all (biquad1.wiring_fF), of which about 8.5 pF is the MIM units' extra plate-to-metal-4 term | |
+
+The cut-off shift comes mostly from the MIM units, which Magic extracts about 4.4 % above
+their model (design notes), and from the wiring; the trim takes it up (two codes). The
+common-mode and bias loops lose their single crossing on the extracted core: that, and
+the noise referral at ff_hot, are open (signoff/pending).
