@@ -30,6 +30,7 @@ layout: build/layout/biquad1.gds
 
 build/layout/biquad1.gds: layout/biquad1.tcl
 	rm -rf build/layout
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad1.tcl > build/layout.log 2>&1 < /dev/null
 	@grep -E "bbox|Error" build/layout.log; test -s $@
 

@@ -8,8 +8,9 @@
    mismatch samples, run twice into two folders, print equal figures for each sample.
 
 The figures are read from what `signoff sim` leaves: spec/values.csv and each run's log
-(the bench's printed `name = value` lines). These tests need signoff, ngspice, git and patch
-on PATH; without one of them they fail. Each `signoff sim` uses one core (-j 1).
+(the bench's printed `name = value` lines). Each copy draws biquad1 first (make layout),
+since the configuration simulates its extraction. These tests need signoff, ngspice, git,
+patch, make and magic on PATH; without one of them they fail. Each `signoff sim` uses one core (-j 1).
 """
 import csv
 import math
@@ -54,6 +55,11 @@ def copy_project(dest):
         shutil.copy2(src, target, follow_symlinks=False)
         copied += 1
     assert (dest / CONFIG).is_file() and copied > 10, f"incomplete copy in {dest}"
+    # the filter's configuration simulates the drawn biquad1: draw it in the copy
+    need("make")
+    need("magic")
+    done = subprocess.run(["make", "-s", "layout"], cwd=dest, capture_output=True, text=True)
+    assert done.returncode == 0, f"make layout failed in the copy:\n{done.stdout}{done.stderr}"
     return dest
 
 
