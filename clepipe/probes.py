@@ -41,27 +41,30 @@ def _lines(text):
     return out
 
 
-def mos_devices(text, subckt):
-    """{instance: (d, g, s, b, model)} of the MOS devices of one subckt (lower case)."""
-    devices, inside = {}, False
+def _elements(text, subckt):
+    """(instance, lower-case nodes before the parameters) of each X or M line of a subckt."""
+    inside = False
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             inside = words[1].lower() == subckt
-            continue
-        if head == ".ends":
+        elif head == ".ends":
             inside = False
-            continue
-        if not inside or head[0] not in "xm":
-            continue
-        nodes = [w.lower() for w in words[1:] if "=" not in w]
+        elif inside and head[0] in "xm":
+            yield head, [w.lower() for w in words[1:] if "=" not in w]
+
+
+def mos_devices(text, subckt):
+    """{instance: (d, g, s, b, model)} of the MOS devices of one subckt (lower case)."""
+    devices = {}
+    for head, nodes in _elements(text, subckt):
         model = next((n for n in nodes if _MOS.match(n)), None)
         if model is None:
             continue
         pins = nodes[:nodes.index(model)]
         if len(pins) != 4:
-            raise ProbeError(f"{words[0]}: expected 4 pins before {model}, got {pins}")
+            raise ProbeError(f"{head}: expected 4 pins before {model}, got {pins}")
         devices[head] = (*pins, model)
     if not devices:
         raise ProbeError(f"no MOS device in subckt {subckt}")
@@ -70,19 +73,11 @@ def mos_devices(text, subckt):
 
 def res_devices(text, subckt):
     """{instance: (r0, r1, model)} of the res_high_po resistors of one subckt."""
-    devices, inside = {}, False
-    for line in _lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1].lower() == subckt
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] == "x":
-            nodes = [w.lower() for w in words[1:] if "=" not in w]
-            model = next((n for n in nodes if _RES.match(n)), None)
-            if model is not None:
-                devices[head] = (nodes[0], nodes[1], model)
+    devices = {}
+    for head, nodes in _elements(text, subckt):
+        model = next((n for n in nodes if _RES.match(n)), None)
+        if head[0] == "x" and model is not None:
+            devices[head] = (nodes[0], nodes[1], model)
     return devices
 
 
