@@ -46,6 +46,10 @@ def main():
     failed = []
     with open_filter("cmfb", netlist=broken) as s:
         set_point(s, code=12, temp=temp, vdd=vdd)
+        # the fixture's differential input (ac 1 A) is off: only the injection drives the
+        # circuit. Left on, any asymmetry of the drawn core turns it into common mode at
+        # the breaks and swamps the 1 V / 1 A injections (design notes, the drawn core).
+        s.cmd("alter iin acmag=0")
         for loop, tag in LOOPS:
             f, tv, ti = inject(s, loop, path_to(loop.subckt), SWEEP)
             t = measure.middlebrook(tv, ti)

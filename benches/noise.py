@@ -17,6 +17,9 @@ F_LO, F_HI = 10e3, 1.92e6
 SWEEP = f"dec 40 {F_LO / 1.2:g} {F_HI * 1.2:g}"
 SUFFIX = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")
 SOURCE = ("onoise_r.xrsp.", "onoise_r.xrsn.")
+# a device whose output noise PSD stays below this fraction of the total everywhere in the
+# sweep makes no noise worth a share (the shares are reported, not judged)
+QUIET = 1e-12
 
 
 def main():
@@ -60,8 +63,11 @@ def main():
         show("source_resistors_na", src_na)
         share = {}
         for n in devices:
-            if n in src or not np.any(cols[n] > 0):
-                continue            # the source resistors, and devices that make no noise
+            if n in src or not np.any(cols[n] ** 2 > QUIET * total.min()):
+                # the source resistors, and devices that make no noise: the drawn core's
+                # dummies (every terminal on one net) give spectra near 1e-22 V/rtHz
+                # that underflow to 0 at some points
+                continue
             share[n] = measure.integrate_rms(f, cols[n] ** 2 / gain**2, F_LO, F_HI) * 1e9
         for n in sorted(share, key=share.get, reverse=True)[:12]:
             tag = re.sub(r"^onoise[._](m\.|r\.)?", "", n)

@@ -3,7 +3,10 @@ attenuation at the corner's own temperature and supply, and the nine-point drift
 
 One ngspice session for the whole run (one mismatch draw). Figures: fc_error_pct,
 atten_10m_db, fc_drift_pct, the trimmed code, fc at codes 0 and 31 (design review R2) and at
-the code's neighbours (R3), and the drift table with its resistor term (R5).
+the code's neighbours (R3), and the drift table with its resistor term (R5). A mismatch
+sample stops before the drift table: the rows over samples read the trim figures only
+(fc_trim_mismatch, trim_range_code0_3sigma, trim_range_code31_3sigma), and the nine
+drift points are most of the bench's time; the drift rows are judged at the corners.
 """
 import sys
 
@@ -11,7 +14,7 @@ import numpy as np
 
 from clepipe import measure
 from clepipe.bench import F_NOM, TEMPS, VDDS, cutoff_at, resistor_ohm, set_point, show, trimmed
-from clepipe.spice import corner
+from clepipe.spice import corner, mismatch_sample
 
 
 def main():
@@ -36,6 +39,8 @@ def main():
         from clepipe.bench import response
         f, h = response(s)
         show("atten_10m_db", measure.level_db(f, np.abs(h), 10e6))
+        if mismatch_sample():
+            return
         # drift: all nine temperature and supply points with the trimmed code
         set_point(s, temp=27.0, vdd=1.8)
         r27 = resistor_ohm(s)

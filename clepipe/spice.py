@@ -43,6 +43,16 @@ def corner():
     return env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
 
 
+def mismatch_sample():
+    """True when this run is a mismatch sample: signoff's header switches the kit's
+    mismatch on (.param MC_MM_SWITCH=1). A header that does not say fails the run."""
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    m = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if not m:
+        raise SimError("signoff's header does not set MC_MM_SWITCH: is this a sample?")
+    return float(m.group(1)) != 0
+
+
 class Session:
     """An ngspice process in pipe mode on a deck built from signoff's header and netlist."""
 

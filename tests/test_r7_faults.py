@@ -29,6 +29,9 @@ SAMPLES = 2
 # Where each bench prints its figures in its run folder: a command bench's output is
 # command.log (op too: it runs its deck through benches/deckrun.py).
 FIGURE_LOG = {"trim": "command.log", "op": "command.log"}
+# The figures that the rows over mismatch samples read from each sample's run.
+SAMPLE_FIGURES = {"trim": {"fc_error_pct", "fc_code0_mhz", "fc_code31_mhz"},
+                  "op": {"is1_ua"}}
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # ngspice's own prints in the trim session log, e.g. "v(inp) = 1.6440775293e-01"
 _PRINT = re.compile(r"^(\S+) = (\S+)\s*$")
@@ -169,7 +172,9 @@ def test_sample_figures_repeat_in_each_log(two_runs, bench):
     nominal = dict(figures(nominal_run / log))
     for name in samples:
         fa, fb = figures(runs_a[name] / log), figures(runs_b[name] / log)
-        assert len(fa) >= 10, f"{bench} {name}: too few figures in {runs_a[name] / log}"
+        assert len(fa) >= 5, f"{bench} {name}: too few figures in {runs_a[name] / log}"
+        missing = SAMPLE_FIGURES[bench] - {n for n, _ in fa}
+        assert not missing, f"{bench} {name}: no {sorted(missing)} in {runs_a[name] / log}"
         assert fa == fb, f"{bench} {name}: the two runs differ"
         assert dict(fa) != nominal, f"{bench} {name}: same figures as the nominal part"
     first, second = (dict(figures(runs_a[s] / log)) for s in samples[:2])

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from clepipe.spice import Session, SimError
+from clepipe.spice import Session, SimError, mismatch_sample
 
 
 @pytest.fixture
@@ -50,3 +50,16 @@ def test_missing_header_is_an_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimError):
         Session(RC, "noenv")
+
+
+@pytest.mark.parametrize("line, sample", [(".param MC_MM_SWITCH=1", True),
+                                          (".param MC_MM_SWITCH=0", False),
+                                          (".param  mc_mm_switch = 1 ", True),
+                                          ("* no switch", None)])
+def test_mismatch_sample_reads_the_header(signoff_env, line, sample):
+    (signoff_env / "header.spice").write_text(f"* tt sample 3\n{line}\n.param vdd=1.8\n")
+    if sample is None:
+        with pytest.raises(SimError):
+            mismatch_sample()
+    else:
+        assert mismatch_sample() is sample

@@ -316,14 +316,29 @@ the core). The ratio C1/C2 that sets Q is kept (both banks about 5.5 % more), bu
 down by about 5 % and takes part of the trim range. It is the kit's extraction, not
 the drawing; the trim and blocks benches on the extracted core will show how much.
 
-**The loops lost their single crossing on the extracted core (open).** Symptom: with
-biquad1's layout key in signoff/clepipe.toml, the cmfb bench finds three to seven
-crossings of abs(T) = 1 for cmfb1, cmfb2, vb and vbp1 at every corner (cmfb1 at
-ss_fastrc: a leading phase), vbp2 54.94 deg at ff_hot, and the noise bench's referral a
-non-positive PSD at ff_hot; every other row holds on the extracted core (the issue's last
-whole run). Cause, not yet proven: the extraction couples cmfb1's sense node cm1 (125
-kohm) to its amplifier's output vg1 (11.6 fF) and mirror node na1 (11.7 fF) and to tl1
-(6.9 fF): with the amplifier's gain that is a local positive path around the break. The
-other loops' causes are not looked into yet. Next: route cm1 away from vg1 and na1 (or
-shield it) in layout/biquad1.tcl's channel order, then look at the bias lines' couplings
-in the extracted netlist.
+**The loops lost their single crossing on the extracted core (the cmfb bench's fault).**
+Symptom: with biquad1's layout key in signoff/clepipe.toml, the cmfb bench found three to
+seven crossings of abs(T) = 1 for cmfb1, cmfb2, vb and vbp1 at every corner (cmfb1 at
+ss_fastrc: a leading phase) and vbp2 at 54.94 deg at ff_hot; at tt cmfb1's T read 32 dB at
++89 deg at 10 kHz against 51 dB at -51 deg on the schematic. The extracted coupling of
+cm1 to vg1 (11.6 fF) and na1 (11.7 fF) was suspected first; it cannot act at 10 kHz
+(1.4 Gohm against 125 kohm), and a transient common-mode step (2 uA into inp and inn,
+scratch deck, tt) gave the same settling on the schematic and on the extraction to a few
+per cent, so the circuit was not at fault. Cause: the bench left the fixture's
+differential input source at ac 1 (1 A) during both injections. On the symmetric
+schematic a differential drive gives no common mode at the breaks; on the drawn core the
+small asymmetries of the extraction turn part of it into common mode, which swamps the
+1 V / 1 A injections. Fix: benches/cmfb.py sets the input's ac magnitude to 0 before it
+injects. With that, on the extracted biquad1 (`signoff sim signoff/clepipe.toml cmfb`,
+one run a corner): cmfb1 78.6 deg worst (ss_fastrc), cmfb2 79.1 (ff_hot), vb 65.2
+(ss_fastrc), vbp1 65.2 (ff_hot), vbp2 89.0 (ff_hot); all five loops have one crossing at
+every corner.
+
+**The noise bench failed at ff_hot on the extracted core.** Symptom: MeasureError "psd:
+non-positive value" after the input-referred figure was formed. Cause: the per-device
+shares took every device with some non-zero spectrum; the drawn core's dummies (36
+devices with all four terminals on one net) give about 1e-22 V/rtHz, which underflows to 0
+at some points, and the share's integral refuses a zero. Fix: a device whose output PSD
+stays below 1e-12 of the smallest total is counted as making no noise (the shares are
+reported, not judged). `signoff sim signoff/clepipe.toml noise --corner ff_hot`: 23.03 nA
+on the extracted core (22.84 on the schematic with estimated loads).
