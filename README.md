@@ -20,14 +20,16 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Results of `signoff run signoff/clepipe.toml` at the end of the second issue: transistor
-level, with biquad1 drawn and extracted (C only) and the other blocks' estimated wiring,
-bottom-plate and well loads (SIGNOFF OPEN: every row not met is on signoff/pending, with
-its reason). Worst over the five corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, R
-and C high), ff_hot (ff, 105 C, 1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and
-C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high), and over 30 mismatch samples at
-tt where the row has them. The last column is the same run on the schematic with
-biquad1's estimated loads, before it was drawn.
+Results of `signoff run signoff/clepipe.toml` at the close of the second issue (commit
+92dedcb, spec check 790 s on 8 cores): transistor level, with biquad1 drawn and extracted
+(C only) and the other blocks' estimated wiring, bottom-plate and well loads. Every row
+was met but model_fc (not built); the run ended SIGNOFF FAIL only because six rows of
+signoff/pending (the loops and the noise) had nothing left failing under them, and they
+are now removed. Worst over the five corners tt (27 C,
+1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
+ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
+and over 30 mismatch samples at tt where the row has them. The last column is the same
+rows on the schematic with biquad1's estimated loads, before it was drawn.
 
 | row | limit | tt | worst (where) | schematic, worst |
 |---|---|---|---|---|
@@ -36,11 +38,11 @@ biquad1's estimated loads, before it was drawn.
 | cut-off after trim | <= 3 % | 0.20 % | 0.68 % (ss_cold); mismatch 1.47 % | 1.36 %; 1.29 % |
 | cut-off drift, 9 points | <= 10 % | 2.36 % | 3.60 % (ss_fastrc) | 3.60 % |
 | attenuation at 10 MHz | >= 38 dB | 45.2 dB | 44.0 dB (ss_fastrc) | 44.2 dB |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.8 nA | no figure at ff_hot (pending) | 22.8 nA (ff_hot) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.8 nA | 23.0 nA (ff_hot) | 22.8 nA (ff_hot) |
 | out-of-band IIP3 | >= 1 mA (stretch 2) | 5.7 mA | 4.2 mA (ss_cold) | 4.1 mA |
 | bias settling after a supply ramp | <= 20 us | 5.7 us | 10.9 us (ss_cold) | 10.7 us |
-| cmfb1 phase margin | >= 55 deg | no figure | no figure at any corner (pending) | 74.8 deg (ff_slowrc) |
-| cmfb2 phase margin | >= 55 deg | no figure | no figure at any corner (pending) | 72.3 deg (ff_hot) |
+| cmfb1 phase margin | >= 55 deg | 79.7 deg | 78.6 deg (ss_fastrc) | 74.8 deg (ff_slowrc) |
+| cmfb2 phase margin | >= 55 deg | 80.2 deg | 79.1 deg (ff_hot) | 72.3 deg (ff_hot) |
 | model cut-off | <= 3 % | not built | pending | |
 | extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) | |
 

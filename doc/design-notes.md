@@ -342,3 +342,14 @@ at some points, and the share's integral refuses a zero. Fix: a device whose out
 stays below 1e-12 of the smallest total is counted as making no noise (the shares are
 reported, not judged). `signoff sim signoff/clepipe.toml noise --corner ff_hot`: 23.03 nA
 on the extracted core (22.84 on the schematic with estimated loads).
+
+**CI took 39.5 minutes.** Symptom: `.ci/run` on a clean clone (commit 3e3c5ba) took 39 min
+31 s against 30. Cause: the trim bench is 95 runs (five corners and 30 samples at each of
+tt, ss_cold and ff_hot) of about 77 s, most of it the nine drift points, which no row over
+samples reads; and the planted operating-point failure in tests/test_r7_faults.py let
+ngspice's transient fallback run its default 10 us on the extracted core, about ten
+minutes before "timestep too small". Fix: a mismatch sample of the trim bench stops
+before the drift table (clepipe.spice.mismatch_sample reads signoff's header; a header
+that does not say fails the run), and the planted patch cuts the fallback to 1 us
+(optran). The spec check of the whole run went from 1304 s to 790 s (closing run, commit
+92dedcb); the forced-failure case from about 10.5 min to about 2 min (scratch copy, tt).

@@ -26,7 +26,8 @@ build/layout/, not committed). The plot below is made by `make layout-png`
 Schematic: biquad1 with its estimated loads (wiring, MIM bottom plates, well junctions),
 `signoff sim signoff/clepipe.toml blocks trim noise iip3 cmfb dc --corner tt --samples 0`
 on the commit just before the layout was merged (ffb0389). Extracted: the second issue's
-last whole run, `signoff run signoff/clepipe.toml` with biquad1's layout key (its tt runs).
+last whole run, `signoff run signoff/clepipe.toml` with biquad1's layout key (its tt runs;
+cmfb1 from the closing run, commit 92dedcb).
 Each cell's f0 and Q come from the blocks bench at code 12; the trimmed figures from the
 trim, noise and iip3 benches at each one's own trimmed code.
 
@@ -41,10 +42,13 @@ trim, noise and iip3 benches at each one's own trimmed code.
 | attenuation at 10 MHz | 45.69 dB | 45.20 dB | -0.49 dB |
 | input noise, 10 kHz .. 1.92 MHz | 18.71 nA | 18.76 nA | +0.3 % |
 | out-of-band IIP3 | 5.63 mA | 5.67 mA | +0.7 % |
-| cmfb1 phase margin | 76.6 deg | no figure (three crossings of abs(T) = 1) | open |
+| cmfb1 phase margin | 76.6 deg | 79.7 deg | +3.1 deg |
 | wiring capacitance (pex) | estimated group: about 4.8 pF in all (wires 0.3 pF, MIM bottom plates 3.1 pF, well junctions 1.4 pF) | 35.2 pF in all (biquad1.wiring_fF), of which about 8.5 pF is the MIM units' extra plate-to-metal-4 term | |
 
 The cut-off shift comes mostly from the MIM units, which Magic extracts about 4.4 % above
 their model (design notes), and from the wiring; the trim takes it up (two codes). The
-common-mode and bias loops lose their single crossing on the extracted core: that, and
-the noise referral at ff_hot, are open (signoff/pending).
+cmfb1 figure on the extracted core is from the second issue's closing run (commit
+92dedcb), after the cmfb bench was mended: it had left the fixture's differential input on
+during the injections, and the drawn core's small asymmetries turned that drive into
+common mode at the breaks (design notes). The schematic figure was taken with that bench
+too, but a symmetric schematic turns no differential drive into common mode.
