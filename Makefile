@@ -12,7 +12,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png curves $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -35,6 +35,10 @@ build/layout/biquad1.gds: layout/biquad1.tcl
 	@grep -E "bbox|Error" build/layout.log; test -s $@
 
 # the committed plot of the core (KLayout's Python module)
+# the datasheet's curves from the last whole run's folders (make signoff first)
+curves:
+	python3 doc/curves.py build/signoff/clepipe/spec doc
+
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad1.gds doc/layout.png
 

@@ -4,11 +4,13 @@ two-tone transient, 100 uA peak per leg at 10 MHz and 19.5 MHz, IM3 read at 500 
 to the input through |H(500 kHz)| from an AC run at the same point:
 IIP3 = A^1.5 / sqrt(IM3_in)."""
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from clepipe import measure
 from clepipe.bench import show, trimmed
+from clepipe.spice import env
 
 A = 100e-6
 F1, F2 = 10e6, 19.5e6
@@ -41,6 +43,16 @@ def main():
         show("tone19_out_ua", o2 * 1e6)
         show("h500k", h_im3)
         show("iip3_ma", measure.iip3(A, im3, h_im3) * 1e3)
+        # for the datasheet's curves (doc/curves.py): the output spectrum over the window,
+        # resampled on a uniform grid of whole periods (rectangular window, coherent)
+        n = 8000
+        tu = T_SETTLE + np.arange(n) * (T_WINDOW / n)
+        xu = np.interp(tu, t, x)
+        spec = np.abs(np.fft.rfft(xu)) * 2 / n
+        fu = np.fft.rfftfreq(n, T_WINDOW / n)
+        keep = fu <= 60e6
+        np.savetxt(Path(env("SIGNOFF_DIR")) / "twotone.txt",
+                   np.column_stack([fu[keep], spec[keep]]), header="f_hz out_a_peak_per_leg")
 
 
 if __name__ == "__main__":

@@ -6,12 +6,13 @@ the source resistors' share (which must not be zero: the poly resistors make noi
 largest contributions per device, each referred the same way (design review R6)."""
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from clepipe import measure
 from clepipe.bench import show, trimmed
-from clepipe.spice import SimError
+from clepipe.spice import SimError, env
 
 F_LO, F_HI = 10e3, 1.92e6
 SWEEP = f"dec 40 {F_LO / 1.2:g} {F_HI * 1.2:g}"
@@ -69,11 +70,18 @@ def main():
                 # that underflow to 0 at some points
                 continue
             share[n] = measure.integrate_rms(f, cols[n] ** 2 / gain**2, F_LO, F_HI) * 1e9
-        for n in sorted(share, key=share.get, reverse=True)[:12]:
+        top = sorted(share, key=share.get, reverse=True)[:12]
+        tags = []
+        for n in top:
             tag = re.sub(r"^onoise[._](m\.|r\.)?", "", n)
             tag = re.sub(r"\.msky130_fd_pr__\w+$", "", tag)
             tag = re.sub(r"\W+", "_", tag)
+            tags.append(tag)
             show(f"nc_{tag}_na", share[n])
+        # for the datasheet's curves (doc/curves.py): input-referred spectra, A/rtHz
+        cols_out = [f, np.sqrt(psd)] + [cols[n] / gain for n in top[:5]]
+        np.savetxt(Path(env("SIGNOFF_DIR")) / "noise_spectrum.txt", np.column_stack(cols_out),
+                   header="f_hz total " + " ".join(tags[:5]))
 
 
 if __name__ == "__main__":

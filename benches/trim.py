@@ -3,18 +3,21 @@ attenuation at the corner's own temperature and supply, and the nine-point drift
 
 One ngspice session for the whole run (one mismatch draw). Figures: fc_error_pct,
 atten_10m_db, fc_drift_pct, the trimmed code, fc at codes 0 and 31 (design review R2) and at
-the code's neighbours (R3), and the drift table with its resistor term (R5). A mismatch
-sample stops before the drift table: the rows over samples read the trim figures only
-(fc_trim_mismatch, trim_range_code0_3sigma, trim_range_code31_3sigma), and the nine
-drift points are most of the bench's time; the drift rows are judged at the corners.
+the code's neighbours (R3), and the drift table with its resistor term (R5). For the
+datasheet's curves a corner's run also leaves response.txt, drift.txt and fc_codes.txt (fc
+at all 32 codes) in its folder. A mismatch sample stops before the drift table: the rows
+over samples read the trim figures only (fc_trim_mismatch, trim_range_code0_3sigma,
+trim_range_code31_3sigma), and the nine drift points are most of the bench's time; the
+drift rows are judged at the corners.
 """
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from clepipe import measure
 from clepipe.bench import F_NOM, TEMPS, VDDS, cutoff_at, resistor_ohm, set_point, show, trimmed
-from clepipe.spice import corner, mismatch_sample
+from clepipe.spice import corner, env, mismatch_sample
 
 
 def main():
@@ -41,10 +44,14 @@ def main():
         show("atten_10m_db", measure.level_db(f, np.abs(h), 10e6))
         if mismatch_sample():
             return
+        # for the datasheet's curves (doc/curves.py): the response at the trimmed code
+        np.savetxt(Path(env("SIGNOFF_DIR")) / "response.txt",
+                   np.column_stack([f, np.abs(h)]), header="f_hz abs_h (trimmed code, corner's temp and vdd)")
         # drift: all nine temperature and supply points with the trimmed code
         set_point(s, temp=27.0, vdd=1.8)
         r27 = resistor_ohm(s)
         worst = 0.0
+        drift = []
         for t in TEMPS:
             for v in VDDS:
                 f_c = cutoff_at(s, temp=t, vdd=v)
@@ -52,9 +59,15 @@ def main():
                 worst = max(worst, abs(err))
                 tag = f"{'m' if t < 0 else ''}{abs(int(t))}c_{int(round(v * 100))}"
                 show(f"drift_{tag}_pct", err)
+                drift.append((t, v, err))
                 if v == 1.8:
                     show(f"rterm_{tag}_pct", (resistor_ohm(s) / r27 - 1) * 100)
         show("fc_drift_pct", worst)
+        # for the datasheet's curves: the drift table, and fc at every code at 27 C, 1.8 V
+        run = Path(env("SIGNOFF_DIR"))
+        np.savetxt(run / "drift.txt", np.array(drift), header="temp_c vdd_v fc_error_pct")
+        codes = [(code, cutoff_at(s, code=code, temp=27.0, vdd=1.8)) for code in range(32)]
+        np.savetxt(run / "fc_codes.txt", np.array(codes), header="code fc_hz (27 C, 1.8 V)")
 
 
 if __name__ == "__main__":
