@@ -2,6 +2,7 @@
 # call, then signoff's own table of that run), make test (the Python tests, then the whole
 # sign-off of the filter and of the drawn core), make signoff, make sim-BENCH (one bench at
 # the typical corner). The benches simulate the extracted biquad1, so each draws it first.
+# make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
@@ -12,7 +13,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png desens $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -23,6 +24,21 @@ sim: layout
 
 $(BENCHES:%=sim-%): sim-%: layout
 	signoff sim $(CONFIG) $* --corner tt --samples 0 -j $(JOBS) --out build/sim-$*
+
+# design review R13: in-band desensitisation by one blocker at 10 and 19.5 MHz, at three
+# corners in one signoff sim call (one ngspice a corner), then doc/desens.md and
+# doc/desens.png from that run's logs; the table is written even when a corner failed, and
+# make desens then still fails.
+DESENS_CORNERS := tt,ss_cold,ff_hot
+DESENS_OUT     := build/desens
+DESENS_CMD      = signoff sim $(CONFIG) desens --corner $(DESENS_CORNERS) --samples 0 -j 3 --out $(DESENS_OUT)
+
+desens: layout
+	@status=0; start=$$(date +%s); \
+	$(DESENS_CMD) || status=$$?; \
+	wall=$$(( $$(date +%s) - start )); \
+	$(PYTHON) benches/desens_report.py $(DESENS_OUT) $$wall "$(DESENS_CMD)" doc/desens.md doc/desens.png || status=1; \
+	exit $$status
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -216,3 +216,33 @@ def iip3(a_in, im3_out, gain_im3):
             raise MeasureError(f"{name}: need a positive finite value")
     out = a_in ** 1.5 / np.sqrt(im3_out / gain_im3)
     return float(out) if out.ndim == 0 else out
+
+
+def desens_level(amps, drops_db, level_db=1.0):
+    """Blocker amplitude at which the in-band gain has first fallen level_db.
+
+    amps: blocker amplitudes, positive and strictly increasing; drops_db: the in-band
+    gain's drop at each, 20*log10(G(no blocker) / G(amps)), positive when the gain falls.
+    Between the two bracketing steps the drop is interpolated linearly in log(drop)
+    against log(amplitude) when both drops are positive (a drop that grows as a power of
+    the blocker is then exact), else linearly. Raises if the drop never reaches level_db.
+    """
+    amps, drops = _arrays(amps, drops_db, names=("amps", "drops_db"))
+    _positive(amps, "amps")
+    if not level_db > 0:
+        raise MeasureError("level_db must be positive")
+    if amps.size < 2 or np.any(np.diff(amps) <= 0):
+        raise MeasureError("amps: need two or more strictly increasing amplitudes")
+    over = np.flatnonzero(drops >= level_db)
+    if over.size == 0:
+        raise MeasureError(f"the gain never drops {level_db} dB (largest drop "
+                           f"{drops.max():.3g} dB at up to {amps[-1]:.4g})")
+    k = over[0]
+    if k == 0:
+        raise MeasureError(f"the gain has dropped {drops[0]:.3g} dB already at the first "
+                           f"step ({amps[0]:.4g}): start the steps lower")
+    a0, a1, d0, d1 = amps[k - 1], amps[k], drops[k - 1], drops[k]
+    if d0 > 0:
+        x = np.log(level_db / d0) / np.log(d1 / d0)
+        return float(np.exp(np.log(a0) + x * np.log(a1 / a0)))
+    return float(a0 + (a1 - a0) * (level_db - d0) / (d1 - d0))

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from clepipe.measure import (MeasureError, coherent_amplitudes, cutoff, iip3,
+from clepipe.measure import (MeasureError, coherent_amplitudes, cutoff, desens_level, iip3,
                              integrate_rms, level_db, middlebrook, refer_noise, unity_gain)
 
 FC = 2.8e6
@@ -182,3 +182,26 @@ def test_unity_gain_refuses_right_half_plane_poles():
     # and with a lead that carries the phase past +180 deg (as cmfb1 at ss_cold)
     with pytest.raises(MeasureError, match="right-half-plane"):
         unity_gain(FL, t * (1 + s / (2 * np.pi * 100e3)) / (1 + s / (2 * np.pi * 1e6)))
+
+
+def test_desens_level_power_law_exact():
+    # a drop growing as A^2 (compression by a blocker): 1 dB at A = 0.6 exactly
+    amps = np.array([0.1, 0.2, 0.4, 0.7, 1.0, 1.5])
+    drops = (amps / 0.6) ** 2
+    assert desens_level(amps, drops) == pytest.approx(0.6, rel=1e-12)
+
+
+def test_desens_level_linear_from_zero():
+    # a rise before the fall (negative drop): linear between the bracketing steps
+    assert desens_level([0.5, 1.0, 2.0], [-0.2, -0.1, 1.9]) == pytest.approx(1.55)
+
+
+def test_desens_level_raises():
+    with pytest.raises(MeasureError, match="never drops"):
+        desens_level([0.1, 0.2, 0.4], [0.01, 0.05, 0.2])
+    with pytest.raises(MeasureError, match="first step"):
+        desens_level([0.1, 0.2], [1.5, 3.0])
+    with pytest.raises(MeasureError, match="increasing"):
+        desens_level([0.2, 0.1], [0.5, 1.5])
+    with pytest.raises(MeasureError, match="NaN"):
+        desens_level([0.1, 0.2], [0.5, np.nan])

@@ -44,6 +44,12 @@ biquad1's estimated loads, before it was drawn.
 | model cut-off | <= 3 % | not built | pending | |
 | extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) | |
 
+Blocker desensitisation (design review R13; no row of the specification, figures not
+judged): `make desens` runs the desens bench at tt, ss_cold and ff_hot on the extracted
+biquad1 and writes doc/desens.md and doc/desens.png. The in-band gain (a 10 uA tone at
+500 kHz) falls 1 dB with a blocker of 0.691 mA per leg at 10 MHz and 1.349 mA at 19.5 MHz
+at tt (18 dB below the tt IIP3 of 5.7 mA); the least is 0.522 and 1.007 mA (ss_cold).
+
 The drawn core (doc/layout.md): 1.110 mm2, `signoff run signoff/core.toml` ends SIGNOFF
 PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
 
@@ -58,6 +64,7 @@ currents of every pin) are in signoff/clepipe.toml; `make sim` runs every bench 
 ```
 python3 -m pip install -r requirements.txt && make sim    # every bench at typical, then signoff's table
 make test                                                 # Python tests, then the whole sign-off
+make desens                                               # design review R13: blocker desensitisation, three corners (about 8 min on 3 cores)
 ```
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints
@@ -85,7 +92,8 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
 - spice/: one block a file (ctrl, bias, biquad1, biquad2) and the macro's wiring (clepipe).
 - benches/: ngspice decks (dc, op, power, startup, kick, blocks; dc, op and startup run
   through deckrun.py, which places their biquad1 device probes on the extracted core) and
-  command benches (cmfb, trim, noise, iip3, core_dc) with their post-processing.
+  command benches (cmfb, trim, noise, iip3, desens, core_dc) with their post-processing
+  (desens_report.py writes doc/desens.md and its plot).
 - clepipe/: the production trim procedure (trim.py), measurement code (measure.py), the
   ngspice session runner and bench helpers, the loop breaks for Middlebrook's method
   (loops.py); tests/ has their tests and design review R7's planted cases

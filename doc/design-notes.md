@@ -342,3 +342,35 @@ at some points, and the share's integral refuses a zero. Fix: a device whose out
 stays below 1e-12 of the smallest total is counted as making no noise (the shares are
 reported, not judged). `signoff sim signoff/clepipe.toml noise --corner ff_hot`: 23.03 nA
 on the extracted core (22.84 on the schematic with estimated loads).
+
+## Blocker desensitisation (design review R13)
+
+**The desens bench's first transients took 27 min a corner.** Symptom: with the iip3
+bench's transient (0.5 ns largest step, 6 us to settle, 4 us window) one step of the
+blocker cost 94 s on the extracted core at tt, and 17 steps (no blocker, then eight
+amplitudes at each of two frequencies) about 27 min a corner. Cause: ngspice runs at the
+largest step the whole time (16,000 steps for 8 us, about 5 ms each on the extracted
+netlist), and the window was twice the one period of 500 kHz that whole cycles of the
+tone and either blocker need. Fix, from scratch runs at tt with signoff's header and
+netlist, the drop read over successive 2 us windows: with 0.75, 1 and 3 mA at 10 MHz and
+1.5 and 3 mA at 19.5 MHz the window 4..6 us equals every later one to 0.01 dB, while
+2..4 us is 0.017 dB off at 1 mA and 0.55 dB off at 3 mA (10 MHz); at 1 mA and 10 MHz a 2 ns step reads 2.022 dB against
+2.028 (1 ns) and 2.034 dB (0.5 ns), at 2 mA and 19.5 MHz 2.183 against 2.191 dB (1 ns).
+The bench settles 4 us, reads one 2 us window at 2 ns steps: about 20 s a step, 456 s
+for the three corners side by side.
+
+**Scratch runs outside signoff trimmed to another code.** Symptom: a scratch run of the
+desens bench with signoff's header and netlist trimmed tt to code 12; signoff's own runs
+trim it to 11. Cause: ngspice reads its start-up file (ngbehavior=hsa, numdgt) from the
+run folder, and the scratch folder had none. Fix: scratch runs copy signoff's start-up
+file into their folder; the figures come only from signoff's runs.
+
+**A short settle read a strong blocker as harmless.** Symptom: a trial of the bench with
+1 us to settle read the drop of a 3 mA blocker at 10 MHz as 0.23 dB at tt, where the
+settled figure is 7.7 dB (the 0.3 mA step read 0.18 dB, about right). Cause: the blocker
+starts at full amplitude at t = 0; X1's common mode jumps by 185 mV and OUT2's by 20 mV,
+and while the filter and both common-mode loops recover the tone's gain is not the
+steady one (the first 2 us, against the same window of the run without a blocker, read
+a rise of 3 to 5 dB). Fix: 4 us to settle,
+checked by the successive windows above; a scratch run that changes the settle must
+repeat that check at the largest step.
