@@ -15,9 +15,9 @@ at tt against longer runs and finer steps (design notes, blocker desensitisation
 No row of the specification covers this: the figures are printed by signoff's runs
 and judged by no limit.
 
-Command (`make desens`, after `make layout`): `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/desens`
+Command (`make desens`, which draws the core first): `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/desens`
 
-Wall time: 456 s (7.6 min) for the three corners, one ngspice a corner.
+Wall time: 509 s (8.5 min) for the three corners, one ngspice a corner.
 
 | corner | code | tone gain, no blocker | 1 dB at 10 MHz | 1 dB at 19.5 MHz | collapse (10 / 19.5) |
 |---|---|---|---|---|---|

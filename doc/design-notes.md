@@ -356,8 +356,8 @@ netlist, the drop read over successive 2 us windows: with 0.75, 1 and 3 mA at 10
 1.5 and 3 mA at 19.5 MHz the window 4..6 us equals every later one to 0.01 dB, while
 2..4 us is 0.017 dB off at 1 mA and 0.55 dB off at 3 mA (10 MHz); at 1 mA and 10 MHz a 2 ns step reads 2.022 dB against
 2.028 (1 ns) and 2.034 dB (0.5 ns), at 2 mA and 19.5 MHz 2.183 against 2.191 dB (1 ns).
-The bench settles 4 us, reads one 2 us window at 2 ns steps: about 20 s a step, 456 s
-for the three corners side by side.
+The bench settles 4 us, reads one 2 us window at 2 ns steps: about 20 s a step, 456 and 509 s
+for the three corners side by side (two runs of make desens, identical figures).
 
 **Scratch runs outside signoff trimmed to another code.** Symptom: a scratch run of the
 desens bench with signoff's header and netlist trimmed tt to code 12; signoff's own runs

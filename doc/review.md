@@ -22,4 +22,4 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R10 | bias mismatch moves fc by several codes | `op` is1 over 30 samples at tt (row is1_spread, sigma/mean <= 0.015); `trim` fc(code 0) at ss_cold and fc(code 31) at ff_hot over 30 samples each, statistic 3sigma | fix: the bias's current-defining devices as separate instances of 16x the area, and the fixed bank part 26 units (design notes); sigma/mean 1.09 % (was 6.8 %); fc(0) mean - 3 sigma 3.067 MHz at ss_cold, fc(31) mean + 3 sigma 2.583 MHz at ff_hot | met; the design note that blamed the MIM units is corrected in the design notes |
 | R11 | not every feedback amplifier's stability shown; G/(1 - G) at the reference overstates | `cmfb` (benches/cmfb.py): cmfb1, cmfb2 and the bias amplifiers A2 (vb), A4 (vbp1), A5 (vbp2), each broken at its sensing gate (nets cm1, cm2, xq, vs1, tp), Middlebrook's voltage and current injections combined, code 12, each corner's own temperature and supply; rows cmfb1_pm, cmfb2_pm and own rows pm_vb, pm_vbp1, pm_vbp2 (>= 55 deg) | cmfb1 74.8 deg worst (ff_slowrc), cmfb2 72.3 (ff_hot), vb 66.3 (ss_fastrc), vbp1 66.5 (ff_hot), vbp2 88.9 (ff_hot). The sensing-gate break first showed cmfb1's open loop with right-half-plane poles (a second loop through its reference input, the vb replica and the cells' sink line), removed by giving the bias's replicas their own sink reference (design notes) | met on the schematic. On the extracted biquad1 (the issue's last whole run) cmfb1, cmfb2, vb and vbp1 give no figure (three or more crossings of abs(T) = 1) and vbp2 reads 54.94 deg at ff_hot: open, first attempt (pending; extracted coupling of cm1 to vg1 and na1 suspected for cmfb1) |
 | R12 | schematic lacks the layout's loads | biquad1: drawn (layout/biquad1.tcl), its estimated loads removed from spice/biquad1.spice; `signoff run signoff/core.toml --only drc,lvs,pex` (extraction, C only) and the core_dc row on the extracted core. Other blocks: estimated wire loads, MIM bottom plates and the well junctions in a marked group of each block; ad, as, pd, ps on every device of the bias | biquad1 extracted: inp 2202, inn 2176 fF and mp 5102, mn 4879 fF to every net but each other (the estimate put 495 and 907 fF on X and m to ground); core_dc_gain -0.173 dB tt, -0.300 dB worst on the extracted core; Magic adds 4.4 % of each MIM unit in parallel (design notes). Earlier: the bottom plates first broke the common-mode loops (design notes), fixed by splitting each bank's fixed part and bits 1..4 into halves of opposite orientation; the kit's pw2dn/ps2dn diodes stopped the operating point, so the junctions stand as their capacitance at reverse bias (forward conduction not modelled) | partly met: biquad1 drawn and extracted; clepipe.toml does not yet simulate it through a layout key, and the other blocks keep their estimates |
-| R13 | a single strong blocker desensitises the filter well below its IIP3 | `make desens` (after `make layout`): the `desens` command bench (benches/desens.py) in one `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot` call, extracted biquad1, each corner trimmed by the bench; 10 uA per leg tone at 500 kHz, one blocker at 10 or 19.5 MHz stepped 0.1..3 mA per leg (8 steps), coherent FFT; doc/desens.md and doc/desens.png from that run (456 s wall) | 1 dB desensitisation at 10 MHz: 0.691 mA tt, 0.522 mA ss_cold, 0.873 mA ff_hot; at 19.5 MHz: 1.349, 1.007, 1.894 mA (the review read 0.60 and 1.3 mA at tt on the schematic with a 1 uA tone at 200 kHz). No collapse: every step keeps X1, OUT1 and the output common mode in their windows (X1 rises to 345 mV at 3 mA, 10 MHz; its lowest point 105 mV at 1 mA, tt, as the review saw) | partly met: characterised at three corners with its make target; no specification row, so no limit row was added (the figures are printed, not judged); not yet stated in the datasheet (pending: datasheet); whether the sinks leave saturation under the blocker is still not measured, and the sinks' margin at X is not widened |
+| R13 | a single strong blocker desensitises the filter well below its IIP3 | `make desens` (after `make layout`): the `desens` command bench (benches/desens.py) in one `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot` call, extracted biquad1, each corner trimmed by the bench; 10 uA per leg tone at 500 kHz, one blocker at 10 or 19.5 MHz stepped 0.1..3 mA per leg (8 steps), coherent FFT; doc/desens.md and doc/desens.png from that run (509 s wall; a second run gave every figure identical) | 1 dB desensitisation at 10 MHz: 0.691 mA tt, 0.522 mA ss_cold, 0.873 mA ff_hot; at 19.5 MHz: 1.349, 1.007, 1.894 mA (the review read 0.60 and 1.3 mA at tt on the schematic with a 1 uA tone at 200 kHz). No collapse: every step keeps X1, OUT1 and the output common mode in their windows (X1 rises to 345 mV at 3 mA, 10 MHz; its lowest point 105 mV at 1 mA, tt, as the review saw) | partly met: characterised at three corners with its make target; no specification row, so no limit row was added (the figures are printed, not judged); not yet stated in the datasheet (pending: datasheet); whether the sinks leave saturation under the blocker is still not measured, and the sinks' margin at X is not widened |
