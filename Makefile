@@ -4,15 +4,18 @@
 # the typical corner). The benches simulate the extracted biquad1, so each draws it first.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
+# make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
+# through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
+# make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
-BENCHES := dc op power startup kick cmfb blocks trim noise iip3
+BENCHES := dc op power startup kick cmfb blocks trim noise iip3 logic flow
 CONFIG  := signoff/clepipe.toml
 PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png rtl-test flow flow-spice ctrl-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -40,6 +43,20 @@ layout-png: layout
 
 drawn: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
+
+# ctrl: the logic bench on the RTL, the flow (2 cores unless NUM_CORES says otherwise)
+rtl-test:
+	$(PYTHON) benches/logic.py
+
+flow:
+	NUM_CORES=$${NUM_CORES:-$(JOBS)} $(PYTHON) flow/flow.py
+
+flow-spice: flow
+	$(PYTHON) flow/to_spice.py build/flow/orfs/results/sky130hd/ctrl/base/6_final.v spice/ctrl.spice
+
+# the committed plot of ctrl's routed block (after make flow)
+ctrl-png:
+	$${PYTHON_EXE:-python3} layout/plot.py build/flow/orfs/results/sky130hd/ctrl/base/6_final.gds doc/ctrl-layout.png 600 600
 
 pytest:
 	$(PYTHON) -m pytest -q tests

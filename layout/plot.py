@@ -1,4 +1,6 @@
-"""Plot of the drawn core: build/layout/biquad1.gds -> doc/layout.png (KLayout, a few layers)."""
+"""Plot of a layout (KLayout, a few layers): the drawn core, build/layout/biquad1.gds ->
+doc/layout.png, by default; `plot.py GDS PNG [WIDTH HEIGHT]` for another (ctrl's routed
+block: make ctrl-png)."""
 import sys
 import klayout.db as db
 import klayout.lay as lay
@@ -22,7 +24,8 @@ for (l, d, colour) in [(64, 18, "#d9d2e9"), (64, 20, "#cfe2f3"), (65, 20, "#3876
     view.insert_layer(view.end_layers(), p)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1400)
+size = tuple(map(int, sys.argv[3:5])) if len(sys.argv) > 4 else (900, 1400)
+view.save_image(png, *size)
 cell = view.cellview(0).layout().top_cell()
 b = cell.dbbox()
 print(f"{cell.name}: {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height() / 1e6:.3f} mm2")

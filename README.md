@@ -44,6 +44,15 @@ biquad1's estimated loads, before it was drawn.
 | model cut-off | <= 3 % | not built | pending | |
 | extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) | |
 
+The logic, ctrl (doc/logic.md), from `signoff sim signoff/clepipe.toml logic flow --corner
+tt -j 2` (not yet from a whole run): its RTL bench and the same bench on the routed
+netlist 0 failures; routed by the kit's OpenROAD flow with 0 DRC violations; worst slack
+with a 5 % derate 1.514 ns setup, 7.155 ns hold at ss -40 C 1.60 V, 3.198 / 6.404 ns at
+ff -40 C 1.95 V; spice/ctrl.spice is that run's netlist. The analog figures above were
+made with the first hand netlist of ctrl; on the flow's netlist `signoff sim
+signoff/clepipe.toml power startup --corner tt -j 2` gave 1.332 mW, settling 5.75 us
+(9.87 us from en), 0.97 nA from every pin with en low.
+
 The drawn core (doc/layout.md): 1.110 mm2, `signoff run signoff/core.toml` ends SIGNOFF
 PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
 
@@ -71,7 +80,7 @@ signoff/pending.
 | inp, inn | signal current in, from a 2 kohm-per-side Norton source (currents per leg) |
 | outp, outn | signal current out, into 20 kohm loads returned to 0.9 V |
 | vcm | 0.9 V common-mode reference, high impedance |
-| en | enable, 1.8 V logic, high = on; low turns every bias current off |
+| en | enable, 1.8 V logic, high = on; low turns every bias current off and every bank switch off |
 | trim0 .. trim4 | cut-off code, static; the cut-off falls as the code rises |
 
 ## Sign-off
@@ -82,7 +91,11 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
 
 ## Where things are
 
-- spice/: one block a file (ctrl, bias, biquad1, biquad2) and the macro's wiring (clepipe).
+- spice/: one block a file (ctrl, bias, biquad1, biquad2) and the macro's wiring (clepipe);
+  spice/ctrl.spice is generated from the flow's routed netlist by flow/to_spice.py.
+- rtl/ctrl.sv: the logic (SystemVerilog); tests/tb_ctrl.sv its self-checking bench
+  (benches/logic.py, `make rtl-test`); flow/: its OpenROAD flow (config.mk, ctrl.sdc,
+  sta.tcl, flow.py, `make flow`, `make flow-spice`); doc/logic.md.
 - benches/: ngspice decks (dc, op, power, startup, kick, blocks; dc, op and startup run
   through deckrun.py, which places their biquad1 device probes on the extracted core) and
   command benches (cmfb, trim, noise, iip3, core_dc) with their post-processing.

@@ -342,3 +342,34 @@ at some points, and the share's integral refuses a zero. Fix: a device whose out
 stays below 1e-12 of the smallest total is counted as making no noise (the shares are
 reported, not judged). `signoff sim signoff/clepipe.toml noise --corner ff_hot`: 23.03 nA
 on the extracted core (22.84 on the schematic with estimated loads).
+
+## The logic (ctrl: rtl/ctrl.sv, its bench and its flow)
+
+**Bank gates followed the trim pins with en low (design review R9, a choice).** Symptom:
+the first hand netlist of ctrl buffered trim[4:0] straight to the twenty bank gates, so
+with en low those gate lines sat wherever the trim pins were: defined only while the chip
+drives them, and at no set off level. Cause: R9's fix was applied to the analog gate
+lines (vgo, vg1, the bias lines) only. Fix: each bank line is trim_k AND en (rtl/ctrl.sv),
+so with en low all twenty are at vss (switch off) whatever the trim pins do; the logic
+bench checks it with the trim pins at Z and at X. With en high nothing changes. The banks
+now switch in when en rises; `signoff sim signoff/clepipe.toml power startup --corner tt`
+on the flow's netlist: settle_en 9.873 us (row 20 us), off current 0.971 nA from every
+pin, outputs at 0.900 V with en low; at ff_hot (`startup --corner ff_hot`) settle_en
+8.913 us, 309.1 nA, 0.901 V.
+
+**Synthesis found no module ctrl_drv.** Symptom: the flow stopped in Yosys with "No such
+module: ctrl_drv" when SYNTH_KEEP_MODULES named the bank driver. Cause: through the slang
+front end (SYNTH_HDL_FRONTEND = slang) every instance gets a module of its own, named
+ctrl_drv$ctrl.g_bit[k].u_ga1 and so on, so the kept name matched nothing. Fix: Yosys' own
+reader (read_verilog -sv), which keeps one module ctrl_drv; its twenty instances stay
+twenty and2 cells.
+
+**The logic bench's simulation would not start.** Symptom: vvp "Unable to open input file"
+when benches/logic.py was run by hand. Cause: the compiled image's path was relative to
+the project, and vvp ran in the run folder. Fix: the run folder is made absolute first.
+
+**No per-corner worst slack from report_worst_slack.** Symptom: the flow's OpenROAD has
+no -corner option on report_worst_slack (its STA works in scenes). Fix: flow/sta.tcl reads
+sta::worst_slack_scene for each of the two corners; it was checked against report_checks
+per scene (1.51 ns setup at slow, 6.40 ns hold at fast on the first routed block), and the
+derate was seen to act (setup slack at slow 1.63 ns without it).
