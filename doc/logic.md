@@ -101,7 +101,13 @@ its header.
 | power.p_mw, power.ictrl_ua (tt) | 1.3322 mW, 0.00039 uA | `signoff sim signoff/clepipe.toml power startup --corner tt -j 2 --out build/lg_power` (3 min 45 s wall) |
 | startup (tt): iq_off_na, outcm_off_v, settle_us, settle_en_us | 0.971 nA, 0.900 V, 5.748 us, 9.873 us | same |
 | startup (ff_hot): iq_off_na, outcm_off_v, settle_us, settle_en_us | 309.1 nA, 0.901 V, 5.638 us, 8.913 us | `signoff sim signoff/clepipe.toml startup --corner ff_hot -j 2 --out build/lg_startup_ffhot` (4 min 2 s wall) |
-| planted fault ctrl_trim_swap, logic.failures | 32 (gb2_1 and gb2_2 wrong at the 16 codes where bits 1 and 2 differ, en high) | patch -p1 on a copy of the project, then `python3 benches/logic.py` |
+| planted fault ctrl_trim_swap, logic.failures | 32 (gb2_1 and gb2_2 wrong at the 16 codes where bits 1 and 2 differ, en high); row logic_failures fails | patch -p1 on a copy of the project, then `python3 benches/logic.py`; and signoff's own planted copy in `signoff run signoff/clepipe.toml --only faults -j 2 --out build/lg_faults` (its faults/ctrl_trim_swap/run.log: "fail logic_failures: 32 (at most 0) at tt") |
+
+The faults check as a whole was stopped after 11 min 51 s: its clean half re-runs the
+rows of the whole configuration (dc, power, trim at every corner) on an unpatched copy,
+which is the whole sign-off's work on 2 cores. So signoff's verdict on the faults check is
+not had; the planted copy's row failed as it must, and the clean row passes (logic.failures
+= 0 above).
 
 The flow alone: `python3 flow/flow.py` (make flow) took 53 s wall on 2 cores, of which
 ORFS reports 25 s in its steps.
