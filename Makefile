@@ -44,12 +44,12 @@ layout-png: layout
 drawn: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-# ctrl: the logic bench on the RTL, the flow (2 cores unless NUM_CORES says otherwise)
+# ctrl: the logic bench on the RTL, the flow (on 2 cores, fixed in flow/flow.py)
 rtl-test:
 	$(PYTHON) benches/logic.py
 
 flow:
-	NUM_CORES=$${NUM_CORES:-$(JOBS)} $(PYTHON) flow/flow.py
+	$(PYTHON) flow/flow.py
 
 flow-spice: flow
 	$(PYTHON) flow/to_spice.py build/flow/orfs/results/sky130hd/ctrl/base/6_final.v spice/ctrl.spice

@@ -3,8 +3,8 @@
     python3 flow/flow.py            (signoff's command bench `flow`; make flow by hand)
 
 Runs ORFS ($FLOW_HOME, platform sky130hd) on flow/config.mk in a fresh folder (the
-bench's $SIGNOFF_DIR, or build/flow by hand), with NUM_CORES from the environment
-(default 2). Then prints as figures ("name = value"):
+bench's $SIGNOFF_DIR, or build/flow by hand), always with NUM_CORES = 2. Then prints
+as figures ("name = value"):
   drc_violations          the detailed router's DRC count on the routed block (the last
                           iteration's count in its log, and the entries of its report)
   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
@@ -59,7 +59,9 @@ def main():
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    cores = os.environ.get("NUM_CORES", "2")
+    # a fixed count, not the machine's: the same threads place and route alike, and the
+    # committed spice/ctrl.spice must equal every run's netlist
+    cores = "2"
 
     cmd = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
            f"WORK_HOME={work}", f"FLOW_ROOT={ROOT}", f"NUM_CORES={cores}"]

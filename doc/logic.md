@@ -47,7 +47,8 @@ cell models (FUNCTIONAL, UNIT_DELAY=#1).
 ## The flow
 
 flow/config.mk, through `make -C $FLOW_HOME DESIGN_CONFIG=... WORK_HOME=... FLOW_ROOT=...`
-(flow/flow.py does it in the bench's own folder, or build/flow by `make flow`):
+(flow/flow.py does it in the bench's own folder, or build/flow by `make flow`, always on 2
+cores so that every run places alike):
 
 - die 60 x 60 um, core 50 x 50 um, placement density 0.35: the 27 pins set the size;
 - CORNERS = slow fast: ss -40 C 1.60 V (the nearest view below the 1.7 V supply, and
