@@ -38,7 +38,9 @@ then at X, with en low: every bank line must be a known 0. 99 steps, 2178 checks
 watchdog at 100 us of simulated time ends a bench that does not finish. benches/logic.py
 compiles it with Icarus (iverilog -g2012) and prints `failures = N`; it exits non-zero,
 with no figure, when iverilog or vvp is missing, the compile fails, or the simulation does
-not reach its end. The flow bench runs the same bench on the routed netlist with the kit's
+not reach its end. Both failure modes were tried: with iverilog off PATH the bench
+exits 1 ("iverilog is not on PATH"), and a copy of the bench held past its end exits 1 at
+the watchdog ("the simulation did not finish"). The flow bench runs the same bench on the routed netlist with the kit's
 cell models (FUNCTIONAL, UNIT_DELAY=#1).
 
     make rtl-test                        # build/logic
