@@ -4,15 +4,18 @@
 # the typical corner). The benches simulate the extracted biquad1, so each draws it first.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
+# make blockers fits the Verilog-A model at each of MODEL_CORNERS (the model bench, one
+# signoff sim a corner, into build/md_CORNER) and sweeps single blockers on it (build/blockers,
+# summary in doc/blockers.md).
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
-BENCHES := dc op power startup kick cmfb blocks trim noise iip3
+BENCHES := dc op power startup kick cmfb blocks trim noise iip3 model
 CONFIG  := signoff/clepipe.toml
 PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png blockers $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -49,6 +52,21 @@ signoff: layout
 	signoff run signoff/core.toml
 
 test: pytest signoff
+
+# the model fitted at one corner; its fit (model_fit.json) kept for the sweeps. signoff's
+# status is not the test here (a row may fail and the fit still be read): a bench that
+# fails writes no fit, and the copy then fails.
+MODEL_CORNERS ?= tt ss_cold ff_hot
+
+build/model/%.json: model/clepipe.va benches/model.py build/layout/biquad1.gds
+	rm -rf build/md_$*
+	mkdir -p build/model
+	-signoff sim $(CONFIG) model --corner $* -j 1 --out build/md_$*
+	cp build/md_$*/spec/model/$*/model_fit.json $@
+
+blockers: $(MODEL_CORNERS:%=build/model/%.json)
+	$(PYTHON) benches/blockers.py $^ --out build/blockers --table doc/blockers.md \
+		--command "make blockers MODEL_CORNERS='$(MODEL_CORNERS)'"
 
 clean:
 	rm -rf build
