@@ -12,7 +12,7 @@ compile it with OpenVAF and compare it with the transistors at the same code.
    transient, 100 uA per leg into cell 1 and 30 uA into cell 2 (about the X-node swing
    that cell 1's 100 uA gives there), IM3 at 500 kHz at each cell's output.
 3. Fit: each cell's k w0^2 / (s^2 + s w0/Q + w0^2) / (1 + s/wp) (least squares on log |H|
-   and phase, 100 kHz .. 12 MHz); DC gains referred inside the input and output
+   and phase, 100 kHz .. 10 MHz); DC gains referred inside the input and output
    resistances; each cell's cubic term a3 from its IM3 phasor, in closed form (weak
    nonlinearity: the cubic of the X-node state injects -a3 v^3 / Q beside the input).
 4. OpenVAF compiles the model into $SIGNOFF_DIR; ngspice runs it with the corner's header in
@@ -44,9 +44,9 @@ A1 = 100e-6                           # tones per leg into the filter and into c
 A2 = 30e-6                            # tones per leg into cell 2 alone
 F1, F2 = 10e6, 19.5e6
 FIM3 = 2 * F1 - F2
-T_SETTLE = 6e-6
+T_SETTLE = 2e-6                       # the tones' start-up gone (see above)
 T_WINDOW = 4e-6                       # two periods of 500 kHz, whole cycles of every tone
-FIT_BAND = (100e3, 12e6)
+FIT_BAND = (100e3, 10e6)
 VA = ROOT / "model" / "clepipe.va"
 
 
