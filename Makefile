@@ -15,7 +15,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png blockers $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -67,6 +67,11 @@ build/model/%.json: model/clepipe.va benches/model.py build/layout/biquad1.gds
 blockers: $(MODEL_CORNERS:%=build/model/%.json)
 	$(PYTHON) benches/blockers.py $^ --out build/blockers --table doc/blockers.md \
 		--command "make blockers MODEL_CORNERS='$(MODEL_CORNERS)'"
+
+# the committed plots of the model against the transistors and of the blocker sweeps, from
+# the runs above (matplotlib, a plotting package the product code does not import)
+model-png:
+	$(PYTHON) benches/model_plot.py
 
 clean:
 	rm -rf build

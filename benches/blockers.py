@@ -57,7 +57,9 @@ set wr_vecnames
 op
 ac dec 100 10k 50meg
 wrdata {out}/ac.data i(vlp) i(vln)
-option reltol=1e-5 method=gear
+* trapezoidal: gear's numerical damping of a 40 MHz blocker at 0.25 ns steps read as a
+* -0.05 dB drop (a gain rise); trap gives +0.016 dB there, as trap at 0.1 ns
+option reltol=1e-5 method=trap
 {runs}
 .endc
 .end
@@ -152,6 +154,7 @@ def main():
     ap.add_argument("--table", type=Path)
     ap.add_argument("--command", default="make blockers")
     args = ap.parse_args()
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     osdi = compile_model(args.out)
     lines = []

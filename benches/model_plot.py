@@ -19,7 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_fastrc", "ff_slowrc"]
+COLORS = ["C0", "C1", "C3", "C2", "C4"]
 
 
 def ac_file(path):
@@ -45,7 +46,7 @@ def transistor_ac(run):
 def model_png(out):
     fig, (ax, ad) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True,
                                  gridspec_kw={"height_ratios": [3, 1.3]})
-    for c, color in zip(CORNERS, ["C0", "C1", "C3"]):
+    for c, color in zip(CORNERS, COLORS):
         run = ROOT / "build" / f"md_{c}" / "spec" / "model" / c
         if not (run / "model_run.ac").exists():
             continue
@@ -69,7 +70,7 @@ def model_png(out):
 
 def blockers_png(out):
     fig, (ax, aa) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    for c, color in zip(CORNERS, ["C0", "C1", "C3"]):
+    for c, color in zip(CORNERS, COLORS):
         path = ROOT / "build" / "blockers" / f"{c}.csv"
         if not path.exists():
             continue

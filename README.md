@@ -41,7 +41,7 @@ biquad1's estimated loads, before it was drawn.
 | bias settling after a supply ramp | <= 20 us | 5.7 us | 10.9 us (ss_cold) | 10.7 us |
 | cmfb1 phase margin | >= 55 deg | no figure | no figure at any corner (pending) | 74.8 deg (ff_slowrc) |
 | cmfb2 phase margin | >= 55 deg | no figure | no figure at any corner (pending) | 72.3 deg (ff_hot) |
-| model cut-off | <= 3 % | not built | pending | |
+| model cut-off | <= 3 % | 0.07 % | 0.27 % (ff_slowrc); from the model bench alone (`signoff sim ... model`, each corner), not yet a whole run | |
 | extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) | |
 
 The drawn core (doc/layout.md): 1.110 mm2, `signoff run signoff/core.toml` ends SIGNOFF
@@ -93,6 +93,8 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
   `signoff sim` on copies of the project; tests/faults/ also holds the circuit fault that
   signoff plants for its faults check (signoff/clepipe.toml) and the layout fault
   (signoff/core.toml).
+- model/: the Verilog-A model (OpenVAF); doc/model.md has its equations, its fit and the
+  figures per corner; `make blockers` sweeps single blockers on it (doc/blockers.md).
 - layout/: the drawn core's Magic Tcl script and its plot; doc/layout.md: the core, its
   checks and the schematic-against-extracted table.
 - doc/review.md: the design review's findings and the runs that cover them;

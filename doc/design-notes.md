@@ -342,3 +342,48 @@ at some points, and the share's integral refuses a zero. Fix: a device whose out
 stays below 1e-12 of the smallest total is counted as making no noise (the shares are
 reported, not judged). `signoff sim signoff/clepipe.toml noise --corner ff_hot`: 23.03 nA
 on the extracted core (22.84 on the schematic with estimated loads).
+
+## The model (model/clepipe.va, benches/model.py)
+
+**Cell 1's input resistance is negative at DC.** Symptom: the first model bench at tt
+stopped with "cell 1 input resistance not positive: -15.84 ohm". Cause: at 10 kHz the
+X-node impedance of cell 1 is -15.8 + 1.6j ohm: the cross-coupled pair's negative
+conductance slightly outweighs the active inductor's loss, so the cell draws about 0.8 %
+more than the source's current (the fitted DC gain of cell 1 is 0.98 with the source in
+place, the rest lost further on). The bench had assumed a positive resistor. Fix: the
+model's rin1 may take either sign (it excludes only 0) and the bench checks that its
+magnitude stays below a quarter of the source's (the DC-gain invariant); -13 to -20 ohm
+over the corners met.
+
+**Cell 2's fit was close to its residual limit.** Symptom: at ss_cold the fit of cell 2's
+response from 100 kHz to 12 MHz left a largest residual of 0.045 against the bench's 0.05
+(a bench that stops on a poor fit). Cause: above 10 MHz cell 2's response falls faster
+than its biquad and one far pole (15 MHz there) describe. Fix: the fit stops at 10 MHz,
+the highest frequency a row reads (residual 0.030 at ss_cold); the 10 MHz attenuation of
+model and transistors is printed beside each other.
+
+**The first planted model fault stopped the trim instead of tripping the row.** Symptom:
+with both halves of cell 2's C2 fixed part at C1's unit size, the model bench at tt ended
+in "cut-off below 2.8e+06 Hz even at code 0 (-3.254 dB)". Cause: C2 of cell 2 grew by
+70 %, its w0 fell by about a quarter and the whole filter could no longer reach 2.8 MHz:
+the bench failed before any fitted Q was read, which shows nothing about the Q row. Fix:
+the fault has one half wrong (C2 a third larger); the filter trims at code 5 and the
+model bench reads Q2 = 1.123 (14.1 % low), model_q2 fails and model_fc is still met
+(0.06 %).
+
+**The blocker sweep read a gain rise from far blockers.** Symptom: the first `make
+blockers` gave drops of -0.04 to -0.05 dB (the 500 kHz tone a little louder) with 0.5 and
+1 mA blockers at 35 and 40 MHz at every corner. Cause: gear integration at 0.25 ns steps
+damps a 40 MHz component numerically, and that error reached the tone's reading; the
+cubic itself can only lower the gain there (+0.016 dB expected from its a3 v^2). Fix: the
+sweep integrates with the trapezoidal rule (the model has no switching to ring), which gives
++0.016 dB there, the same as the trapezoidal rule at 0.1 ns.
+
+**Cell 2's Q is 2.9 % high at ff_slowrc (open, first attempt).** Symptom: the model bench's
+own row model_q2 fails at ff_slowrc only: cell 2 fitted at its trimmed code 3 gives
+Q2 = 1.344 (2.88 % over 1.3066); tt, ss_cold, ff_hot and ss_fastrc give 0.70..1.15 %. The
+fit is not the cause (1.347 and 1.352 with the fit stopped at 8 and 5 MHz; largest residual
+0.042), and the filter's locked rows hold there (10 MHz attenuation 46.9 dB). Cause not yet
+found: the blocks bench reads Q2 at code 12 only (within 1.4 % at every point), so the
+smallest banks, where the fixed wiring, bottom-plate and well loads weigh most in C1/C2,
+have not been looked at; a 32-code sweep of blocks Q2 at ff_slowrc is the next step.

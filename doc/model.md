@@ -1,0 +1,133 @@
+# clepipe: the behavioural model
+
+`model/clepipe.va` is a Verilog-A model of the filter for OpenVAF, continuous time only (no
+cross, timer, transition, idtmod or absdelay). It is fitted at each corner to that corner's
+transistor runs by the `model` bench (`benches/model.py`), which compiles it and compares
+it with the transistors at the same trimmed code. Nothing is stored: each corner's model
+comes from that corner's runs. The blocker sweeps (doc/blockers.md) run on it.
+
+## Ports and conventions
+
+`clepipe_model(inp, inn, outp, outn, vcm, vss)`: signal current in at inp/inn (from the
+2 kohm-per-side Norton source), signal current out of outp/outn into the 20 kohm loads
+returned to vcm. Currents are per leg, as the specification's conventions say: a
+differential current i is +i into inp and -i into inn, and likewise out of the outputs.
+Supply, enable and trim pins are not modelled: a model is one corner at one code.
+
+## Equations
+
+Per leg; every state is a current (carried on an internal node as V = rn i).
+
+    input      u1 = (V(inp) - V(inn)) / (2 rin1)          cell 1's input resistance
+    cell c     (1/w0_c) dv_c/dt = u_c - y_c - (v_c + a3_c v_c^3) / q_c
+               (1/w0_c) dy_c/dt = v_c
+               (1/wp_c) dp_c/dt = k_c y_c - p_c
+    cascade    u2 = p1
+    output     p2 out of outp (-p2 out of outn), each leg shunted by rout to vcm
+
+v_c is the cell's X-node (C1) state, the one that carries the out-of-band tones that C1
+shunts; y_c is the pair's (active inductor's) current; p_c the cell's output after its far
+pole wp_c (the fold and the node it drives). Linear part of each cell:
+
+    p_c / u_c = k_c w0_c^2 / (s^2 + s w0_c / q_c + w0_c^2) / (1 + s / wp_c)
+
+The odd nonlinearity is a cubic term in the X node's loss: the loss grows (a3 > 0) with the
+swing a blocker puts on X. Its 2 f1 - f2 product enters each cell beside its input as
+-(3/4) a3 v1^2 conj(v2) / q. Cell 1's w0 and Q are those measured with the 2 kohm source in
+place (the source loads Q, design review R1), so the model holds for that source only.
+
+Cell 1's input resistance at 10 kHz is small and negative at every corner met (about
+-16 ohm at tt): the cross-coupled pair's negative conductance slightly outweighs the
+inductor's loss, so the cell takes about 0.8 % more than the source's current at DC. The
+model keeps that sign (`rin1` excludes only 0); above a few hundred kHz the true input
+impedance rises to about 250 ohm near w0 and then falls with C1, which the flat `rin1` does
+not follow: the fitted cell-1 response already holds that frequency dependence.
+
+## The fit (benches/model.py)
+
+1. The whole transistor filter in the benches' fixture: the production trim at 27 C,
+   1.8 V, then at the corner's own temperature and supply its AC response (cut-off,
+   10 MHz attenuation, DC gain) and the two-tone transient of the iip3 bench (100 uA per
+   leg at 10 and 19.5 MHz, IM3 at 500 kHz).
+2. Each cell alone at that code, set up as the blocks bench does: AC response; cell 1's
+   input resistance (X voltage over the current that enters it, 10 kHz); the output
+   resistance (a test current into the outputs, input off); one two-tone transient,
+   100 uA into cell 1 and 30 uA into cell 2 (about the X-node swing that 100 uA gives in
+   cell 1), IM3 read at each cell's output.
+3. Each cell's k, w0, Q and far pole by least squares on log |H| and phase from 100 kHz to
+   10 MHz; k referred inside rin1 (cell 1) and rout (cell 2); a3 in closed form from the
+   IM3 phasor (its magnitude, with the sign of the real part of the complex ratio; the
+   ratio's angle is printed as a3_c_angle_deg, a measure of how well one cubic at X
+   explains the transistors' product).
+4. OpenVAF compiles the model into the run folder; ngspice runs it with the corner's header
+   (same res_high_po source and loads as the fixture): cut-off, 10 MHz attenuation, IIP3.
+
+Rows: model_fc (locked, <= 3 %) and the project's model_q1, model_q2 (each cell's fitted Q
+within 2 % of 0.5412 and 1.3066). The planted fault c2_fixed_unit (tests/faults) must trip
+model_q2.
+
+## Figures per corner
+
+Each column is one run of the model bench at that corner (the row limits: model_fc
+<= 3 %, model_q1 and model_q2 <= 2 %), made by
+
+    make build/model/CORNER.json
+    # = signoff sim signoff/clepipe.toml model --corner CORNER -j 1 --out build/md_CORNER
+
+Wall times, two or three such runs at once on the shared machine: tt 3 min 29 s, ss_cold
+4 min 01 s, ff_hot 3 min 23 s, ss_fastrc 3 min 48 s, ff_slowrc 3 min 25 s. Figures are
+from the drawn and extracted biquad1 (the configuration's layout key), the other blocks
+as schematics.
+
+| figure | tt | ss_cold | ff_hot | ss_fastrc | ff_slowrc |
+|---|---|---|---|---|---|
+| code | 11 | 4 | 22 | 23 | 3 |
+| fc transistors (MHz) | 2.8056 | 2.7787 | 2.7395 | 2.8079 | 2.7475 |
+| fc model (MHz) | 2.8076 | 2.7723 | 2.7450 | 2.8044 | 2.7549 |
+| model_fc: fc error (%) | 0.070 | 0.231 | 0.201 | 0.124 | 0.268 |
+| cell 1 f0 (MHz) | 2.7212 | 2.7253 | 2.6318 | 2.7445 | 2.6721 |
+| cell 1 Q | 0.5436 | 0.5427 | 0.5410 | 0.5379 | 0.5415 |
+| model_q1: Q1 error (%) | 0.45 | 0.28 | 0.04 | 0.62 | 0.06 |
+| cell 1 k | 0.9725 | 0.9735 | 0.9553 | 0.9700 | 0.9574 |
+| cell 1 far pole (MHz) | 34.0 | 26.6 | 46.5 | 80.3 | 23.2 |
+| cell 1 rin1 (ohm) | -15.8 | -13.3 | -19.8 | -10.7 | -23.2 |
+| cell 1 a3 (1/mA^2) | 2.350 | 4.384 | 1.189 | 2.154 | 2.369 |
+| cell 1 a3 angle (deg) | 24.7 | 22.9 | 25.4 | 21.4 | 25.8 |
+| cell 2 f0 (MHz) | 2.9209 | 2.8762 | 2.9005 | 2.9712 | 2.8600 |
+| cell 2 Q | 1.3181 | 1.3158 | 1.3201 | 1.2916 | 1.3442 |
+| model_q2: Q2 error (%) | 0.88 | 0.70 | 1.03 | 1.15 | 2.88 |
+| cell 2 k | 0.9975 | 0.9971 | 0.9977 | 0.9935 | 1.0014 |
+| cell 2 far pole (MHz) | 19.0 | 15.2 | 24.2 | 27.8 | 13.6 |
+| rout (kohm) | 436 | 450 | 408 | 349 | 526 |
+| cell 2 a3 (1/mA^2) | 64.3 | 112.9 | 33.5 | 57.4 | 66.0 |
+| cell 2 a3 angle (deg) | 52.3 | 51.3 | 52.4 | 48.7 | 54.9 |
+| fit residual, cell 1 / cell 2 | 0.0004 / 0.0214 | 0.0031 / 0.0305 | 0.0016 / 0.0130 | 0.0004 / 0.0062 | 0.0063 / 0.0417 |
+| DC gain transistors / model (dB) | -0.605 / -0.585 | -0.649 / -0.618 | -0.709 / -0.697 | -0.668 / -0.663 | -0.718 / -0.670 |
+| 10 MHz attenuation transistors / model (dB) | 45.20 / 45.33 | 45.93 / 46.31 | 45.52 / 45.48 | 44.00 / 44.08 | 46.90 / 47.20 |
+| IIP3 transistors / model (mA) | 5.67 / 5.76 | 4.20 / 4.22 | 8.31 / 8.45 | 5.87 / 5.95 | 5.79 / 5.87 |
+
+model_fc is met at all five corners (0.27 % worst, ff_slowrc). model_q2 is missed at
+ff_slowrc: cell 2's fitted Q is 1.344 at its trimmed code 3 (2.88 % high; 1.347 and 1.352
+when the fit stops at 8 or 5 MHz instead of 10, so not a fit artefact). The blocks bench
+reads Q2 at code 12 only, where every corner was within 1.4 %; at code 3 the banks are at
+their smallest. It is on signoff/pending. The a3 angles say how far one cubic at X explains
+the transistors' product: about 25 degrees for cell 1, whose product dominates the filter's
+IM3, about 50 degrees for cell 2. In the filter cell 2's tones arrive through cell 1 (x0.066 at
+10 MHz, x0.017 at 19.5 MHz at tt), so by the cubic's A1^2 A2 law its product there is about
+55 dB below cell 1's (an estimate from the fitted terms, not a separate run).
+
+The cubic is fitted to each cell alone, yet the whole model's IIP3 lands within 0.6 to
+1.7 % of the transistors' at every corner: the filter's product is cell 1's.
+
+![model against transistors](model.png)
+
+The plot is made by `make model-png` (benches/model_plot.py) from the five runs above:
+|H| of transistors and model, and the difference, which stays within 0.33 dB up to 10 MHz
+(0.15 dB at tt) and reaches -0.7 to -1.6 dB at 30 MHz (the fit stops at 10 MHz).
+
+## Not modelled
+
+Noise (the architecture plan lists it for the model; not built), supply, enable and trim
+pins (one model per corner and code), temperature (each corner is fitted at its own
+point), and the operating point's shift under a strong blocker: design review R13's
+desensitisation on the transistors is larger than this model's (doc/blockers.md).
