@@ -383,7 +383,11 @@ sweep integrates with the trapezoidal rule (the model has no switching to ring),
 own row model_q2 fails at ff_slowrc only: cell 2 fitted at its trimmed code 3 gives
 Q2 = 1.344 (2.88 % over 1.3066); tt, ss_cold, ff_hot and ss_fastrc give 0.70..1.15 %. The
 fit is not the cause (1.347 and 1.352 with the fit stopped at 8 and 5 MHz; largest residual
-0.042), and the filter's locked rows hold there (10 MHz attenuation 46.9 dB). Cause not yet
-found: the blocks bench reads Q2 at code 12 only (within 1.4 % at every point), so the
+0.042), and the filter's locked rows hold there (10 MHz attenuation 46.9 dB). The blocks
+bench at codes 3 and 12 (`signoff sim signoff/clepipe.toml blocks --corner ff_slowrc --at
+code=3,12 -j 1 --out build/q2_codes`, 2 min 43 s) agrees: at code 3 Q2 is 1.331..1.347
+(1.8..3.1 %, six of the nine temperature and supply points over 2 %), at code 12
+1.312..1.324 (0.4..1.3 %). Cause not yet found: the blocks rows read code 12 only, so the
 smallest banks, where the fixed wiring, bottom-plate and well loads weigh most in C1/C2,
-have not been looked at; a 32-code sweep of blocks Q2 at ff_slowrc is the next step.
+were never judged; ff_slowrc (R and C high) is the corner that trims there. Next: Q2 over
+the 32 codes at ff_slowrc, and the blocks rows at the trimmed code.

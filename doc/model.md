@@ -109,8 +109,8 @@ as schematics.
 model_fc is met at all five corners (0.27 % worst, ff_slowrc). model_q2 is missed at
 ff_slowrc: cell 2's fitted Q is 1.344 at its trimmed code 3 (2.88 % high; 1.347 and 1.352
 when the fit stops at 8 or 5 MHz instead of 10, so not a fit artefact). The blocks bench
-reads Q2 at code 12 only, where every corner was within 1.4 %; at code 3 the banks are at
-their smallest. It is on signoff/pending. The a3 angles say how far one cubic at X explains
+reads Q2 at code 12 only, where every corner was within 1.4 %; run at code 3 at ff_slowrc
+it reads 1.8..3.1 % over the nine points (design notes). It is on signoff/pending. The a3 angles say how far one cubic at X explains
 the transistors' product: about 25 degrees for cell 1, whose product dominates the filter's
 IM3, about 50 degrees for cell 2. In the filter cell 2's tones arrive through cell 1 (x0.066 at
 10 MHz, x0.017 at 19.5 MHz at tt), so by the cubic's A1^2 A2 law its product there is about
@@ -129,5 +129,7 @@ The plot is made by `make model-png` (benches/model_plot.py) from the five runs 
 
 Noise (the architecture plan lists it for the model; not built), supply, enable and trim
 pins (one model per corner and code), temperature (each corner is fitted at its own
-point), and the operating point's shift under a strong blocker: design review R13's
-desensitisation on the transistors is larger than this model's (doc/blockers.md).
+point), and the operating point's shift under a strong blocker: with a 10 MHz blocker at
+tt the transistors' 500 kHz gain drops 0.72 dB at 0.6 mA and 4.76 dB at 2 mA, the model's
+0.085 and 0.91 dB (doc/blockers.md). The cubic gives the IM3 of the specification's tones,
+not the desensitisation.
