@@ -7,7 +7,8 @@ drop in gain of a small in-band tone (1 uA per leg at 500 kHz) with one blocker 
 corner's fit (the model bench, `signoff sim signoff/clepipe.toml model --corner CORNER -j 1
 --out build/md_CORNER`); the sweep runs it with ideal source and load resistors of the
 values the bench measured at that corner. `make blockers` runs both (tt, ss_cold and ff_hot
-by default; MODEL_CORNERS chooses). There is no row of the specification on it; design
+by default; MODEL_CORNERS chooses; the sweep itself takes 1 min 20 s for three corners,
+each model fit about 3.5 min). There is no row of the specification on it; design
 review R13 asks for it to be characterised.
 
 **How far to trust it.** The model's only nonlinearity is a cubic in the loss of each
@@ -21,8 +22,9 @@ tones (a3 v^2 no longer small) are the cubic's extrapolation, and the model's de
 is no bound on the transistors'.
 
 **Against the transistors at one point.** The same tone and one 10 MHz blocker on the
-transistor filter at tt, after the production trim (which chose code 12 in this deck, 11
-in the model bench's: the two codes sit almost equally near the target):
+transistor filter at tt, after the production trim (which chose code 12 in this deck and
+11 in the model bench's, on the same netlist and header; the decks differ only in their
+extra sources; not yet looked into):
 
     python3 benches/desens_tr.py build/md_tt/spec/model/tt --fb 10e6 --levels 0.6e-3 2e-3 --out build/desens_tr_tt
     # 5 min 10 s; reuses the model run's header and netlist (the extracted biquad1)
