@@ -40,6 +40,11 @@ def main():
              "ss_fastrc": (1.7, -40), "ff_slowrc": (1.95, 105)}
     vdd, temp = temps[corner]
     args.out.mkdir(parents=True, exist_ok=True)
+    # ngspice reads .spiceinit from the run folder: the kit's own start-up lines (HSPICE
+    # compatibility for its models), as in every signoff run, and one thread. Without them
+    # the same deck read the trim's 2.8 MHz ratio 0.2..0.4 dB higher (design notes).
+    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    (args.out / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
     os.environ.update(SIGNOFF_HEADER=str(run / "header.spice"),
                       SIGNOFF_NETLIST=str(run / "cells.spice"),
                       SIGNOFF_DIR=str(args.out.resolve()), SIGNOFF_CORNER=corner,

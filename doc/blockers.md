@@ -22,19 +22,17 @@ tones (a3 v^2 no longer small) are the cubic's extrapolation, and the model's de
 is no bound on the transistors'.
 
 **Against the transistors at one point.** The same tone and one 10 MHz blocker on the
-transistor filter at tt, after the production trim (which chose code 12 in this deck and
-11 in the model bench's, on the same netlist and header; the decks differ only in their
-extra sources; not yet looked into):
+transistor filter at tt, after the production trim (code 11, as in the model bench):
 
     python3 benches/desens_tr.py build/md_tt/spec/model/tt --fb 10e6 --levels 0.6e-3 2e-3 --out build/desens_tr_tt
-    # 5 min 10 s; reuses the model run's header and netlist (the extracted biquad1)
+    # 3 min 32 s; reuses the model run's header and netlist (the extracted biquad1)
 
 | 10 MHz blocker, tt | transistors | model |
 |---|---|---|
-| 0.6 mA per leg | 0.72 dB | 0.085 dB |
-| 2 mA per leg | 4.76 dB | 0.91 dB |
+| 0.6 mA per leg | 0.75 dB | 0.085 dB |
+| 2 mA per leg | 4.90 dB | 0.91 dB |
 
-The transistors lose about eight times more (in dB) at 0.6 mA and five times more at
+The transistors lose about nine times more (in dB) at 0.6 mA and five times more at
 2 mA: the model's blocker tables below understate the desensitisation by that much, and
 only its attenuation column can be used as it stands. A model of it needs a term for the
 X node's rectification (an operating-point shift that follows the blocker's envelope),

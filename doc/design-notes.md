@@ -391,3 +391,13 @@ code=3,12 -j 1 --out build/q2_codes`, 2 min 43 s) agrees: at code 3 Q2 is 1.331.
 smallest banks, where the fixed wiring, bottom-plate and well loads weigh most in C1/C2,
 were never judged; ff_slowrc (R and C high) is the corner that trims there. Next: Q2 over
 the 32 codes at ff_slowrc, and the blocks rows at the trimmed code.
+
+**A standalone transistor run trimmed to another code.** Symptom: benches/desens_tr.py,
+run outside signoff on the model bench's own header and netlist at tt, trimmed to code 12
+where the model bench had found 11; its trim readings were 0.2..0.4 dB above the bench's
+at the same codes (-5.047 against -5.424 dB at code 16). Cause: ngspice read no start-up
+file in that run, so the kit's models were evaluated without the HSPICE compatibility mode
+that the kit's own start-up lines set (and that signoff's runs have). Fix: the script
+writes the kit's start-up lines (libs.tech/ngspice/spinit) and one thread into its run
+folder's .spiceinit; the readings then equal the bench's to the last digit and the trim
+finds code 11.

@@ -130,6 +130,6 @@ The plot is made by `make model-png` (benches/model_plot.py) from the five runs 
 Noise (the architecture plan lists it for the model; not built), supply, enable and trim
 pins (one model per corner and code), temperature (each corner is fitted at its own
 point), and the operating point's shift under a strong blocker: with a 10 MHz blocker at
-tt the transistors' 500 kHz gain drops 0.72 dB at 0.6 mA and 4.76 dB at 2 mA, the model's
+tt the transistors' 500 kHz gain drops 0.75 dB at 0.6 mA and 4.90 dB at 2 mA, the model's
 0.085 and 0.91 dB (doc/blockers.md). The cubic gives the IM3 of the specification's tones,
 not the desensitisation.
