@@ -1,7 +1,7 @@
 # clepipe: single-blocker sweeps on the model
 
 What one strong out-of-band blocker does to the filter, from the Verilog-A model
-(doc/model.md) fitted at each corner: the attenuation at the blocker's frequency, and the
+("clepipe: the behavioural model") fitted at each corner: the attenuation at the blocker's frequency, and the
 drop in gain of a small in-band tone (1 uA per leg at 500 kHz) with one blocker of 0.1 to
 3 mA per leg at 5 to 40 MHz, against the same tone alone. Each corner's model is that
 corner's fit (the model bench, `signoff sim signoff/clepipe.toml model --corner CORNER -j 1
@@ -13,7 +13,7 @@ review R13 asks for it to be characterised.
 
 **How far to trust it.** The model's only nonlinearity is a cubic in the loss of each
 cell's X node, fitted to the transistors' IM3 of the specification's two tones (100 uA per
-leg at 10 and 19.5 MHz). It reproduces the transistors' IIP3 within 2 % (doc/model.md), but
+leg at 10 and 19.5 MHz). It reproduces the transistors' IIP3 within 2 % ("clepipe: the behavioural model", figures per corner), but
 it knows nothing the cubic does not: on the transistors at tt design review R13 measured a
 1 dB drop of a 200 kHz tone with a 0.60 mA blocker at 10 MHz (1.3 mA at 19.5 MHz), which it
 traced to the X node rectifying and the sinks leaving saturation, an effect of the

@@ -4,7 +4,7 @@
 cross, timer, transition, idtmod or absdelay). It is fitted at each corner to that corner's
 transistor runs by the `model` bench (`benches/model.py`), which compiles it and compares
 it with the transistors at the same trimmed code. Nothing is stored: each corner's model
-comes from that corner's runs. The blocker sweeps (doc/blockers.md) run on it.
+comes from that corner's runs. The blocker sweeps ("clepipe: single-blocker sweeps on the model") run on it.
 
 ## Ports and conventions
 
@@ -131,5 +131,5 @@ Noise (the architecture plan lists it for the model; not built), supply, enable 
 pins (one model per corner and code), temperature (each corner is fitted at its own
 point), and the operating point's shift under a strong blocker: with a 10 MHz blocker at
 tt the transistors' 500 kHz gain drops 0.75 dB at 0.6 mA and 4.90 dB at 2 mA, the model's
-0.085 and 0.91 dB (doc/blockers.md). The cubic gives the IM3 of the specification's tones,
+0.085 and 0.91 dB ("clepipe: single-blocker sweeps on the model"). The cubic gives the IM3 of the specification's tones,
 not the desensitisation.

@@ -22,4 +22,4 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R10 | bias mismatch moves fc by several codes | `op` is1 over 30 samples at tt (row is1_spread, sigma/mean <= 0.015); `trim` fc(code 0) at ss_cold and fc(code 31) at ff_hot over 30 samples each, statistic 3sigma | fix: the bias's current-defining devices as separate instances of 16x the area, and the fixed bank part 26 units (design notes); sigma/mean 1.09 % (was 6.8 %); fc(0) mean - 3 sigma 3.067 MHz at ss_cold, fc(31) mean + 3 sigma 2.583 MHz at ff_hot | met; the design note that blamed the MIM units is corrected in the design notes |
 | R11 | not every feedback amplifier's stability shown; G/(1 - G) at the reference overstates | `cmfb` (benches/cmfb.py): cmfb1, cmfb2 and the bias amplifiers A2 (vb), A4 (vbp1), A5 (vbp2), each broken at its sensing gate (nets cm1, cm2, xq, vs1, tp), Middlebrook's voltage and current injections combined, code 12, each corner's own temperature and supply; rows cmfb1_pm, cmfb2_pm and own rows pm_vb, pm_vbp1, pm_vbp2 (>= 55 deg) | cmfb1 74.8 deg worst (ff_slowrc), cmfb2 72.3 (ff_hot), vb 66.3 (ss_fastrc), vbp1 66.5 (ff_hot), vbp2 88.9 (ff_hot). The sensing-gate break first showed cmfb1's open loop with right-half-plane poles (a second loop through its reference input, the vb replica and the cells' sink line), removed by giving the bias's replicas their own sink reference (design notes) | met on the schematic. On the extracted biquad1 (the issue's last whole run) cmfb1, cmfb2, vb and vbp1 give no figure (three or more crossings of abs(T) = 1) and vbp2 reads 54.94 deg at ff_hot: open, first attempt (pending; extracted coupling of cm1 to vg1 and na1 suspected for cmfb1) |
 | R12 | schematic lacks the layout's loads | biquad1: drawn (layout/biquad1.tcl), its estimated loads removed from spice/biquad1.spice; `signoff run signoff/core.toml --only drc,lvs,pex` (extraction, C only) and the core_dc row on the extracted core. Other blocks: estimated wire loads, MIM bottom plates and the well junctions in a marked group of each block; ad, as, pd, ps on every device of the bias | biquad1 extracted: inp 2202, inn 2176 fF and mp 5102, mn 4879 fF to every net but each other (the estimate put 495 and 907 fF on X and m to ground); core_dc_gain -0.173 dB tt, -0.300 dB worst on the extracted core; Magic adds 4.4 % of each MIM unit in parallel (design notes). Earlier: the bottom plates first broke the common-mode loops (design notes), fixed by splitting each bank's fixed part and bits 1..4 into halves of opposite orientation; the kit's pw2dn/ps2dn diodes stopped the operating point, so the junctions stand as their capacitance at reverse bias (forward conduction not modelled) | partly met: biquad1 drawn and extracted; clepipe.toml does not yet simulate it through a layout key, and the other blocks keep their estimates |
-| R13 | a single strong blocker desensitises the filter well below its IIP3 | `make blockers`: single blockers of 0.1..3 mA at 5..40 MHz on the fitted model at tt, ss_cold, ff_hot, a 1 uA tone at 500 kHz (doc/blockers.md); benches/desens_tr.py: the same on the transistors at tt, 10 MHz, 0.6 and 2 mA | model: 1 dB drop at 2.09 mA (10 MHz, tt), 0.83 mA worst (5 MHz, ss_cold); transistors at tt, 10 MHz: 0.75 dB at 0.6 mA and 4.90 dB at 2 mA, where the model gives 0.085 and 0.91 dB | open: the sweep exists, but the model's cubic (fitted to IM3) understates the transistors' desensitisation about ninefold in dB at 0.6 mA, so its drops are no bound; a rectification term fitted per corner is needed, and the datasheet is not written |
+| R13 | a single strong blocker desensitises the filter well below its IIP3 | `make blockers`: single blockers of 0.1..3 mA at 5..40 MHz on the fitted model at tt, ss_cold, ff_hot, a 1 uA tone at 500 kHz ("clepipe: single-blocker sweeps on the model"); benches/desens_tr.py: the same on the transistors at tt, 10 MHz, 0.6 and 2 mA | model: 1 dB drop at 2.09 mA (10 MHz, tt), 0.83 mA worst (5 MHz, ss_cold); transistors at tt, 10 MHz: 0.75 dB at 0.6 mA and 4.90 dB at 2 mA, where the model gives 0.085 and 0.91 dB | open: the sweep exists, but the model's cubic (fitted to IM3) understates the transistors' desensitisation about ninefold in dB at 0.6 mA, so its drops are no bound; a rectification term fitted per corner is needed, and the datasheet is not written |
