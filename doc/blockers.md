@@ -38,6 +38,11 @@ only its attenuation column can be used as it stands. A model of it needs a term
 X node's rectification (an operating-point shift that follows the blocker's envelope),
 fitted to a transistor desensitisation point per corner; not built.
 
+![blocker sweeps on the model](blockers.png)
+
+The plot (`make model-png`, from build/blockers/CORNER.csv) shows the blocker level that
+drops the tone's gain by 1 dB on the model, and the attenuation, against frequency.
+
 <!-- sweep -->
 Made by `make blockers MODEL_CORNERS='tt ss_cold ff_hot'`; every point in build/blockers/CORNER.csv.
 
