@@ -8,15 +8,18 @@
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
+# make blockers fits the Verilog-A model at each of MODEL_CORNERS (the model bench, one
+# signoff sim a corner, into build/md_CORNER) and sweeps single blockers on it (build/blockers,
+# summary in doc/blockers.md).
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
-BENCHES := dc op power startup kick cmfb blocks trim noise iip3 logic flow
+BENCHES := dc op power startup kick cmfb blocks trim noise iip3 model logic flow
 CONFIG  := signoff/clepipe.toml
 PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -86,6 +89,26 @@ signoff: layout
 	signoff run signoff/core.toml
 
 test: pytest signoff
+
+# the model fitted at one corner; its fit (model_fit.json) kept for the sweeps. signoff's
+# status is not the test here (a row may fail and the fit still be read): a bench that
+# fails writes no fit, and the copy then fails.
+MODEL_CORNERS ?= tt ss_cold ff_hot
+
+build/model/%.json: model/clepipe.va benches/model.py build/layout/biquad1.gds
+	rm -rf build/md_$*
+	mkdir -p build/model
+	-signoff sim $(CONFIG) model --corner $* -j 1 --out build/md_$*
+	cp build/md_$*/spec/model/$*/model_fit.json $@
+
+blockers: $(MODEL_CORNERS:%=build/model/%.json)
+	$(PYTHON) benches/blockers.py $^ --out build/blockers --table doc/blockers.md \
+		--command "make blockers MODEL_CORNERS='$(MODEL_CORNERS)'"
+
+# the committed plots of the model against the transistors and of the blocker sweeps, from
+# the runs above (matplotlib, a plotting package the product code does not import)
+model-png:
+	$(PYTHON) benches/model_plot.py
 
 clean:
 	rm -rf build
