@@ -88,7 +88,11 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-test: pytest signoff
+# the Python tests (one or two cores, about 8 minutes: the R7 cases run signoff sim on
+# copies) beside the whole sign-off (all cores); each target's output is printed whole
+# when it ends, and make fails if either does
+test:
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 # the model fitted at one corner; its fit (model_fit.json) kept for the sweeps. signoff's
 # status is not the test here (a row may fail and the fit still be read): a bench that

@@ -5,10 +5,10 @@ One ngspice session for the whole run (one mismatch draw). Figures: fc_error_pct
 atten_10m_db, fc_drift_pct, the trimmed code, fc at codes 0 and 31 (design review R2) and at
 the code's neighbours (R3), and the drift table with its resistor term (R5). For the
 datasheet's curves a corner's run also leaves response.txt, drift.txt and fc_codes.txt (fc
-at all 32 codes) in its folder. A mismatch sample stops before the drift table: the rows
-over samples read the trim figures only (fc_trim_mismatch, trim_range_code0_3sigma,
-trim_range_code31_3sigma), and the nine drift points are most of the bench's time; the
-drift rows are judged at the corners.
+at all 32 codes) in its folder. A mismatch sample stops after the cut-off at its trimmed
+code and at codes 0 and 31: the rows over samples read only those (fc_trim_mismatch,
+trim_range_code0_3sigma, trim_range_code31_3sigma), and the 90 samples are most of the
+whole run's time; the neighbours, the attenuation and the drift are judged at the corners.
 """
 import sys
 from pathlib import Path
@@ -27,8 +27,12 @@ def main():
         show("code", result.code)
         show("codes_read", len(result.codes_read))
         # at the trim conditions: the chosen code, its neighbours, the ends of the range
+        sample = mismatch_sample()
         fc = {}
-        for code in sorted({0, 31, result.code, max(result.code - 1, 0), min(result.code + 1, 31)}):
+        codes = {0, 31, result.code}
+        if not sample:
+            codes |= {max(result.code - 1, 0), min(result.code + 1, 31)}
+        for code in sorted(codes):
             fc[code] = cutoff_at(s, code=code, temp=27.0, vdd=1.8)
         show("fc_error_pct", abs(fc[result.code] - F_NOM) / F_NOM * 100)
         show("fc_mhz", fc[result.code] / 1e6)
@@ -37,13 +41,13 @@ def main():
                 show(f"fc_code{'m1' if code < result.code else 'p1'}_mhz", fc[code] / 1e6)
         show("fc_code0_mhz", fc[0] / 1e6)
         show("fc_code31_mhz", fc[31] / 1e6)
+        if sample:
+            return
         # attenuation at 10 MHz at the corner's own temperature and supply
         set_point(s, code=result.code, temp=temp, vdd=vdd)
         from clepipe.bench import response
         f, h = response(s)
         show("atten_10m_db", measure.level_db(f, np.abs(h), 10e6))
-        if mismatch_sample():
-            return
         # for the datasheet's curves (doc/curves.py): the response at the trimmed code
         np.savetxt(Path(env("SIGNOFF_DIR")) / "response.txt",
                    np.column_stack([f, np.abs(h)]), header="f_hz abs_h (trimmed code, corner's temp and vdd)")

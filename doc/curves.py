@@ -1,9 +1,10 @@
-"""The datasheet's curves and its table of figures by corner, from the files that a signoff run of clepipe leaves in its run
-folders (benches/trim.py: response.txt, drift.txt, fc_codes.txt; benches/noise.py:
-noise_spectrum.txt; benches/iip3.py: twotone.txt) and from signoff's spec/values.csv of
-the clepipe and core runs. The table (OUT_DIR/corners.md) is generated: it lists figures
-by corner beside the specification's limits and judges nothing (signoff's spec/table.md
-is the verdict).
+"""The datasheet's curves and its table of figures by corner, from the files that a
+signoff run of clepipe leaves in its run folders (benches/trim.py: response.txt,
+drift.txt, fc_codes.txt; benches/noise.py: noise_spectrum.txt; benches/iip3.py:
+twotone.txt) and from signoff's spec/values.csv of the clepipe and core runs. The table
+(OUT_DIR/corners.md, and the same between the markers of OUT_DIR/datasheet.md) is
+generated: it lists figures by corner beside the specification's limits and judges
+nothing (signoff's spec/table.md is the verdict).
 
     python3 doc/curves.py [SPEC_DIR] [OUT_DIR]
 
@@ -57,7 +58,9 @@ ROWS = (("power", "supply power, enabled", "<= 3.6 mW"),
         ("bias_settle", "bias settling after a supply ramp", "<= 20 us"),
         ("cmfb1_pm", "cmfb1 phase margin", ">= 55 deg"),
         ("cmfb2_pm", "cmfb2 phase margin", ">= 55 deg"),
-        ("model_fc", "model cut-off against transistors", "<= 3 %"))
+        ("model_fc", "model cut-off against transistors", "<= 3 %"),
+        ("model_q1", "model's fitted Q1, from 0.5412 (own row)", "<= 2 %"),
+        ("model_q2", "model's fitted Q2, from 1.3066 (own row)", "<= 2 %"))
 
 
 def values(path):
@@ -85,8 +88,19 @@ def corners_table(spec, out):
              else "-" for c in CORNERS]
     lines.append("| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | "
                  + " | ".join(cells) + " |")
-    (out / "corners.md").write_text("\n".join(lines) + "\n")
+    table = "\n".join(lines) + "\n"
+    (out / "corners.md").write_text(table)
     print(f"curves: wrote {out / 'corners.md'}")
+    # the same table inside the datasheet, between its markers
+    sheet = out / "datasheet.md"
+    if sheet.is_file():
+        text = sheet.read_text()
+        begin, end = "<!-- corners: begin -->\n", "<!-- corners: end -->"
+        if begin not in text or end not in text:
+            raise SystemExit(f"curves: {sheet} has no corners markers")
+        head, rest = text.split(begin, 1)
+        sheet.write_text(head + begin + table + end + rest.split(end, 1)[1])
+        print(f"curves: updated the table in {sheet}")
 
 
 def main():

@@ -20,60 +20,55 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Results of `signoff run signoff/clepipe.toml` at the close of the second issue (commit
-92dedcb, spec check 790 s on 8 cores): transistor level, with biquad1 drawn and extracted
-(C only) and the other blocks' estimated wiring, bottom-plate and well loads. Every row
-was met but model_fc (not built); the run ended SIGNOFF FAIL only because six rows of
-signoff/pending (the loops and the noise) had nothing left failing under them, and they
-are now removed. Worst over the five corners tt (27 C,
-1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
+Results of `make signoff` at commit 9af7cb0 (`signoff run signoff/clepipe.toml`, spec check
+1794 s on 8 cores): transistor level, with biquad1 drawn and extracted (C only), ctrl as
+the routed netlist of its OpenROAD flow, and the bias and biquad2 as schematics with their
+estimated wiring, bottom-plate and well loads. SIGNOFF FAIL only through the planted fault
+c2_fixed_unit, whose row model_q2 already fails at ff_slowrc; both are on
+signoff/pending, which now lists them. Worst over the five corners tt (27 C, 1.8 V),
+ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
 ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
-and over 30 mismatch samples at tt where the row has them. The last column is the same
-rows on the schematic with biquad1's estimated loads, before it was drawn.
+and over 30 mismatch samples at tt where the row has them. Every corner's figure is in the
+datasheet (doc/datasheet.md).
 
-| row | limit | tt | worst (where) | schematic, worst |
-|---|---|---|---|---|
-| power | <= 3.6 mW | 1.33 mW | tt only | 1.33 mW |
-| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point | -0.72 dB; -1.14 dB |
-| cut-off after trim | <= 3 % | 0.20 % | 0.68 % (ss_cold); mismatch 1.47 % | 1.36 %; 1.29 % |
-| cut-off drift, 9 points | <= 10 % | 2.36 % | 3.60 % (ss_fastrc) | 3.60 % |
-| attenuation at 10 MHz | >= 38 dB | 45.2 dB | 44.0 dB (ss_fastrc) | 44.2 dB |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.8 nA | 23.0 nA (ff_hot) | 22.8 nA (ff_hot) |
-| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.7 mA | 4.2 mA (ss_cold) | 4.1 mA |
-| bias settling after a supply ramp | <= 20 us | 5.7 us | 10.9 us (ss_cold) | 10.7 us |
-| cmfb1 phase margin | >= 55 deg | 79.7 deg | 78.6 deg (ss_fastrc) | 74.8 deg (ff_slowrc) |
-| cmfb2 phase margin | >= 55 deg | 80.2 deg | 79.1 deg (ff_hot) | 72.3 deg (ff_hot) |
-| model cut-off | <= 3 % | 0.07 % | 0.27 % (ff_slowrc); from the model bench alone (`signoff sim ... model`, each corner), not yet a whole run | |
-| extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) | |
+| row | limit | tt | worst (where) |
+|---|---|---|---|
+| power | <= 3.6 mW | 1.33 mW | tt only |
+| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point; mismatch -0.61 dB |
+| cut-off after trim | <= 3 % | 0.20 % | 0.68 % (ss_cold); mismatch 1.52 % |
+| cut-off drift, 9 points | <= 10 % | 2.36 % | 3.60 % (ss_fastrc) |
+| attenuation at 10 MHz | >= 38 dB | 45.2 dB | 44.0 dB (ss_fastrc) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.8 nA | 23.0 nA (ff_hot) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 5.7 mA | 4.2 mA (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | 5.7 us | 10.9 us (ss_cold) |
+| cmfb1 phase margin | >= 55 deg | 79.7 deg | 78.6 deg (ss_fastrc) |
+| cmfb2 phase margin | >= 55 deg | 80.2 deg | 79.1 deg (ff_hot) |
+| model cut-off against transistors | <= 3 % | 0.07 % | 0.27 % (ff_slowrc) |
+| extracted core DC gain (signoff/core.toml, commit 184a7cb) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) |
 
-Blocker desensitisation (design review R13; no row of the specification, figures not
-judged): `make desens` runs the desens bench at tt, ss_cold and ff_hot on the extracted
-biquad1 and writes doc/desens.md and doc/desens.png. The in-band gain (a 10 uA tone at
-500 kHz) falls 1 dB with a blocker of 0.691 mA per leg at 10 MHz and 1.349 mA at 19.5 MHz
-at tt (18 dB below the tt IIP3 of 5.7 mA); the least is 0.522 and 1.007 mA (ss_cold).
-The logic, ctrl (doc/logic.md), from `signoff sim signoff/clepipe.toml logic flow --corner
-tt -j 2` (not yet from a whole run): its RTL bench and the same bench on the routed
-netlist 0 failures; routed by the kit's OpenROAD flow with 0 DRC violations; worst slack
-with a 5 % derate 1.514 ns setup, 7.155 ns hold at ss -40 C 1.60 V, 3.198 / 6.404 ns at
-ff -40 C 1.95 V; spice/ctrl.spice is that run's netlist. The analog figures above were
-made with the first hand netlist of ctrl; on the flow's netlist `signoff sim
-signoff/clepipe.toml power startup --corner tt -j 2` gave 1.332 mW, settling 5.75 us
-(9.87 us from en), 0.97 nA from every pin with en low.
+Not met: the project's own row model_q2 (cell 2's fitted Q at its trimmed code within 2 %
+of 1.3066) reads 2.88 % at ff_slowrc, where the part trims at code 3 (pending, first
+attempt). The logic: its bench 0 failures on the RTL and on the routed netlist; the flow
+routed with 0 DRC violations, worst slack with a 5 % derate 1.51 ns setup (ss -40 C
+1.60 V) and 6.40 ns hold (ff -40 C 1.95 V) (doc/logic.md). Blocker desensitisation
+(design review R13, no row of the specification): 1 dB at 0.69 mA per leg at 10 MHz and
+1.35 mA at 19.5 MHz at tt, 0.52 and 1.01 mA at ss_cold (`make desens`, doc/desens.md).
 
 The drawn core (doc/layout.md): 1.110 mm2, `signoff run signoff/core.toml` ends SIGNOFF
 PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
 
-The project's own rows (fitted Q of each cell at every temperature and supply point, trim
-range over mismatch, stack-current spread, no latch after a 1 mA kick, operating-point
-margins and windows at every point, the bias amplifiers' phase margins, bias, power-down
-currents of every pin) are in signoff/clepipe.toml; `make sim` runs every bench at tt in one
-`signoff sim` call and prints that run's table (signoff's spec/table.md, left in build/sim/).
+The project's own rows (fitted Q of each cell at every temperature and supply point and at
+the trimmed code, trim range over mismatch, stack-current spread, no latch after a 1 mA
+kick, operating-point margins and windows at every point, the bias amplifiers' phase
+margins, bias, power-down currents of every pin, the logic's failures and the flow's
+slack) are in signoff/clepipe.toml; `make sim` runs every bench at tt in one `signoff sim`
+call and prints that run's table (signoff's spec/table.md, left in build/sim/).
 
 ## Two commands
 
 ```
 python3 -m pip install -r requirements.txt && make sim    # every bench at typical, then signoff's table
-make test                                                 # Python tests, then the whole sign-off
+make test                                                 # Python tests beside the whole sign-off
 make desens                                               # design review R13: blocker desensitisation, three corners (about 8 min on 3 cores)
 ```
 
@@ -95,7 +90,8 @@ signoff/pending.
 
 `signoff` is a tool the project needs (on PATH; the project neither edits nor wraps it).
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failure is listed in signoff/pending.
+SIGNOFF OPEN means every failure is listed in signoff/pending; this release is not
+signed off (signoff/pending is not empty).
 
 ## Where things are
 
@@ -119,5 +115,7 @@ SIGNOFF OPEN means every failure is listed in signoff/pending.
   figures per corner; `make blockers` sweeps single blockers on it (doc/blockers.md).
 - layout/: the drawn core's Magic Tcl script and its plot; doc/layout.md: the core, its
   checks and the schematic-against-extracted table.
+- doc/datasheet.md: the release datasheet; doc/curves.py (`make curves`) makes its curves
+  and its table by corner from a whole run's folders.
 - doc/review.md: the design review's findings and the runs that cover them;
   doc/design-notes.md: each design failure met, its cause and fix.

@@ -475,3 +475,15 @@ that the kit's own start-up lines set (and that signoff's runs have). Fix: the s
 writes the kit's start-up lines (libs.tech/ngspice/spinit) and one thread into its run
 folder's .spiceinit; the readings then equal the bench's to the last digit and the trim
 finds code 11.
+
+**The whole run took 30 minutes with the model, the logic and the routed ctrl.** Symptom:
+`make signoff` at commit 9af7cb0: spec check 1794 s and faults 571 s, against 790 s for
+the spec check at commit 92dedcb. Cause: the new model bench (about 6 min a corner in a
+loaded run) and its planted fault (the model bench again at five corners), the fc-at-every-
+code curve of each corner's trim run, and the routed ctrl: its 50 cells (20 and2, 22 buf_2
+and 6 clkdlybuf4s15 port buffers, about 330 transistors, against 22 cells and about 90 in
+the hand netlist) made the power bench's run 1.6 times longer at tt (68 s against 42 s,
+the same bench on a copy with the hand netlist, run side by side). Fix, in part: a trim
+mismatch sample stops after the three cut-offs its rows read; `make test` runs the Python
+tests beside the whole sign-off (make -j2). Not done: the flow's port buffers are kept
+(the routed logic is what is simulated), so the analog runs carry them.

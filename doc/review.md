@@ -16,7 +16,7 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R4 | DC-gain budget left out the plan's own shunts | `dc`: two DC points, each shunt's share printed, every corner, every temperature and supply point (own row dc_gain_crossings) and 30 mismatch samples | -0.605 dB tt; worst at the corners -0.716 dB (ff_slowrc); worst over the 45 points -1.136 dB (ff_hot, 105 C, 1.7 V); mismatch -0.612 dB worst | met at the schematic; the same on the extracted core (core_dc) waits for the layout |
 | R5 | fc drift did not close at 105 C | `trim`: nine-point drift table with the resistor term (rterm_*) per corner | drift worst 3.60 % (tt) | met; the bias's own gm*R over temperature is still not a signoff figure (read on a scratch bench in the first issue) |
 | R6 | sinks' VDSsat and flicker | `op` at every corner and every temperature and supply point: VDS - VDSsat of Ms1, Ms2, Io, Iof, Mb1, Mb2, Mf1, Mf2, Mp1, Mp2 (own rows >= 30 mV, each with `at`); `noise` lists each device's share | smallest margin 53.7 mV (Ms2, ss_fastrc, -40 C, 1.95 V); Mp2 95 mV (ff_hot, 105 C, 1.7 V); noise 18.7 nA tt, 22.8 nA worst (ff_hot) | met |
-| R7 | benches could measure a wrong state | command benches: one ngspice session per run (pipe mode), every operating point checked against windows and for ngspice errors or a transient fallback, fresh data files, exit status checked (clepipe/spice.py, clepipe/bench.py, tests/test_spice.py); decks: own rows hold the operating point (op_*), the bias current and the power-down current in windows. Planted cases (tests/test_r7_faults.py, `signoff sim` at tt on copies of the project): tests/faults/op_no_convergence.patch (gminsteps=0, srcsteps=0, itl1=3 in benches/fixture.spice, and ngspice's transient fallback cut to 1 us so that it ends in about two minutes on the extracted core instead of ten) must make the trim bench fail, and an unpatched copy must give trim.fc_error_pct; trim and op with 2 mismatch samples, run twice, must print the same figures for each sample; tests/test_trim.py feeds the trim a non-monotonic sequence | the windows caught the latched first cut (Is1 79 uA, I2 0). Patched: ngspice notes "Transient op started", the runner raises SimError, signoff gives no trim figure; the transient-op state's node voltages lie inside their windows (by hand, same deck, tt: X1 0.1644 V, OUT1 1.1395 V, OUT2 1.4042 V, output 0.8970 V), so the fallback check, not the windows, is what catches it. Twice: values.csv and every printed figure equal for both samples (trim: 22 figures and 189 ten-digit operating-point prints per sample when that run was made; a mismatch sample of the trim bench now stops before the drift table, which no row over samples reads, and prints 9 figures; op: 30 figures) | met for the command benches (trim shown; noise and iip3 take their operating points through the same runner); the forced op failure has not been run on the decks (op, dc, power, ...), which check for no fallback themselves and whose op_out1, op_out2 and op_outcm windows those voltages would pass. The runner voids a run on a failed true gmin or source stepping and on the transient fallback, no longer on a failed dynamic gmin stepping that ngspice follows with a converged true gmin stepping (design notes); the decks' fallback is noted by signoff itself |
+| R7 | benches could measure a wrong state | command benches: one ngspice session per run (pipe mode), every operating point checked against windows and for ngspice errors or a transient fallback, fresh data files, exit status checked (clepipe/spice.py, clepipe/bench.py, tests/test_spice.py); decks: own rows hold the operating point (op_*), the bias current and the power-down current in windows. Planted cases (tests/test_r7_faults.py, `signoff sim` at tt on copies of the project): tests/faults/op_no_convergence.patch (gminsteps=0, srcsteps=0, itl1=3 in benches/fixture.spice, and ngspice's transient fallback cut to 1 us so that it ends in about two minutes on the extracted core instead of ten) must make the trim bench fail, and an unpatched copy must give trim.fc_error_pct; trim and op with 2 mismatch samples, run twice, must print the same figures for each sample; tests/test_trim.py feeds the trim a non-monotonic sequence | the windows caught the latched first cut (Is1 79 uA, I2 0). Patched: ngspice notes "Transient op started", the runner raises SimError, signoff gives no trim figure; the transient-op state's node voltages lie inside their windows (by hand, same deck, tt: X1 0.1644 V, OUT1 1.1395 V, OUT2 1.4042 V, output 0.8970 V), so the fallback check, not the windows, is what catches it. Twice: values.csv and every printed figure equal for both samples (trim: 22 figures and 189 ten-digit operating-point prints per sample when that run was made; a mismatch sample of the trim bench now stops after the cut-off at its code and at codes 0 and 31, which are all that the rows over samples read, and prints 6 figures; op: 30 figures) | met for the command benches (trim shown; noise and iip3 take their operating points through the same runner); the forced op failure has not been run on the decks (op, dc, power, ...), which check for no fallback themselves and whose op_out1, op_out2 and op_outcm windows those voltages would pass. The runner voids a run on a failed true gmin or source stepping and on the transient fallback, no longer on a failed dynamic gmin stepping that ngspice follows with a converged true gmin stepping (design notes); the decks' fallback is noted by signoff itself |
 | R8 | output stage out of headroom at 1.7 V | `dc` and `op` with `at` over {-40, 27, 105} C x {1.7, 1.8, 1.95} V at five corners (rows dc_gain_crossings, op_*), `blocks` Q1/Q2 the same | fix: Mp2 22 units of pfet_01v8_lvt w=20 l=8 (L = 8), OUT2 at 1.5 vcm = 1.35 V (was 1.40); C2 switches wider for the low overdrive at ss, -40 C, 1.7 V. dc gain worst -1.136 dB (ff_hot, 105 C, 1.7 V; was -1.84 dB), Mp2 margin >= 95 mV, Q2 within 1.40 % at every point (was 3.99 % low at ss, -40 C, 1.7 V, R and C low) | met |
 | R9 | power-down left the output sinks on | `startup`, en low with the supply up: iq_off_na is the current of every pin (vdd, vcm, the 0.9 V load return, a source of its own in the bench), row off_current <= 1000 nA; outcm_off_v, row outcm_off 0.85..0.95 V | fix: benb holds Io's gates (vgo) at vss behind a pass device from cmfb2's output, ben holds vg1 at vdd; 0.62 nA at tt, 292.6 nA worst (ff_hot); outputs at 0.900..0.901 V. The bank gate lines: ctrl gates each with en (trim_k AND en, rtl/ctrl.sv), so with en low all twenty are at vss whatever the trim pins do; the logic bench checks it with the trim pins at Z and at X (row logic_failures, 0), and on the flow's netlist `signoff sim signoff/clepipe.toml power startup --corner tt` gave 0.971 nA from every pin, outputs at 0.900 V (`startup --corner ff_hot`: 309.1 nA, 0.901 V) | met (on the flow's netlist at tt and ff_hot only so far) |
 | R10 | bias mismatch moves fc by several codes | `op` is1 over 30 samples at tt (row is1_spread, sigma/mean <= 0.015); `trim` fc(code 0) at ss_cold and fc(code 31) at ff_hot over 30 samples each, statistic 3sigma | fix: the bias's current-defining devices as separate instances of 16x the area, and the fixed bank part 26 units (design notes); sigma/mean 1.09 % (was 6.8 %); fc(0) mean - 3 sigma 3.067 MHz at ss_cold, fc(31) mean + 3 sigma 2.583 MHz at ff_hot; on the extracted biquad1 (closing run, commit 92dedcb): 1.11 %, 3.002 MHz and 2.453 MHz | met; the design note that blamed the MIM units is corrected in the design notes |
