@@ -464,7 +464,16 @@ code=3,12 -j 1 --out build/q2_codes`, 2 min 43 s) agrees: at code 3 Q2 is 1.331.
 1.312..1.324 (0.4..1.3 %). Cause not yet found: the blocks rows read code 12 only, so the
 smallest banks, where the fixed wiring, bottom-plate and well loads weigh most in C1/C2,
 were never judged; ff_slowrc (R and C high) is the corner that trims there. Next: Q2 over
-the 32 codes at ff_slowrc, and the blocks rows at the trimmed code.
+the 32 codes at ff_slowrc, and the blocks rows at the trimmed code. An estimate from those two
+codes (not a run): with Q2^2 following C1/C2 (the cell's header), Q2 1.5 % higher at code
+3 (29 C1 units switched) than at code 12 (38 units) means C1/C2 3 % higher, which a fixed
+load on the X side worth about 3.7 C1 units (1.4 pF differential) more than the m side's,
+in the banks' ratio, would give: the estimated loads of biquad2 put about 65 fF
+differential on X2, so most of it would be the devices (Ma2's gate-source capacitance
+bridging m- to X2+, the sinks' and the fold's drains), which do not scale with the code.
+The repair this points to, not yet tried: size the C2 fixed part (and re-centre the C2
+unit) so that the fixed loads stand in the banks' ratio, then judge Q2 at codes 0, 12 and
+31 at every corner.
 
 **A standalone transistor run trimmed to another code.** Symptom: benches/desens_tr.py,
 run outside signoff on the model bench's own header and netlist at tt, trimmed to code 12
