@@ -65,8 +65,13 @@ def main():
 
     cmd = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
            f"WORK_HOME={work}", f"FLOW_ROOT={ROOT}", f"NUM_CORES={cores}"]
+    # the flow's make must not join a calling make's job server: under `make -j2 test` the
+    # inherited MAKEFLAGS ran ORFS's steps out of order ("No rule to make target
+    # .../2_1_floorplan.sdc"; design notes)
+    orfs_env = {k: v for k, v in os.environ.items()
+                if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES")}
     with open(run_dir / "orfs.log", "w") as log:
-        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=orfs_env)
     if proc.returncode != 0:
         fail(f"the flow failed (make exit {proc.returncode}), see {run_dir / 'orfs.log'}")
     results = work / "results" / "sky130hd" / "ctrl" / "base"

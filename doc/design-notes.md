@@ -496,3 +496,13 @@ the same bench on a copy with the hand netlist, run side by side). Fix, in part:
 mismatch sample stops after the three cut-offs its rows read; `make test` runs the Python
 tests beside the whole sign-off (make -j2). Not done: the flow's port buffers are kept
 (the routed logic is what is simulated), so the analog runs carry them.
+
+**The flow bench failed under `make test` only.** Symptom: in `.ci/run` on a clean clone
+(commit 17618fb) the flow bench exited with "No rule to make target
+.../2_1_floorplan.sdc", and its eight rows gave no value; the same bench had passed in
+`make signoff` and in `signoff sim`. Cause: `make test` now runs pytest and the sign-off
+side by side (make -j2); the ORFS make that flow/flow.py starts inherited MAKEFLAGS and
+joined that job server, and ran the flow's steps out of order. Reproduced with the bench
+under a two-job make (fails), and passing with the fix (`signoff sim
+signoff/clepipe.toml flow --corner tt` inside `make -j2`, 58 s, every flow row met).
+Fix: flow/flow.py starts ORFS without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES.
