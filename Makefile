@@ -13,7 +13,7 @@
 # summary in doc/blockers.md).
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
 
-BENCHES := dc op power startup kick cmfb blocks trim noise iip3 model logic flow
+BENCHES := dc op power startup kick cmfb blocks trim noise iip3 model model_fit logic flow
 CONFIG  := signoff/clepipe.toml
 PYTHON  ?= python3
 JOBS    ?= 2

@@ -66,7 +66,7 @@ def step(s, ab, fb):
     the operating point's averages."""
     s.cmd(f"alterparam ab={ab:g}")
     s.cmd(f"alterparam fb={fb:g}")
-    set_point(s)                       # reset, operating point, its windows
+    set_point(s, reparse=True)         # reset, operating point, its windows
     s.cmd("save " + " ".join(SAVE))
     t_end = T_SETTLE + T_WINDOW
     tr = s.data(f"tran {T_MAX:g} {t_end:g} 0 {T_MAX:g}", SAVE[:8])

@@ -19,6 +19,12 @@ compile it with OpenVAF and compare it with the transistors at the same code.
    the fixture's conventions (2 kohm res_high_po Norton source, 20 kohm res_high_po loads):
    cut-off, 10 MHz attenuation, IIP3 with the same tones.
 
+`model.py fit` (the model_fit bench) stops after step 3's fit of w0, Q and k: the trim,
+then each cell's AC response at the trimmed code, with no transient. The rows on the fitted
+Q (model_q1, model_q2) read it, so that a fault aimed at them (c2_fixed_unit) is judged at
+five corners in about a quarter of the model bench's time; the model bench makes the same
+fit and prints the same Q figures beside its own.
+
 Figures: fc_error_pct = |fc_model - fc_transistors| / fc_transistors (row model_fc), the
 fitted parameters, and the model's attenuation and IIP3 beside the transistors'. The fit is
 written to $SIGNOFF_DIR/model_fit.json (read by the blocker sweeps). Nothing is stored
@@ -36,7 +42,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from clepipe import measure
-from clepipe.bench import F_NOM, response, show, trimmed
+from clepipe.bench import F_NOM, check_state, op_at, read, response, show, trimmed
 from clepipe.spice import ROOT, Session, SimError, corner, env
 
 Q1_NOM, Q2_NOM = 0.5412, 1.3066       # Butterworth 4th order: 1/(2 cos(3 pi/8)), 1/(2 cos(pi/8))
@@ -198,38 +204,11 @@ def a3_closed_form(k, f0, q, fp, u1, u2, im3):
     return float(np.sign(ratio.real) * abs(ratio)), float(np.degrees(cmath.phase(ratio)))
 
 
-def op_at_corner(s, temp):
-    out = s.cmd("op")
-    m = re.search(r"TEMP = (\S+)", out)
-    if not m or abs(float(m.group(1)) - temp) > 1e-6:
-        raise SimError(f"operating point not at {temp} C: {out[-300:]!r}")
-
-
-def check_windows(s, windows):
-    for vec, (lo, hi) in windows.items():
-        out = s.cmd(f"print {vec}")
-        m = re.search(r"=\s*(\S+)", out)
-        if not m:
-            raise SimError(f"no operating-point reading for {vec}: {out!r}")
-        value = float(m.group(1))
-        if not lo <= value <= hi:
-            raise SimError(f"operating point out of its window: {vec} = {value:.4g}, "
-                           f"window {lo:g} .. {hi:g}")
-
-
-def read_value(s, vec):
-    out = s.cmd(f"print {vec}")
-    m = re.search(r"=\s*(\S+)", out)
-    if not m:
-        raise SimError(f"no reading for {vec}: {out!r}")
-    return float(m.group(1))
-
-
 def transistor_filter():
     """Trim, then the whole filter's cut-off, attenuation and IIP3 at the corner's point."""
     s, result = trimmed("model", extra=tones(A1, "inp", "inn", "ns", "f"))
     with s:
-        vx = read_value(s, "v(inp)")
+        vx = read(s, "v(inp)")
         f, h = response(s)
         fc = measure.cutoff(f, np.abs(h))
         atten = measure.level_db(f, np.abs(h), 10e6)
@@ -244,16 +223,17 @@ def transistor_filter():
                 iip3=measure.iip3(A1, im3, h500), im3=im3)
 
 
-def transistor_cells(code, temp):
-    """Each cell alone at the code: responses, input and output resistance, IM3 phasors."""
+def transistor_cells(code, temp, two_tone=True):
+    """Each cell alone at the code: responses, input and output resistance, and with
+    two_tone the IM3 phasors."""
     bits = {f"code_v{b}": f"{{vdd*{(code >> b) & 1}}}" for b in range(5)}
     body = BLOCKS.format(**bits)
     # the tones: into cell 1 beside its Norton source, into cell 2 beside if2p/if2n
     body += tones(A1, "inp", "inn", "ns", "a") + tones(A2, "x2p", "x2n", "vdd", "b")
     s = Session(body, "model_blocks")
     with s:
-        op_at_corner(s, temp)
-        check_windows(s, BLOCK_WINDOWS)
+        op_at(s, temp)
+        check_state(s, BLOCK_WINDOWS)
         vec = ["i(vo1p)", "i(vo1n)", "i(vlp)", "i(vln)", "v(inp)", "v(inn)",
                "i(vsp)", "i(vsn)", "v(outp)", "v(outn)"]
         d = s.data("ac dec 40 10k 30meg", vec)
@@ -272,13 +252,9 @@ def transistor_cells(code, temp):
         vo = (d["v(outp)"][0] - d["v(outn)"][0]) / 2
         il = (d["i(vlp)"][0] - d["i(vln)"][0]) / 2
         rout = float(np.real(vo / (1 - il)))
-        s.cmd("option reltol=1e-4 method=gear")
-        s.cmd("save i(vo1p) i(vo1n) i(vlp) i(vln)")
-        tr = s.data(f"tran 0.5n {T_SETTLE + T_WINDOW:g} 0 0.5n",
-                    ["i(vo1p)", "i(vo1n)", "i(vlp)", "i(vln)"])
-        t = tr["scale"]
-        im3_1 = phasors(t, (tr["i(vo1p)"] - tr["i(vo1n)"]) / 2, [FIM3])[0]
-        im3_2 = phasors(t, (tr["i(vlp)"] - tr["i(vln)"]) / 2, [FIM3])[0]
+        im3_1 = im3_2 = None
+        if two_tone:
+            im3_1, im3_2 = cells_im3(s)
     for name, value in (("source", rs), ("load", rl), ("output", rout)):
         if not value > 0:
             raise SimError(f"{name} resistance not positive: {value:.4g} ohm")
@@ -288,6 +264,17 @@ def transistor_cells(code, temp):
     if not abs(rin1) < 0.25 * rs:
         raise SimError(f"cell 1 input resistance {rin1:.4g} ohm against a {rs:.4g} ohm source")
     return dict(f=f, h1=h1, h2=h2, rs=rs, rin1=rin1, rl=rl, rout=rout, im3_1=im3_1, im3_2=im3_2)
+
+
+def cells_im3(s):
+    """The two-tone transient of the cells' set-up: IM3 phasors at each cell's output."""
+    s.cmd("option reltol=1e-4 method=gear")
+    s.cmd("save i(vo1p) i(vo1n) i(vlp) i(vln)")
+    tr = s.data(f"tran 0.5n {T_SETTLE + T_WINDOW:g} 0 0.5n",
+                ["i(vo1p)", "i(vo1n)", "i(vlp)", "i(vln)"])
+    t = tr["scale"]
+    return (phasors(t, (tr["i(vo1p)"] - tr["i(vo1n)"]) / 2, [FIM3])[0],
+            phasors(t, (tr["i(vlp)"] - tr["i(vln)"]) / 2, [FIM3])[0])
 
 
 def run_model(fit, out_dir):
@@ -337,29 +324,65 @@ def run_model(fit, out_dir):
                 gain_db=20 * np.log10(abs(h[0])), iip3=measure.iip3(A1, im3, h500), im3=im3)
 
 
-def main():
-    name, vdd, temp = corner()
-    out_dir = Path(env("SIGNOFF_DIR"))
-    tr = transistor_filter()
-    show("code", tr["code"])
-    cells = transistor_cells(tr["code"], temp)
-
+def fit_cells(cells):
+    """Step 3's linear part: each cell's (k, f0, Q, fp) and the residuals, DC gains referred
+    inside the input and output resistances."""
     f = cells["f"]
     (k1f, f01, q1, fp1), r1 = fit_cell(f, cells["h1"], 1)
     (k2f, f02, q2, fp2), r2 = fit_cell(f, cells["h2"], 2)
     rs, rin1, rl, rout = cells["rs"], cells["rin1"], cells["rl"], cells["rout"]
     div_in = rs / (rs + rin1)             # the source's current that enters cell 1
     div_out = rout / (rout + rl)          # the output current that reaches the load
-    k1, k2 = k1f / div_in, k2f / div_out
+    return dict(k1f=k1f, f01=f01, q1=q1, fp1=fp1, r1=r1, k2f=k2f, f02=f02, q2=q2, fp2=fp2,
+                r2=r2, div_in=div_in, k1=k1f / div_in, k2=k2f / div_out)
+
+
+def show_fit(c, rin1, rout):
+    show("f0_1_mhz", c["f01"] / 1e6)
+    show("q1", c["q1"])
+    show("q1_error_pct", abs(c["q1"] - Q1_NOM) / Q1_NOM * 100)
+    show("k1", c["k1"])
+    show("fp_1_mhz", c["fp1"] / 1e6)
+    show("rin1_ohm", rin1)
+    show("f0_2_mhz", c["f02"] / 1e6)
+    show("q2", c["q2"])
+    show("q2_error_pct", abs(c["q2"] - Q2_NOM) / Q2_NOM * 100)
+    show("k2", c["k2"])
+    show("fp_2_mhz", c["fp2"] / 1e6)
+    show("rout_kohm", rout / 1e3)
+    show("fit_resid_1", c["r1"])
+    show("fit_resid_2", c["r2"])
+
+
+def main_fit():
+    """The model_fit bench: trim, each cell's AC at the trimmed code, the fit."""
+    temp = corner()[2]
+    s, result = trimmed("model")
+    s.close()
+    show("code", result.code)
+    cells = transistor_cells(result.code, temp, two_tone=False)
+    show_fit(fit_cells(cells), cells["rin1"], cells["rout"])
+    return 0
+
+
+def main():
+    name, vdd, temp = corner()
+    out_dir = Path(env("SIGNOFF_DIR"))
+    tr = transistor_filter()
+    show("code", tr["code"])
+    cells = transistor_cells(tr["code"], temp)
+    c = fit_cells(cells)
+    rs, rin1, rl, rout = cells["rs"], cells["rin1"], cells["rl"], cells["rout"]
     # tones' phasors (sin is the cosine phasor -j) as currents into each cell
-    a3_1, ang1 = a3_closed_form(k1, f01, q1, fp1, -1j * A1 * div_in, -1j * A1 * div_in,
-                                cells["im3_1"])
-    a3_2, ang2 = a3_closed_form(k2f, f02, q2, fp2, -1j * A2, -1j * A2, cells["im3_2"])
+    a3_1, ang1 = a3_closed_form(c["k1"], c["f01"], c["q1"], c["fp1"], -1j * A1 * c["div_in"],
+                                -1j * A1 * c["div_in"], cells["im3_1"])
+    a3_2, ang2 = a3_closed_form(c["k2f"], c["f02"], c["q2"], c["fp2"], -1j * A2, -1j * A2,
+                                cells["im3_2"])
     fit = {"corner": name, "code": tr["code"], "rs_ohm": rs, "rl_ohm": rl,
-           "va": {"f0_1": f01, "q1": q1, "k1": k1, "fp_1": fp1, "a3_1": a3_1,
-                  "rin1": rin1, "vx": tr["vx"],
-                  "f0_2": f02, "q2": q2, "k2": k2, "fp_2": fp2, "a3_2": a3_2,
-                  "rout": rout},
+           "va": {"f0_1": c["f01"], "q1": c["q1"], "k1": c["k1"], "fp_1": c["fp1"],
+                  "a3_1": a3_1, "rin1": rin1, "vx": tr["vx"],
+                  "f0_2": c["f02"], "q2": c["q2"], "k2": c["k2"], "fp_2": c["fp2"],
+                  "a3_2": a3_2, "rout": rout},
            "transistors": {k: tr[k] for k in ("fc", "atten", "gain_db", "iip3")}}
     mo = run_model(fit, out_dir)
     fit["model"] = mo
@@ -368,20 +391,7 @@ def main():
     show("fc_error_pct", abs(mo["fc"] - tr["fc"]) / tr["fc"] * 100)
     show("fc_transistors_mhz", tr["fc"] / 1e6)
     show("fc_model_mhz", mo["fc"] / 1e6)
-    show("f0_1_mhz", f01 / 1e6)
-    show("q1", q1)
-    show("q1_error_pct", abs(q1 - Q1_NOM) / Q1_NOM * 100)
-    show("k1", k1)
-    show("fp_1_mhz", fp1 / 1e6)
-    show("rin1_ohm", rin1)
-    show("f0_2_mhz", f02 / 1e6)
-    show("q2", q2)
-    show("q2_error_pct", abs(q2 - Q2_NOM) / Q2_NOM * 100)
-    show("k2", k2)
-    show("fp_2_mhz", fp2 / 1e6)
-    show("rout_kohm", rout / 1e3)
-    show("fit_resid_1", r1)
-    show("fit_resid_2", r2)
+    show_fit(c, rin1, rout)
     show("a3_1_per_ma2", a3_1 * 1e-6)
     show("a3_1_angle_deg", ang1)
     show("a3_2_per_ma2", a3_2 * 1e-6)
@@ -397,4 +407,8 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["fit"]:
+        sys.exit(main_fit())
+    if sys.argv[1:]:
+        sys.exit(f"usage: {sys.argv[0]} [fit]")
     sys.exit(main())

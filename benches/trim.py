@@ -70,8 +70,10 @@ def main():
         # for the datasheet's curves: the drift table, and fc at every code at 27 C, 1.8 V
         run = Path(env("SIGNOFF_DIR"))
         np.savetxt(run / "drift.txt", np.array(drift), header="temp_c vdd_v fc_error_pct")
-        codes = [(code, cutoff_at(s, code=code, temp=27.0, vdd=1.8)) for code in range(32)]
-        np.savetxt(run / "fc_codes.txt", np.array(codes), header="code fc_hz (27 C, 1.8 V)")
+        # (the codes read above at 27 C and 1.8 V are not read again)
+        curve = [(code, fc[code] if code in fc else cutoff_at(s, code=code, temp=27.0, vdd=1.8))
+                 for code in range(32)]
+        np.savetxt(run / "fc_codes.txt", np.array(curve), header="code fc_hz (27 C, 1.8 V)")
 
 
 if __name__ == "__main__":

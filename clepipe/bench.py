@@ -24,6 +24,9 @@ WINDOWS = {
     "v(outn)": (0.8, 1.0),
     "-i(vdd)": (0.3e-3, 1.6e-3),        # supply current: alive, and not runaway
 }
+FIXTURE = ROOT / "benches" / "fixture.spice"
+# the code the fixture's sources hold before any set_point
+FIXTURE_CODE = int(re.search(r"^\.param code=(\d+)", FIXTURE.read_text(), re.M).group(1))
 # A resistor probe beside the filter: its value over temperature is the R term of the drift.
 _PROBE = """
 vrprobe rprobe 0 1
@@ -34,37 +37,64 @@ xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w=1 l=20
 def open_filter(name, extra="", netlist=None):
     """A session on clepipe in the benches' fixture (source, load, pins); netlist: the
     bench's own copy of the cells in place of $SIGNOFF_NETLIST."""
-    body = f".include {ROOT / 'benches' / 'fixture.spice'}\n{_PROBE}\n{extra}"
+    body = f".include {FIXTURE}\n{_PROBE}\n{extra}"
     s = Session(body, name, netlist=netlist)
     s.temp = corner()[2]
+    s.vdd = corner()[1]                 # the header's .param vdd
+    s.code = FIXTURE_CODE
     return s
 
 
-def set_point(s, code=None, temp=None, vdd=None):
-    """Change code, temperature and supply; re-parse; check the temperature took."""
-    for key, value in (("code", code), ("vdd", vdd)):
-        if value is not None:
-            s.cmd(f"alterparam {key}={value:g}")
-    s.cmd("reset")
+def set_point(s, code=None, temp=None, vdd=None, reparse=False):
+    """Change code, temperature and supply, take the operating point, check that the
+    temperature took and that the windows hold.
+
+    The fixture's supply, enable and trim sources are altered in place: ngspice's reset
+    (a re-parse of the whole deck) takes about 5 s on the extracted filter, most of a trim
+    reading's time. The parameters are altered too, so that a later re-parse gives the same
+    sources. reparse=True re-parses all the same, for a bench that altered a parameter of
+    its own (alterparam takes effect only at a reset)."""
+    if code is not None:
+        s.code = int(code)
+        s.cmd(f"alterparam code={s.code}")
+    if vdd is not None:
+        s.vdd = float(vdd)
+        s.cmd(f"alterparam vdd={s.vdd:g}")
+    if reparse:
+        s.cmd("reset")
+    else:
+        lines = [f"alter vdd dc={s.vdd:g}", f"alter ven dc={s.vdd:g}"]
+        lines += [f"alter vt{b} dc={s.vdd * (s.code >> b & 1):g}" for b in range(5)]
+        s.cmd("\n".join(lines))
     if temp is None:
         temp = s.temp
     s.cmd(f"option temp={temp:g}")
-    out = s.cmd("op")
-    m = re.search(r"TEMP = (\S+)", out)
-    if not m or abs(float(m.group(1)) - temp) > 1e-6:
-        raise SimError(f"operating point not at {temp} C: {out[-300:]!r}")
+    op_at(s, temp)
     s.temp = temp
     check_state(s)
 
 
-def check_state(s):
+def op_at(s, temp):
+    """Operating point; raise unless ngspice took it at temp (degrees C)."""
+    out = s.cmd("op")
+    m = re.search(r"TEMP = (\S+)", out)
+    if not m or abs(float(m.group(1)) - temp) > 1e-6:
+        raise SimError(f"operating point not at {temp} C: {out[-300:]!r}")
+
+
+def read(s, vec):
+    """One value of the present operating point."""
+    out = s.cmd(f"print {vec}")
+    m = re.search(r"=\s*(\S+)", out)
+    if not m:
+        raise SimError(f"no operating-point reading for {vec}: {out!r}")
+    return float(m.group(1))
+
+
+def check_state(s, windows=WINDOWS):
     """Raise unless every window of the operating point holds."""
-    for vec, (lo, hi) in WINDOWS.items():
-        out = s.cmd(f"print {vec}")
-        m = re.search(r"=\s*(\S+)", out)
-        if not m:
-            raise SimError(f"no operating-point reading for {vec}: {out!r}")
-        value = float(m.group(1))
+    for vec, (lo, hi) in windows.items():
+        value = read(s, vec)
         if not lo <= value <= hi:
             raise SimError(f"operating point out of its window: {vec} = {value:.4g}, "
                            f"window {lo:g} .. {hi:g}")
@@ -87,11 +117,8 @@ def readings(s, code):
 
 def resistor_ohm(s):
     """Value of the res_high_po probe at the present point (1 V across it)."""
-    out = s.cmd("op\nprint i(vrprobe)")
-    m = re.search(r"i\(vrprobe\) = (\S+)", out)
-    if not m:
-        raise SimError(f"no resistor probe reading: {out!r}")
-    return 1.0 / abs(float(m.group(1)))
+    s.op()
+    return 1.0 / abs(read(s, "i(vrprobe)"))
 
 
 def trimmed(name, extra=""):

@@ -506,3 +506,26 @@ joined that job server, and ran the flow's steps out of order. Reproduced with t
 under a two-job make (fails), and passing with the fix (`signoff sim
 signoff/clepipe.toml flow --corner tt` inside `make -j2`, 58 s, every flow row met).
 Fix: flow/flow.py starts ORFS without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES.
+
+**CI took 34 to 40 minutes: ngspice's reset was most of each trim reading.** Symptom:
+`.ci/run` on clean clones took 2386 s (commit 17618fb) and 2036 s (fd9a770, the stop
+hook's run), against 30 minutes asked; in the whole run at 9af7cb0 the trim bench was
+7116 of the spec check's 14654 ngspice-seconds (its 90 mismatch samples 60..93 s each),
+then the model bench (1746) and, after the spec check, the planted fault on the model's Q
+(the model bench again at five corners, 549 s on two cores). Cause: every change of code,
+temperature or supply went through `alterparam` and ngspice's `reset`, which re-parses the
+whole deck: timed in one session on a tt sample's header and netlist, reset 5.4 s, the
+operating point 1.3 s, the 14-point reading 1.3 s, the 140-point response 1.5 s. Fix:
+set_point alters the fixture's supply, enable and trim sources in place and sets the
+temperature by `option temp` (the parameters are still altered, so a later re-parse
+agrees); a bench that alters a parameter of its own (desens) still re-parses. The same
+session, at four points (codes 0..31, -40..105 C, 1.7..1.95 V), gave the same cut-offs
+and resistor readings to the last printed digit both ways, 5.6..6.5 s a point against
+16.9..20.4 s with the re-parse; `signoff sim signoff/clepipe.toml trim --corner tt
+--samples 2 -j 3` printed the same figures as the whole run at 9af7cb0 for the nominal
+run and both samples (nominal 213 s, samples 30 and 35 s, on an idle machine), and cmfb,
+noise and iip3 at ss_cold gave the whole run's figures. The trim run's 32-code curve takes
+the five cut-offs it already has. The rows on the model's fitted Q read a new bench,
+model_fit (the model bench's trim, the cells' AC and the fit, no transient: 50 s at tt
+against 243 s, same code and Q figures), so the fault aimed at them runs it instead.
+
