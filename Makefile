@@ -19,7 +19,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -84,15 +84,20 @@ ctrl-png:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: signoff-filter signoff-core
+
+signoff-filter: layout
 	signoff run $(CONFIG)
+
+signoff-core: layout
 	signoff run signoff/core.toml
 
-# the Python tests (one or two cores, about 8 minutes: the R7 cases run signoff sim on
-# copies) beside the whole sign-off (all cores); each target's output is printed whole
-# when it ends, and make fails if either does
+# the Python tests (one or two cores: the R7 cases run signoff sim on copies) beside the
+# whole sign-off of the filter (all cores) and of the drawn core (Magic, netgen, one
+# ngspice run); each target's output is printed whole when it ends, and make fails if
+# any does
 test:
-	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
+	$(MAKE) --no-print-directory -j3 --output-sync=target pytest signoff-filter signoff-core
 
 # the model fitted at one corner; its fit (model_fit.json) kept for the sweeps. signoff's
 # status is not the test here (a row may fail and the fit still be read): a bench that

@@ -9,7 +9,7 @@
 *   vdd --Mp2p(g = vpp2)-- o2p --Mf2p(g = vbp2)-- outp --Io2p(g = vgo) + Iof2p(g = vns)-- vss
 *   outp/outn drive the 20 kohm loads to 0.9 V outside; cmfb2 holds their CM at vcm.
 * Here Gs is only gds of Ms2 and of the fold (~1/60 kohm), so C1'/C2' is set near
-* Q2^2 corrected for Gs and D: 2.05 (R1).
+* Q2^2 corrected for Gs and D: 1.96 on the blocks bench (R1; C2 bank below).
 * Signal: +i into inp -> fold Mf2p delivers +i more -> +i into the + load.
 .subckt biquad2 vdd vss inp inn outp outn vns vb vbp2 vpp2 vcm ben benb
 + ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
@@ -45,59 +45,65 @@ xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.
 xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 xiof2n outn vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 
-*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.73 um square MIM = 0.385 pF, (26 + code) Cu1
+*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.59 um square MIM = 0.380 pF, (26 + code) Cu1
 * (fixed part 26 units, as cell 1's banks)
-* Switches at X (body vss), ends alternating; Ron x C stays < 1/(2 pi 50 MHz).
+* Switches at X (body vss), ends alternating, 1 um of width for each unit they switch, so
+* every bit has the same Ron x C (about 1/(2 pi 60 MHz) hot) and the switches' loss, which
+* lowers Q, grows with the code only as the switched share does. With 0.42..1 um for
+* 1..8 units the bits 2..4 had 2..3.4 times bit 0's Ron x C, and Q2 at a fixed point fell
+* 2.3 % from code 3 to code 12 (design notes).
 * fixed parts in two halves of opposite orientation: bottom plates on both legs alike
-xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=13
-xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=13
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=13
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch, so the
 * bottom plates load both legs alike at every code; bit 0 is one unit
-xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
-xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b1a inp n1a1a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
-xs1b1a n1a1a ga1 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b1b inn n1a1b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=1
-xs1b1b n1a1b ga1 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b2a inp n1a2a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=2
-xs1b2a n1a2a ga2 inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b2b inn n1a2b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=2
-xs1b2b n1a2b ga2 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b3a inp n1a3a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=4
-xs1b3a n1a3a ga3 inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc1b3b inn n1a3b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=4
-xs1b3b n1a3b ga3 inp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc1b4a inp n1a4a sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
-xs1b4a n1a4a ga4 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 m=8
-xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=1
+xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b1a inp n1a1a sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=1
+xs1b1a n1a1a ga1 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b1b inn n1a1b sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=1
+xs1b1b n1a1b ga1 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b2a inp n1a2a sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=2
+xs1b2a n1a2a ga2 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1b2b inn n1a2b sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=2
+xs1b2b n1a2b ga2 inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1b3a inp n1a3a sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=4
+xs1b3a n1a3a ga3 inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1b3b inn n1a3b sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=4
+xs1b3b n1a3b ga3 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1b4a inp n1a4a sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=8
+xs1b4a n1a4a ga4 inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=8
+xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-*** C2 bank, floating m+ to m-: unit Cu2 = 9.57 um square MIM = 0.189 pF (Cu1/Cu2 = 2.04,
-* set on the blocks bench: Q2 1.316 tt, 1.282 ss_cold, 1.323 ff_hot at code 12)
-* Switches in Mb2's isolated p-wells, body at that side's m; four times the first widths,
-* for the ~0.17 V of overdrive at ss, -40 C, 1.7 V (design review R8); the unit 9.57 um
-* (was 9.54) centres Q2 over the corners and points (1.280..1.326 with 9.54).
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=13
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=13
+*** C2 bank, floating m+ to m-: unit Cu2 = 9.67 um square MIM = 0.194 pF (Cu1/Cu2 = 1.96)
+* Switches in Mb2's isolated p-wells, body at that side's m, 2 um of width for each unit
+* they switch (the same Ron x C in every bit, as the C1 bank's), for the ~0.17 V of
+* overdrive at ss, -40 C, 1.7 V (design review R8).
+* Cu1 and Cu2 (13.59 and 9.67 um, were 13.73 and 9.57) set C1/C2 on the blocks bench with
+* C1 x C2 kept, so w0 stays: Q2 1.292..1.322 at code 12 over the five corners and nine
+* temperature and supply points (the rows' -1.1..+1.2 %), 1.286..1.344 at codes 0..31.
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=13
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch
-xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=1
-xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=1
-xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=1
-xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=2
-xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=2
-xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=4
-xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=4
-xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=8
-xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.57 l=9.57 m=8
-xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=1
+xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=1
+xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=1
+xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=2
+xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=2
+xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=4
+xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=4
+xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=8
+xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=8
+xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 *** cmfb2: output common mode held at vcm by the output sinks Io
 * Sense: 1.2 Mohm res_high_po per side (60 x the 20 kohm load, R4: -0.07 dB), bypassed by
@@ -130,7 +136,7 @@ xe2off vgo benb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 *** estimated loads (floorplan estimate, not drawn devices: design review R12)
 * Wiring on metal 2/3 at ~0.1 fF/um: X2 and m2 ~200 um each side (banks and pair), OUT2
 * ~100 um, the outputs ~300 um to the pins. MIM bottom plates (metal 3 over substrate,
-* 12.4 aF/um2 + 41 aF/um): C1 units 13.73 um square ~4.6 fF, C2 units 9.54 um ~2.7 fF;
+* 12.4 aF/um2 + 41 aF/um): C1 units 13.59 um square ~4.5 fF, C2 units 9.67 um ~2.8 fF;
 * the fixed parts' halves have their bottom plates on either leg, the bits on their
 * switch nodes.
 cw_x2p inp vss 20f
@@ -141,30 +147,30 @@ cw_o2p o2p vss 10f
 cw_o2n o2n vss 10f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cb_c1fa inn vss 60f
-cb_c1fb inp vss 60f
-cb_n1a0 n1a0 vss 4.6f
-cb_n1a1a n1a1a vss 4.6f
-cb_n1a1b n1a1b vss 4.6f
-cb_n1a2a n1a2a vss 9.2f
-cb_n1a2b n1a2b vss 9.2f
-cb_n1a3a n1a3a vss 18.4f
-cb_n1a3b n1a3b vss 18.4f
-cb_n1a4a n1a4a vss 36.8f
-cb_n1a4b n1a4b vss 36.8f
-cb_c2fa mn vss 35f
-cb_c2fb mp vss 35f
-cb_n2b0 n2b0 vss 2.7f
-cb_n2b1a n2b1a vss 2.7f
-cb_n2b1b n2b1b vss 2.7f
-cb_n2b2a n2b2a vss 5.4f
-cb_n2b2b n2b2b vss 5.4f
-cb_n2b3a n2b3a vss 10.8f
-cb_n2b3b n2b3b vss 10.8f
-cb_n2b4a n2b4a vss 21.6f
-cb_n2b4b n2b4b vss 21.6f
+cb_c1fa inn vss 59f
+cb_c1fb inp vss 59f
+cb_n1a0 n1a0 vss 4.5f
+cb_n1a1a n1a1a vss 4.5f
+cb_n1a1b n1a1b vss 4.5f
+cb_n1a2a n1a2a vss 9f
+cb_n1a2b n1a2b vss 9f
+cb_n1a3a n1a3a vss 18f
+cb_n1a3b n1a3b vss 18f
+cb_n1a4a n1a4a vss 36f
+cb_n1a4b n1a4b vss 36f
+cb_c2fa mn vss 36f
+cb_c2fb mp vss 36f
+cb_n2b0 n2b0 vss 2.8f
+cb_n2b1a n2b1a vss 2.8f
+cb_n2b1b n2b1b vss 2.8f
+cb_n2b2a n2b2a vss 5.6f
+cb_n2b2b n2b2b vss 5.6f
+cb_n2b3a n2b3a vss 11.2f
+cb_n2b3b n2b3b vss 11.2f
+cb_n2b4a n2b4a vss 22.4f
+cb_n2b4b n2b4b vss 22.4f
 * well junctions: Ma2's isolated p-well (body at X2, 200 um2) and Mb2's with the C2
-* switches (body at m2, 250 um2) to the deep n-well at vdd; the folds' n-wells (body at
+* switches (body at m2, 275 um2) to the deep n-well at vdd; the folds' n-wells (body at
 * OUT2, 300 um2) to the substrate.
 * The kit's parasitic diode models here (pw2dn, ps2dn) made the macro's operating point
 * fail to converge (design notes), so each junction stands as its capacitance at its
@@ -173,8 +179,8 @@ cb_n2b4b n2b4b vss 21.6f
 * where a 1300 um2 pw2dn junction carries under 1 uA.
 cj_xp inp vss 51f
 cj_xn inn vss 51f
-cj_mp mp vss 70f
-cj_mn mn vss 70f
+cj_mp mp vss 77f
+cj_mn mn vss 77f
 cj_op o2p vss 16f
 cj_on o2n vss 16f
 .ends biquad2

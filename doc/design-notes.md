@@ -453,7 +453,7 @@ cubic itself can only lower the gain there (+0.016 dB expected from its a3 v^2).
 sweep integrates with the trapezoidal rule (the model has no switching to ring), which gives
 +0.016 dB there, the same as the trapezoidal rule at 0.1 ns.
 
-**Cell 2's Q is 2.9 % high at ff_slowrc (open, first attempt).** Symptom: the model bench's
+**Cell 2's Q is 2.9 % high at ff_slowrc (first attempt: cause not found; mended in the second, below).** Symptom: the model bench's
 own row model_q2 fails at ff_slowrc only: cell 2 fitted at its trimmed code 3 gives
 Q2 = 1.344 (2.88 % over 1.3066); tt, ss_cold, ff_hot and ss_fastrc give 0.70..1.15 %. The
 fit is not the cause (1.347 and 1.352 with the fit stopped at 8 and 5 MHz; largest residual
@@ -528,4 +528,29 @@ noise and iip3 at ss_cold gave the whole run's figures. The trim run's 32-code c
 the five cut-offs it already has. The rows on the model's fitted Q read a new bench,
 model_fit (the model bench's trim, the cells' AC and the fit, no transient: 50 s at tt
 against 243 s, same code and Q figures), so the fault aimed at them runs it instead.
+
+**Cell 2's Q followed the code: its bank switches (second attempt on model_q2, mended).**
+Symptom: as above, Q2 2.88 % high at ff_slowrc, which trims at code 3. The blocks bench at
+codes 0, 3, 12 and 31 and 105 C (`signoff sim signoff/clepipe.toml blocks --corner
+ff_slowrc,tt --at code=0,3,12,31 --at temp=105 -j 8`) gave Q2 1.354, 1.347, 1.322, 1.319 at
+ff_slowrc and 1.362, 1.351, 1.317, 1.312 at tt (1.8 V): the step from code 3 to 12 (2.0 and
+2.6 %) was larger than from 0 to 3 or from 12 to 31, which a fixed load (the first
+attempt's estimate) cannot give. Cause: the bank switches. The C1 bank's switches were
+0.42 um for 1 and 2 units and 0.5 and 1 um for 4 and 8 units, so bits 2..4 had 2 to 3.4
+times bit 0's Ron x C; a switch in series with its capacitor is a loss, and the loss lowers
+Q. Code 3 switches in only bits 0 and 1, code 12 bits 2 and 3. Fix: both of cell 2's banks
+take their switch width per unit switched (C1 bank 1 um a unit, C2 bank 2 um a unit), so
+the loss grows only with the switched share of the bank; with that alone the same run gave
+1.354, 1.348, 1.340, 1.335 at ff_slowrc. What is left (1.4 %) falls smoothly with the code
+and is largely the parasitic poles' excess phase, which grows with w0 at a fixed code and
+is the same at every trimmed code (w0 then 2.8 MHz). Q2 then sat 2.5 % high at code 12, so
+Cu1 and Cu2 went to 13.59 and 9.67 um (from 13.73 and 9.57: C1/C2 2.04 to 1.96 with C1 x C2
+kept, so w0 stays). Blocks bench at the five corners, the nine temperature and supply
+points and codes 0, 12, 31 (`--corner tt,ss_cold,ff_hot,ss_fastrc,ff_slowrc --at
+code=0,12,31 -j 6`, 2 min 10 s): Q2 1.2919..1.3219 at code 12 (-1.13..+1.17 %),
+1.2855..1.3430 over all three codes; Q1 0.537..0.546 unchanged. model_fit at the five
+corners (`signoff sim signoff/clepipe.toml model_fit --corner
+tt,ss_cold,ff_hot,ss_fastrc,ff_slowrc -j 5`): Q2 error 0.22 % tt (code 11), 0.62 ss_cold
+(4), 0.67 ff_hot (22), 1.14 ss_fastrc (23), 0.95 ff_slowrc (3); model_q1 0.04..0.62 %.
+Every bench at tt (`signoff sim ... --corner tt --samples 0`) met all its rows.
 
