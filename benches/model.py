@@ -357,7 +357,7 @@ def show_fit(c, rin1, rout):
 def main_fit():
     """The model_fit bench: trim, each cell's AC at the trimmed code, the fit."""
     temp = corner()[2]
-    s, result = trimmed("model")
+    s, result = trimmed("model", settle=False)
     s.close()
     show("code", result.code)
     cells = transistor_cells(result.code, temp, two_tone=False)

@@ -16,13 +16,14 @@ from pathlib import Path
 import numpy as np
 
 from clepipe import measure
-from clepipe.bench import F_NOM, TEMPS, VDDS, cutoff_at, resistor_ohm, set_point, show, trimmed
+from clepipe.bench import (F_NOM, TEMPS, VDDS, cutoff_at, move, resistor_ohm, response_at, show,
+                           trimmed)
 from clepipe.spice import corner, env, mismatch_sample
 
 
 def main():
     name, vdd, temp = corner()
-    s, result = trimmed("trim")
+    s, result = trimmed("trim", settle=False)
     with s:
         show("code", result.code)
         show("codes_read", len(result.codes_read))
@@ -44,15 +45,13 @@ def main():
         if sample:
             return
         # attenuation at 10 MHz at the corner's own temperature and supply
-        set_point(s, code=result.code, temp=temp, vdd=vdd)
-        from clepipe.bench import response
-        f, h = response(s)
+        f, h = response_at(s, code=result.code, temp=temp, vdd=vdd)
         show("atten_10m_db", measure.level_db(f, np.abs(h), 10e6))
         # for the datasheet's curves (doc/curves.py): the response at the trimmed code
         np.savetxt(Path(env("SIGNOFF_DIR")) / "response.txt",
                    np.column_stack([f, np.abs(h)]), header="f_hz abs_h (trimmed code, corner's temp and vdd)")
         # drift: all nine temperature and supply points with the trimmed code
-        set_point(s, temp=27.0, vdd=1.8)
+        move(s, temp=27.0, vdd=1.8)
         r27 = resistor_ohm(s)
         worst = 0.0
         drift = []

@@ -36,18 +36,19 @@ xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w=1 l=20
 
 def open_filter(name, extra="", netlist=None):
     """A session on clepipe in the benches' fixture (source, load, pins); netlist: the
-    bench's own copy of the cells in place of $SIGNOFF_NETLIST."""
+    bench's own copy of the cells in place of $SIGNOFF_NETLIST. An AC analysis keeps its
+    operating point as a plot (option keepopinfo), where ac_at checks it."""
     body = f".include {FIXTURE}\n{_PROBE}\n{extra}"
     s = Session(body, name, netlist=netlist)
     s.temp = corner()[2]
     s.vdd = corner()[1]                 # the header's .param vdd
     s.code = FIXTURE_CODE
+    s.cmd("option keepopinfo")
     return s
 
 
-def set_point(s, code=None, temp=None, vdd=None, reparse=False):
-    """Change code, temperature and supply, take the operating point, check that the
-    temperature took and that the windows hold.
+def move(s, code=None, temp=None, vdd=None, reparse=False):
+    """Change code, temperature and supply for the next analysis; return its temperature.
 
     The fixture's supply, enable and trim sources are altered in place: ngspice's reset
     (a re-parse of the whole deck) takes about 5 s on the extracted filter, most of a trim
@@ -69,17 +70,49 @@ def set_point(s, code=None, temp=None, vdd=None, reparse=False):
     if temp is None:
         temp = s.temp
     s.cmd(f"option temp={temp:g}")
-    op_at(s, temp)
     s.temp = temp
+    return temp
+
+
+def set_point(s, code=None, temp=None, vdd=None, reparse=False):
+    """Change code, temperature and supply (move), take the operating point, check that
+    the temperature took and that the windows hold."""
+    op_at(s, move(s, code, temp, vdd, reparse))
     check_state(s)
+
+
+def ac_at(s, analysis, vectors, code=None, temp=None, vdd=None):
+    """Change code, temperature and supply (move) and run an AC analysis there: the
+    operating point it starts from is checked as set_point checks its own (temperature,
+    windows), read from the plot that option keepopinfo leaves. One operating point
+    instead of set_point's and the AC's own (each about 1.3 s, 636 Newton iterations
+    through gmin stepping). Returns {vector: array} as Session.data."""
+    temp = move(s, code, temp, vdd)
+    check_temp(s.cmd(analysis), temp)
+    listing = [line.split() for line in s.cmd("setplot").splitlines() if line.strip()]
+    current = [i for i, words in enumerate(listing) if words[0] == "Current"]
+    if len(current) != 1 or current[0] + 1 >= len(listing):
+        raise SimError(f"no plot list after {analysis!r}: {listing!r}")
+    i = current[0]
+    ac_plot, op_plot = listing[i][1], listing[i + 1][0]
+    if "AC Operating Point" not in " ".join(listing[i + 1]):
+        raise SimError(f"{analysis!r} left no operating point plot: {listing!r}")
+    s.cmd(f"setplot {op_plot}")
+    check_state(s)
+    s.cmd(f"setplot {ac_plot}")
+    return s.data(None, vectors)
+
+
+def check_temp(out, temp):
+    """Raise unless an analysis's output says it ran at temp (degrees C)."""
+    m = re.search(r"TEMP = (\S+)", out)
+    if not m or abs(float(m.group(1)) - temp) > 1e-6:
+        raise SimError(f"analysis not at {temp} C: {out[-300:]!r}")
 
 
 def op_at(s, temp):
     """Operating point; raise unless ngspice took it at temp (degrees C)."""
-    out = s.cmd("op")
-    m = re.search(r"TEMP = (\S+)", out)
-    if not m or abs(float(m.group(1)) - temp) > 1e-6:
-        raise SimError(f"operating point not at {temp} C: {out[-300:]!r}")
+    check_temp(s.cmd("op"), temp)
 
 
 def read(s, vec):
@@ -108,9 +141,8 @@ def response(s, fstart=10e3, fstop=30e6, ppd=40):
 
 def readings(s, code):
     """The production readings at one code: (frequency, amplitude) at 200 kHz and 2.8 MHz."""
-    set_point(s, code=code)
     # 14 points, 200 kHz apart, so both reading frequencies are on the grid
-    d = s.data(f"ac lin 14 {trim.F_LOW:g} {trim.F_CUT:g}", ["i(vlp)", "i(vln)"])
+    d = ac_at(s, f"ac lin 14 {trim.F_LOW:g} {trim.F_CUT:g}", ["i(vlp)", "i(vln)"], code=code)
     h = np.abs((d["i(vlp)"] - d["i(vln)"]) / 2)
     return list(zip(d["scale"], h))
 
@@ -121,21 +153,28 @@ def resistor_ohm(s):
     return 1.0 / abs(read(s, "i(vrprobe)"))
 
 
-def trimmed(name, extra=""):
+def trimmed(name, extra="", settle=True):
     """Open the filter, trim it at 27 C and 1.8 V with the corner's process, return
-    (session, trim result). The session is left at the corner's own temperature and
-    supply with the trimmed code."""
+    (session, trim result). With settle the session is left at the corner's own
+    temperature and supply with the trimmed code, its operating point taken and checked;
+    without, the next analysis moves itself (response_at, cutoff_at)."""
     cname, vdd, temp = corner()
     s = open_filter(name, extra)
-    set_point(s, temp=27.0, vdd=1.8)
+    move(s, temp=27.0, vdd=1.8)         # each reading's operating point is checked
     result = trim.trim(lambda code: readings(s, code))
-    set_point(s, code=result.code, temp=temp, vdd=vdd)
+    if settle:
+        set_point(s, code=result.code, temp=temp, vdd=vdd)
     return s, result
 
 
+def response_at(s, code=None, temp=None, vdd=None, fstart=10e3, fstop=30e6, ppd=40):
+    """response(), after moving to a point, its operating point checked (ac_at)."""
+    d = ac_at(s, f"ac dec {ppd} {fstart:g} {fstop:g}", ["i(vlp)", "i(vln)"], code, temp, vdd)
+    return d["scale"], (d["i(vlp)"] - d["i(vln)"]) / 2
+
+
 def cutoff_at(s, code=None, temp=None, vdd=None):
-    set_point(s, code=code, temp=temp, vdd=vdd)
-    f, h = response(s)
+    f, h = response_at(s, code, temp, vdd)
     return measure.cutoff(f, np.abs(h))
 
 

@@ -26,6 +26,9 @@ CONFIG = "signoff/clepipe.toml"
 FAULT = ROOT / "tests" / "faults" / "op_no_convergence.patch"
 # signoff sim takes --samples 0 or 2 or more: two samples, each compared between the runs.
 SAMPLES = 2
+# The runs twice are held at the corner's own 27 C and 1.8 V (--at), which names every
+# run and row value so.
+WHERE = "tt temp=27.0 vdd=1.8"
 # Where each bench prints its figures in its run folder: a command bench's output is
 # command.log (op too: it runs its deck through benches/deckrun.py).
 FIGURE_LOG = {"trim": "command.log", "op": "command.log"}
@@ -134,11 +137,14 @@ def test_forced_op_failure_fails_the_trim_bench(tmp_path):
 @pytest.fixture(scope="module")
 def two_runs(tmp_path_factory):
     """trim and op at tt with SAMPLES mismatch samples, run twice (two output folders,
-    the two runs side by side, one core each) on one copy of the project."""
+    the two runs side by side, one core each) on one copy of the project. The op bench's
+    rows sweep nine temperature and supply points (`at`); the runs keep the corner's own
+    27 C and 1.8 V, where its samples are drawn."""
     base = tmp_path_factory.mktemp("r7_twice")
     project = copy_project(base / "clepipe")
     outs = [base / "out_a", base / "out_b"]
-    args = ("trim", "op", "--corner", "tt", "--samples", str(SAMPLES))
+    args = ("trim", "op", "--corner", "tt", "--samples", str(SAMPLES),
+            "--at", "temp=27", "--at", "vdd=1.8")
     procs = [subprocess.Popen(sim_command(out, *args), cwd=project, text=True,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
              for out in outs]
@@ -152,11 +158,11 @@ def test_sample_figures_repeat_in_values_csv(two_runs):
     (a, b), texts = two_runs
     va, vb = values(a), values(b)
     for n in range(1, SAMPLES + 1):
-        key = ("fc_trim_mismatch", f"tt sample {n}")
+        key = ("fc_trim_mismatch", f"{WHERE} sample {n}")
         assert key in va and key in vb, texts
         assert va[key] == vb[key], f"{key}: {va[key]} then {vb[key]}"
     # the samples are draws of mismatch, not the nominal part
-    assert va[("fc_trim_mismatch", "tt sample 1")] != va[("fc_trim", "tt")]
+    assert va[("fc_trim_mismatch", f"{WHERE} sample 1")] != va[("fc_trim", WHERE)]
 
 
 @pytest.mark.parametrize("bench", ["trim", "op"])
@@ -166,9 +172,8 @@ def test_sample_figures_repeat_in_each_log(two_runs, bench):
     samples = sorted(name for name in runs_a if "sample" in name)
     assert len(samples) == SAMPLES and set(runs_a) == set(runs_b), texts
     log = FIGURE_LOG[bench]
-    # the nominal run: "tt", or, where the bench's rows sweep temperature and supply
-    # (`at`), its run at the corner's own 27 C and 1.8 V
-    nominal_run = runs_a.get("tt") or runs_a["tt_temp_27_vdd_1.8"]
+    # the nominal run, at the corner's own point (WHERE)
+    nominal_run = runs_a["tt_temp_27.0_vdd_1.8"]
     nominal = dict(figures(nominal_run / log))
     for name in samples:
         fa, fb = figures(runs_a[name] / log), figures(runs_b[name] / log)
