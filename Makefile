@@ -81,8 +81,9 @@ flow-spice: flow
 ctrl-png:
 	$${PYTHON_EXE:-python3} layout/plot.py build/flow/orfs/results/sky130hd/ctrl/base/6_final.gds doc/ctrl-layout.png 600 600
 
+# niced: beside the sign-off in make test, the sign-off's runs go first
 pytest:
-	$(PYTHON) -m pytest -q tests
+	nice -n 10 $(PYTHON) -m pytest -q tests
 
 signoff: signoff-filter signoff-core
 
