@@ -15,7 +15,8 @@ from clepipe.spice import env
 A = 100e-6
 F1, F2 = 10e6, 19.5e6
 FIM3 = 2 * F1 - F2
-T_SETTLE = 6e-6          # filter and loops settled after the tones start
+T_SETTLE = 3e-6          # filter and loops settled after the tones start (3 us gave the
+                         # IIP3 of 6 us to five digits at all five corners: design notes)
 T_WINDOW = 4e-6          # two periods of 500 kHz, whole cycles of both tones
 # the tones: a second differential pair of ideal sources beside the fixture's AC source
 TONES = f"""

@@ -554,3 +554,26 @@ tt,ss_cold,ff_hot,ss_fastrc,ff_slowrc -j 5`): Q2 error 0.22 % tt (code 11), 0.62
 (4), 0.67 ff_hot (22), 1.14 ss_fastrc (23), 0.95 ff_slowrc (3); model_q1 0.04..0.62 %.
 Every bench at tt (`signoff sim ... --corner tt --samples 0`) met all its rows.
 
+**CI still took 30.4 minutes, and the fault on the model's Q was not caught.** Symptom:
+`.ci/run` on a clean clone of commit 559d89d with an empty HOME: 1826 s, rc 2. The spec
+check met all 58 rows in 1679 s (ngspice busy 13396 s: trim 6106, iip3 1627, model 1476,
+startup 1242, dc 700); pytest took 888 s beside it; the core's sign-off passed beside it.
+The faults check failed: c2_fixed_unit gave Q2 1.117 at tt, 1.161 ff_hot and 1.146
+ss_fastrc on the model_fit bench, but at ss_cold and ff_slowrc the faulty part could not be
+trimmed (cut-off below 2.8 MHz even at code 0) and the bench stopped; signoff counted those
+runs as no value and the fault as not caught. Causes and fixes: (1) each trim reading and
+cut-off took two operating points, set_point's (to check the windows) and the AC's own,
+636 Newton iterations through dynamic gmin stepping each (1.3..1.8 s); the AC now keeps its
+operating point (option keepopinfo) and the windows and temperature are checked there
+(ac_at), so one is taken; `signoff sim signoff/clepipe.toml trim --corner tt --samples 2
+-j 3` then printed the same figures as that CI run, nominal 163 s (213 s before), samples
+25 and 28 s (30..35). (2) iip3 let the tones settle 6 us before its 4 us window; with 3 us
+the five corners read the same IIP3 to five digits (`signoff sim signoff/clepipe.toml iip3
+--corner tt,ss_cold,ff_hot,ss_fastrc,ff_slowrc -j 5`: 5.6706, 4.1959, 8.3103, 5.8732,
+5.7934 mA against 5.67058, 4.19593, 8.31029, 5.87324, 5.79335 in the CI run). (3) the R7
+repeat runs hold the corner's own 27 C and 1.8 V instead of the op bench's nine points,
+and pytest runs niced beside the sign-off. (4) the fault: c2_fixed_unit stays as planted and
+is listed in signoff/pending as a miss; c1_fixed_unit (the mirror slip, one half of C1's
+fixed part at C2's unit) trims at every corner and model_q2 fails at all five on a
+scratch copy (6.1..11.3 %, codes 10, 2, 21, 22, 2).
+
