@@ -25,12 +25,13 @@ is no bound on the transistors'.
 transistor filter at tt, after the production trim (code 11, as in the model bench):
 
     python3 benches/desens_tr.py build/md_tt/spec/model/tt --fb 10e6 --levels 0.6e-3 2e-3 --out build/desens_tr_tt
-    # 3 min 32 s; reuses the model run's header and netlist (the extracted biquad1)
+    # at commit 1ec7ed9, 7 min 20 s beside other runs; reuses the model run's header and
+    # netlist (the extracted biquad1)
 
 | 10 MHz blocker, tt | transistors | model |
 |---|---|---|
 | 0.6 mA per leg | 0.75 dB | 0.085 dB |
-| 2 mA per leg | 4.90 dB | 0.91 dB |
+| 2 mA per leg | 4.91 dB | 0.92 dB |
 
 The transistors lose about nine times more (in dB) at 0.6 mA and five times more at
 2 mA: the model's blocker tables below understate the desensitisation by that much, and
@@ -46,47 +47,47 @@ drops the tone's gain by 1 dB on the model, and the attenuation, against frequen
 <!-- sweep -->
 Made by `make blockers MODEL_CORNERS='tt ss_cold ff_hot'`; every point in build/blockers/CORNER.csv.
 
-### tt (code 11, gain of the 500 kHz tone alone -0.61 dB)
+### tt (code 11, gain of the 500 kHz tone alone -0.60 dB)
 
 | blocker | attenuation | drop at 0.5 mA | drop at 1 mA | drop at 3 mA | 1 dB drop at |
 |---|---|---|---|---|---|
 | 5 MHz | 20.0 dB | 0.26 dB | 0.83 dB | 3.03 dB | 1.12 mA |
 | 7.5 MHz | 34.7 dB | 0.10 dB | 0.39 dB | 2.26 dB | 1.67 mA |
-| 10 MHz | 45.3 dB | 0.06 dB | 0.24 dB | 1.79 dB | 2.09 mA |
-| 12.5 MHz | 53.8 dB | 0.04 dB | 0.16 dB | 1.41 dB | 2.49 mA |
-| 15 MHz | 60.9 dB | 0.03 dB | 0.11 dB | 1.07 dB | 2.89 mA |
-| 19.5 MHz | 71.5 dB | 0.02 dB | 0.07 dB | 0.66 dB | > 3 mA |
-| 25 MHz | 82.0 dB | 0.01 dB | 0.04 dB | 0.39 dB | > 3 mA |
-| 30 MHz | 90.1 dB | 0.01 dB | 0.03 dB | 0.27 dB | > 3 mA |
-| 35 MHz | 97.1 dB | 0.01 dB | 0.02 dB | 0.19 dB | > 3 mA |
-| 40 MHz | 103.3 dB | 0.00 dB | 0.02 dB | 0.15 dB | > 3 mA |
+| 10 MHz | 45.5 dB | 0.06 dB | 0.24 dB | 1.80 dB | 2.09 mA |
+| 12.5 MHz | 54.0 dB | 0.04 dB | 0.16 dB | 1.41 dB | 2.49 mA |
+| 15 MHz | 61.2 dB | 0.03 dB | 0.11 dB | 1.07 dB | 2.88 mA |
+| 19.5 MHz | 71.9 dB | 0.02 dB | 0.07 dB | 0.66 dB | > 3 mA |
+| 25 MHz | 82.5 dB | 0.01 dB | 0.04 dB | 0.40 dB | > 3 mA |
+| 30 MHz | 90.6 dB | 0.01 dB | 0.03 dB | 0.27 dB | > 3 mA |
+| 35 MHz | 97.7 dB | 0.01 dB | 0.02 dB | 0.20 dB | > 3 mA |
+| 40 MHz | 103.9 dB | 0.00 dB | 0.02 dB | 0.15 dB | > 3 mA |
 
 ### ss_cold (code 4, gain of the 500 kHz tone alone -0.64 dB)
 
 | blocker | attenuation | drop at 0.5 mA | drop at 1 mA | drop at 3 mA | 1 dB drop at |
 |---|---|---|---|---|---|
-| 5 MHz | 20.6 dB | 0.44 dB | 1.26 dB | 3.92 dB | 0.83 mA |
-| 7.5 MHz | 35.4 dB | 0.19 dB | 0.69 dB | 3.16 dB | 1.22 mA |
-| 10 MHz | 46.3 dB | 0.11 dB | 0.44 dB | 2.71 dB | 1.54 mA |
-| 12.5 MHz | 55.1 dB | 0.07 dB | 0.30 dB | 2.32 dB | 1.80 mA |
-| 15 MHz | 62.4 dB | 0.05 dB | 0.21 dB | 1.91 dB | 2.11 mA |
-| 19.5 MHz | 73.5 dB | 0.03 dB | 0.12 dB | 1.27 dB | 2.65 mA |
-| 25 MHz | 84.5 dB | 0.02 dB | 0.08 dB | 0.78 dB | > 3 mA |
-| 30 MHz | 92.9 dB | 0.01 dB | 0.05 dB | 0.53 dB | > 3 mA |
-| 35 MHz | 100.1 dB | 0.01 dB | 0.04 dB | 0.38 dB | > 3 mA |
-| 40 MHz | 106.5 dB | 0.01 dB | 0.03 dB | 0.29 dB | > 3 mA |
+| 5 MHz | 20.6 dB | 0.44 dB | 1.26 dB | 3.93 dB | 0.83 mA |
+| 7.5 MHz | 35.5 dB | 0.19 dB | 0.69 dB | 3.16 dB | 1.22 mA |
+| 10 MHz | 46.4 dB | 0.11 dB | 0.44 dB | 2.71 dB | 1.54 mA |
+| 12.5 MHz | 55.2 dB | 0.07 dB | 0.30 dB | 2.32 dB | 1.80 mA |
+| 15 MHz | 62.6 dB | 0.05 dB | 0.21 dB | 1.91 dB | 2.11 mA |
+| 19.5 MHz | 73.7 dB | 0.03 dB | 0.12 dB | 1.27 dB | 2.65 mA |
+| 25 MHz | 84.8 dB | 0.02 dB | 0.08 dB | 0.78 dB | > 3 mA |
+| 30 MHz | 93.1 dB | 0.01 dB | 0.05 dB | 0.53 dB | > 3 mA |
+| 35 MHz | 100.4 dB | 0.01 dB | 0.04 dB | 0.38 dB | > 3 mA |
+| 40 MHz | 106.8 dB | 0.01 dB | 0.03 dB | 0.29 dB | > 3 mA |
 
-### ff_hot (code 22, gain of the 500 kHz tone alone -0.74 dB)
+### ff_hot (code 22, gain of the 500 kHz tone alone -0.73 dB)
 
 | blocker | attenuation | drop at 0.5 mA | drop at 1 mA | drop at 3 mA | 1 dB drop at |
 |---|---|---|---|---|---|
 | 5 MHz | 20.5 dB | 0.13 dB | 0.48 dB | 2.21 dB | 1.58 mA |
-| 7.5 MHz | 35.0 dB | 0.05 dB | 0.21 dB | 1.47 dB | 2.33 mA |
-| 10 MHz | 45.5 dB | 0.03 dB | 0.12 dB | 1.05 dB | 2.91 mA |
-| 12.5 MHz | 53.7 dB | 0.02 dB | 0.08 dB | 0.75 dB | > 3 mA |
-| 15 MHz | 60.6 dB | 0.01 dB | 0.06 dB | 0.54 dB | > 3 mA |
-| 19.5 MHz | 70.7 dB | 0.01 dB | 0.03 dB | 0.32 dB | > 3 mA |
-| 25 MHz | 80.8 dB | 0.01 dB | 0.02 dB | 0.19 dB | > 3 mA |
-| 30 MHz | 88.4 dB | 0.00 dB | 0.01 dB | 0.13 dB | > 3 mA |
-| 35 MHz | 95.1 dB | 0.00 dB | 0.01 dB | 0.10 dB | > 3 mA |
-| 40 MHz | 101.0 dB | 0.00 dB | 0.01 dB | 0.07 dB | > 3 mA |
+| 7.5 MHz | 35.1 dB | 0.05 dB | 0.21 dB | 1.48 dB | 2.32 mA |
+| 10 MHz | 45.6 dB | 0.03 dB | 0.12 dB | 1.06 dB | 2.90 mA |
+| 12.5 MHz | 53.9 dB | 0.02 dB | 0.08 dB | 0.75 dB | > 3 mA |
+| 15 MHz | 60.9 dB | 0.01 dB | 0.06 dB | 0.54 dB | > 3 mA |
+| 19.5 MHz | 71.2 dB | 0.01 dB | 0.03 dB | 0.32 dB | > 3 mA |
+| 25 MHz | 81.4 dB | 0.01 dB | 0.02 dB | 0.19 dB | > 3 mA |
+| 30 MHz | 89.1 dB | 0.00 dB | 0.01 dB | 0.13 dB | > 3 mA |
+| 35 MHz | 95.9 dB | 0.00 dB | 0.01 dB | 0.10 dB | > 3 mA |
+| 40 MHz | 101.8 dB | 0.00 dB | 0.01 dB | 0.07 dB | > 3 mA |

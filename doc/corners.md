@@ -4,15 +4,15 @@
 |---|---|---|---|---|---|---|
 | supply power, enabled | <= 3.6 mW | 1.332 mW | - | - | - | - |
 | DC current gain | -1.5 .. 0 dB | -0.6052 dB | -0.6492 dB | -0.7092 dB | -0.6681 dB | -0.7177 dB |
-| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.2004 % | 0.6785 % | 0.1274 % | 0.1504 % | 0.3629 % |
-| cut-off drift, 9 points | <= 10 % | 2.358 % | 2.969 % | 2.577 % | 3.597 % | 1.873 % |
-| attenuation at 10 MHz | >= 38 dB | 45.2 dB | 45.93 dB | 45.52 dB | 44 dB | 46.9 dB |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 18.76 nA rms | 15.55 nA rms | 23.03 nA rms | 18.55 nA rms | 19.44 nA rms |
-| out-of-band IIP3 | >= 1 mA | 5.67 mA peak | 4.195 mA peak | 8.31 mA peak | 5.873 mA peak | 5.793 mA peak |
-| bias settling after a supply ramp | <= 20 us | 5.748 us | 10.9 us | 5.638 us | 7.012 us | 6.072 us |
-| cmfb1 phase margin | >= 55 deg | 79.7 deg | 79.73 deg | 80.29 deg | 78.56 deg | 79.33 deg |
+| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.1195 % | 1.462 % | 0.3089 % | 0.07299 % | 1.457 % |
+| cut-off drift, 9 points | <= 10 % | 2.343 % | 3.517 % | 2.38 % | 2.842 % | 2.901 % |
+| attenuation at 10 MHz | >= 38 dB | 45.24 dB | 45.98 dB | 45.51 dB | 43.99 dB | 46.94 dB |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 18.75 nA rms | 15.54 nA rms | 23.01 nA rms | 18.53 nA rms | 19.42 nA rms |
+| out-of-band IIP3 | >= 1 mA | 5.671 mA peak | 4.196 mA peak | 8.31 mA peak | 5.873 mA peak | 5.793 mA peak |
+| bias settling after a supply ramp | <= 20 us | 5.742 us | 10.9 us | 5.638 us | 7.012 us | 6.072 us |
+| cmfb1 phase margin | >= 55 deg | 79.75 deg | 79.78 deg | 80.32 deg | 78.61 deg | 79.36 deg |
 | cmfb2 phase margin | >= 55 deg | 80.21 deg | 81.29 deg | 79.07 deg | 80.02 deg | 80.58 deg |
-| model cut-off against transistors | <= 3 % | 0.07016 % | 0.2315 % | 0.2012 % | 0.1239 % | 0.2682 % |
-| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.4479 % | 0.2821 % | 0.04409 % | 0.6159 % | 0.06319 % |
-| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.8784 % | 0.7019 % | 1.034 % | 1.15 % | 2.88 % |
+| model cut-off against transistors | <= 3 % | 0.01073 % | 0.2658 % | 0.1273 % | 0.2073 % | 0.204 % |
+| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.4479 % | 0.2821 % | 0.0441 % | 0.6159 % | 0.0632 % |
+| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.1874 % | 0.662 % | 0.6358 % | 1.172 % | 0.9067 % |
 | DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1727 dB | -0.1832 dB | -0.3003 dB | - | - |

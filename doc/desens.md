@@ -17,23 +17,23 @@ and judged by no limit.
 
 Command (`make desens`, which draws the core first): `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/desens`
 
-Wall time: 509 s (8.5 min) for the three corners, one ngspice a corner.
+Wall time: 590 s (9.8 min) for the three corners, one ngspice a corner.
 
 | corner | code | tone gain, no blocker | 1 dB at 10 MHz | 1 dB at 19.5 MHz | collapse (10 / 19.5) |
 |---|---|---|---|---|---|
 | tt (tt, 27 C, 1.8 V) | 11 | -0.61 dB | 0.691 mA | 1.349 mA | 0 / 0 |
-| ss_cold (ss, -40 C, 1.7 V, R and C high) | 4 | -0.64 dB | 0.522 mA | 1.007 mA | 0 / 0 |
+| ss_cold (ss, -40 C, 1.7 V, R and C high) | 4 | -0.64 dB | 0.521 mA | 1.008 mA | 0 / 0 |
 | ff_hot (ff, 105 C, 1.95 V, R and C low) | 22 | -0.74 dB | 0.873 mA | 1.894 mA | 0 / 0 |
 
 The curve: drop in dB, then X1's common mode in mV (no blocker: tt 160, ss_cold 129, ff_hot 203), at each step.
 
 | corner, blocker | 0.1 mA | 0.25 mA | 0.5 mA | 0.75 mA | 1 mA | 1.5 mA | 2 mA | 3 mA |
 |---|---|---|---|---|---|---|---|---|
-| tt, 10 MHz | 0.02 dB, 160 mV | 0.11 dB, 163 mV | 0.49 dB, 171 mV | 1.20 dB, 183 mV | 2.10 dB, 199 mV | 3.85 dB, 233 mV | 5.31 dB, 270 mV | 7.73 dB, 345 mV |
+| tt, 10 MHz | 0.02 dB, 160 mV | 0.11 dB, 163 mV | 0.49 dB, 171 mV | 1.20 dB, 183 mV | 2.10 dB, 199 mV | 3.85 dB, 233 mV | 5.31 dB, 269 mV | 7.73 dB, 345 mV |
 | tt, 19.5 MHz | 0.01 dB, 160 mV | 0.03 dB, 161 mV | 0.11 dB, 163 mV | 0.27 dB, 167 mV | 0.52 dB, 172 mV | 1.26 dB, 186 mV | 2.18 dB, 203 mV | 3.95 dB, 241 mV |
-| ss_cold, 10 MHz | 0.03 dB, 129 mV | 0.20 dB, 133 mV | 0.92 dB, 145 mV | 2.08 dB, 161 mV | 3.27 dB, 179 mV | 5.29 dB, 219 mV | 6.94 dB, 259 mV | 9.61 dB, 343 mV |
+| ss_cold, 10 MHz | 0.03 dB, 129 mV | 0.20 dB, 133 mV | 0.92 dB, 145 mV | 2.08 dB, 161 mV | 3.28 dB, 179 mV | 5.29 dB, 219 mV | 6.94 dB, 259 mV | 9.61 dB, 343 mV |
 | ss_cold, 19.5 MHz | 0.01 dB, 129 mV | 0.05 dB, 130 mV | 0.22 dB, 133 mV | 0.53 dB, 139 mV | 0.99 dB, 146 mV | 2.16 dB, 163 mV | 3.34 dB, 183 mV | 5.37 dB, 225 mV |
-| ff_hot, 10 MHz | 0.01 dB, 203 mV | 0.08 dB, 204 mV | 0.32 dB, 210 mV | 0.74 dB, 217 mV | 1.31 dB, 228 mV | 2.67 dB, 254 mV | 3.94 dB, 284 mV | 5.98 dB, 348 mV |
+| ff_hot, 10 MHz | 0.01 dB, 203 mV | 0.08 dB, 204 mV | 0.32 dB, 209 mV | 0.74 dB, 217 mV | 1.31 dB, 228 mV | 2.67 dB, 254 mV | 3.94 dB, 284 mV | 5.98 dB, 348 mV |
 | ff_hot, 19.5 MHz | 0.00 dB, 203 mV | 0.02 dB, 203 mV | 0.06 dB, 205 mV | 0.13 dB, 207 mV | 0.24 dB, 211 mV | 0.60 dB, 219 mV | 1.13 dB, 231 mV | 2.44 dB, 261 mV |
 
 ![gain drop against blocker amplitude](desens.png)

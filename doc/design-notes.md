@@ -576,4 +576,9 @@ and pytest runs niced beside the sign-off. (4) the fault: c2_fixed_unit stays as
 is listed in signoff/pending as a miss; c1_fixed_unit (the mirror slip, one half of C1's
 fixed part at C2's unit) trims at every corner and model_q2 fails at all five on a
 scratch copy (6.1..11.3 %, codes 10, 2, 21, 22, 2).
+Result: `.ci/run` on a clean clone of commit 1ec7ed9 with an empty HOME, 1313 s, rc 0: the
+spec check met all 58 rows in 1129 s, the faults check caught 3 of 4 in 110 s (SIGNOFF
+OPEN through c2_fixed_unit, listed), the core's sign-off passed beside it, and the Python
+tests (77 passed) ended last, 1311 s niced beside the sign-off. Every figure equals that of
+the run at 559d89d but three IIP3s in the sixth digit.
 

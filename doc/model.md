@@ -63,73 +63,77 @@ not follow: the fitted cell-1 response already holds that frequency dependence.
    (same res_high_po source and loads as the fixture): cut-off, 10 MHz attenuation, IIP3.
 
 Rows: model_fc (locked, <= 3 %) and the project's model_q1, model_q2 (each cell's fitted Q
-within 2 % of 0.5412 and 1.3066). The planted fault c2_fixed_unit (tests/faults) must trip
-model_q2.
+within 2 % of 0.5412 and 1.3066). The Q rows read the model_fit bench (`model.py fit`:
+steps 1's trim, 2's AC and 3's linear fit, no transient; the same code and Q as the model
+bench), so that the faults aimed at them run in about a fifth of the time. Planted faults
+(tests/faults): c1_fixed_unit (one half of cell 2's C1 fixed part at C2's unit size) trips
+model_q2 at every corner; c2_fixed_unit (one half of C2's fixed part at C1's unit size)
+leaves the part untrimmable at ss_cold and ff_slowrc, where the bench stops, and signoff
+does not count it as caught (a listed miss on signoff/pending).
 
 ## Figures per corner
 
-Each column is one run of the model bench at that corner (the row limits: model_fc
-<= 3 %, model_q1 and model_q2 <= 2 %), made by
+Each column is the model bench's run at that corner in the clean-clone CI of commit
+1ec7ed9 (`.ci/run`, the spec check of `signoff run signoff/clepipe.toml`; the row limits:
+model_fc <= 3 %, model_q1 and model_q2 <= 2 %, the last two judged on the model_fit bench,
+which gave the same codes and Q). Figures are from the drawn and extracted biquad1 (the
+configuration's layout key), the other blocks as schematics. One corner alone is
 
     make build/model/CORNER.json
     # = signoff sim signoff/clepipe.toml model --corner CORNER -j 1 --out build/md_CORNER
 
-Wall times, two or three such runs at once on the shared machine: tt 3 min 29 s, ss_cold
-4 min 01 s, ff_hot 3 min 23 s, ss_fastrc 3 min 48 s, ff_slowrc 3 min 25 s. Figures are
-from the drawn and extracted biquad1 (the configuration's layout key), the other blocks
-as schematics.
-
 | figure | tt | ss_cold | ff_hot | ss_fastrc | ff_slowrc |
 |---|---|---|---|---|---|
 | code | 11 | 4 | 22 | 23 | 3 |
-| fc transistors (MHz) | 2.8056 | 2.7787 | 2.7395 | 2.8079 | 2.7475 |
-| fc model (MHz) | 2.8076 | 2.7723 | 2.7450 | 2.8044 | 2.7549 |
-| model_fc: fc error (%) | 0.070 | 0.231 | 0.201 | 0.124 | 0.268 |
+| fc transistors (MHz) | 2.7967 | 2.7569 | 2.7377 | 2.8126 | 2.7188 |
+| fc model (MHz) | 2.7969 | 2.7496 | 2.7412 | 2.8068 | 2.7243 |
+| model_fc: fc error (%) | 0.011 | 0.266 | 0.127 | 0.207 | 0.204 |
 | cell 1 f0 (MHz) | 2.7212 | 2.7253 | 2.6318 | 2.7445 | 2.6721 |
 | cell 1 Q | 0.5436 | 0.5427 | 0.5410 | 0.5379 | 0.5415 |
-| model_q1: Q1 error (%) | 0.45 | 0.28 | 0.04 | 0.62 | 0.06 |
+| Q1 error (%) | 0.45 | 0.28 | 0.04 | 0.62 | 0.06 |
 | cell 1 k | 0.9725 | 0.9735 | 0.9553 | 0.9700 | 0.9574 |
 | cell 1 far pole (MHz) | 34.0 | 26.6 | 46.5 | 80.3 | 23.2 |
 | cell 1 rin1 (ohm) | -15.8 | -13.3 | -19.8 | -10.7 | -23.2 |
-| cell 1 a3 (1/mA^2) | 2.350 | 4.384 | 1.189 | 2.154 | 2.369 |
-| cell 1 a3 angle (deg) | 24.7 | 22.9 | 25.4 | 21.4 | 25.8 |
-| cell 2 f0 (MHz) | 2.9209 | 2.8762 | 2.9005 | 2.9712 | 2.8600 |
-| cell 2 Q | 1.3181 | 1.3158 | 1.3201 | 1.2916 | 1.3442 |
-| model_q2: Q2 error (%) | 0.88 | 0.70 | 1.03 | 1.15 | 2.88 |
-| cell 2 k | 0.9975 | 0.9971 | 0.9977 | 0.9935 | 1.0014 |
-| cell 2 far pole (MHz) | 19.0 | 15.2 | 24.2 | 27.8 | 13.6 |
+| cell 1 a3 (1/mA^2) | 2.360 | 4.386 | 1.195 | 2.157 | 2.389 |
+| cell 1 a3 angle (deg) | 24.5 | 22.9 | 25.4 | 21.4 | 25.3 |
+| cell 2 f0 (MHz) | 2.9332 | 2.8780 | 2.9182 | 2.9896 | 2.8564 |
+| cell 2 Q | 1.3091 | 1.2979 | 1.3149 | 1.2913 | 1.3184 |
+| Q2 error (%) | 0.19 | 0.66 | 0.64 | 1.17 | 0.91 |
+| cell 2 k | 0.9985 | 0.9978 | 0.9988 | 0.9946 | 1.0016 |
+| cell 2 far pole (MHz) | 17.2 | 14.6 | 20.9 | 23.1 | 13.5 |
 | rout (kohm) | 436 | 450 | 408 | 349 | 526 |
-| cell 2 a3 (1/mA^2) | 64.3 | 112.9 | 33.5 | 57.4 | 66.0 |
-| cell 2 a3 angle (deg) | 52.3 | 51.3 | 52.4 | 48.7 | 54.9 |
-| fit residual, cell 1 / cell 2 | 0.0004 / 0.0214 | 0.0031 / 0.0305 | 0.0016 / 0.0130 | 0.0004 / 0.0062 | 0.0063 / 0.0417 |
-| DC gain transistors / model (dB) | -0.605 / -0.585 | -0.649 / -0.618 | -0.709 / -0.697 | -0.668 / -0.663 | -0.718 / -0.670 |
-| 10 MHz attenuation transistors / model (dB) | 45.20 / 45.33 | 45.93 / 46.31 | 45.52 / 45.48 | 44.00 / 44.08 | 46.90 / 47.20 |
-| IIP3 transistors / model (mA) | 5.67 / 5.76 | 4.20 / 4.22 | 8.31 / 8.45 | 5.87 / 5.95 | 5.79 / 5.87 |
+| cell 2 a3 (1/mA^2) | 63.5 | 113.1 | 33.3 | 56.7 | 66.8 |
+| cell 2 a3 angle (deg) | 51.7 | 51.3 | 52.4 | 48.4 | 54.4 |
+| fit residual, cell 1 / cell 2 | 0.0004 / 0.0302 | 0.0031 / 0.0361 | 0.0016 / 0.0233 | 0.0004 / 0.0169 | 0.0063 / 0.0430 |
+| DC gain transistors / model (dB) | -0.605 / -0.576 | -0.649 / -0.612 | -0.709 / -0.688 | -0.668 / -0.653 | -0.718 / -0.669 |
+| 10 MHz attenuation transistors / model (dB) | 45.24 / 45.45 | 45.98 / 46.41 | 45.51 / 45.58 | 43.99 / 44.19 | 46.94 / 47.26 |
+| IIP3 transistors / model (mA) | 5.67 / 5.75 | 4.20 / 4.22 | 8.31 / 8.43 | 5.87 / 5.94 | 5.79 / 5.85 |
 
-model_fc is met at all five corners (0.27 % worst, ff_slowrc). model_q2 is missed at
-ff_slowrc: cell 2's fitted Q is 1.344 at its trimmed code 3 (2.88 % high; 1.347 and 1.352
-when the fit stops at 8 or 5 MHz instead of 10, so not a fit artefact). The blocks bench
-reads Q2 at code 12 only, where every corner was within 1.4 %; run at code 3 at ff_slowrc
-it reads 1.8..3.1 % over the nine points (design notes). It is on signoff/pending. The a3 angles say how far one cubic at X explains
+model_fc is met at all five corners (0.27 % worst, ss_cold); model_q1 and model_q2 too
+(0.62 % and 1.17 % worst, both ss_fastrc). Before cell 2's bank switches were sized per
+unit switched (design notes), model_q2 read 2.88 % at ff_slowrc, which trims at code 3.
+The a3 angles say how far one cubic at X explains
 the transistors' product: about 25 degrees for cell 1, whose product dominates the filter's
 IM3, about 50 degrees for cell 2. In the filter cell 2's tones arrive through cell 1 (x0.066 at
 10 MHz, x0.017 at 19.5 MHz at tt), so by the cubic's A1^2 A2 law its product there is about
 55 dB below cell 1's (an estimate from the fitted terms, not a separate run).
 
-The cubic is fitted to each cell alone, yet the whole model's IIP3 lands within 0.6 to
-1.7 % of the transistors' at every corner: the filter's product is cell 1's.
+The cubic is fitted to each cell alone, yet the whole model's IIP3 lands within 0.5 to
+1.5 % of the transistors' at every corner: the filter's product is cell 1's.
 
 ![model against transistors](model.png)
 
-The plot is made by `make model-png` (benches/model_plot.py) from the five runs above:
-|H| of transistors and model, and the difference, which stays within 0.33 dB up to 10 MHz
-(0.15 dB at tt) and reaches -0.7 to -1.6 dB at 30 MHz (the fit stops at 10 MHz).
+The plot is made by `make model-png` (benches/model_plot.py) from the model bench's runs
+at the five corners in build/md_CORNER (`make build/model/CORNER.json` at commit 1ec7ed9,
+the same codes and fitted figures as the table): |H| of transistors and model, and the
+difference, which stays within 0.35 dB up to 10 MHz (0.17 dB at tt) and reaches -1.0 to
+-1.6 dB at 30 MHz (the fit stops at 10 MHz).
 
 ## Not modelled
 
 Noise (the architecture plan lists it for the model; not built), supply, enable and trim
 pins (one model per corner and code), temperature (each corner is fitted at its own
 point), and the operating point's shift under a strong blocker: with a 10 MHz blocker at
-tt the transistors' 500 kHz gain drops 0.75 dB at 0.6 mA and 4.90 dB at 2 mA, the model's
-0.085 and 0.91 dB ("clepipe: single-blocker sweeps on the model"). The cubic gives the IM3 of the specification's tones,
+tt the transistors' 500 kHz gain drops 0.75 dB at 0.6 mA and 4.91 dB at 2 mA, the model's
+0.085 and 0.92 dB ("clepipe: single-blocker sweeps on the model"). The cubic gives the IM3 of the specification's tones,
 not the desensitisation.
