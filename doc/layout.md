@@ -23,32 +23,32 @@ build/layout/, not committed). The plot below is made by `make layout-png`
 
 ## Schematic against extracted, at tt
 
-Schematic: biquad1 with its estimated loads (wiring, MIM bottom plates, well junctions),
-`signoff sim signoff/clepipe.toml blocks trim noise iip3 cmfb dc --corner tt --samples 0`
-on the commit just before the layout was merged (ffb0389). Extracted: the second issue's
-last whole run, `signoff run signoff/clepipe.toml` with biquad1's layout key (its tt runs;
-cmfb1 from the closing run, commit 92dedcb).
-Each cell's f0 and Q come from the blocks bench at code 12; the trimmed figures from the
-trim, noise and iip3 benches at each one's own trimmed code.
+Schematic: biquad1 with its estimated loads (wiring, MIM bottom plates, well junctions:
+the group spice/biquad1.spice had before it was drawn, taken from commit ffb0389 into a
+scratch copy of commit 1ec7ed9), `signoff sim signoff/clepipe.toml blocks trim noise iip3
+cmfb dc --corner tt --samples 0 --schematic -j 8` (73 s). Extracted: the tt runs of the
+clean-clone CI at commit 1ec7ed9 (`signoff run signoff/clepipe.toml` with biquad1's layout
+key). Both with the same biquad2, bias and ctrl. Each cell's f0 and Q come from the blocks
+bench at code 12; the trimmed figures from the trim, noise and iip3 benches at each one's
+own trimmed code.
 
 | figure | schematic, estimated loads | extracted | change |
 |---|---|---|---|
 | cell 1 f0 at code 12 | 2.844 MHz | 2.651 MHz | -6.8 % |
-| cell 2 f0 at code 12 (not drawn) | 2.842 MHz | 2.842 MHz | 0 |
+| cell 2 f0 at code 12 (not drawn) | 2.856 MHz | 2.856 MHz | 0 |
 | Q1 (blocks) | 0.5436 | 0.5434 | -0.04 % |
-| trimmed code | 13 | 11 | -2 codes |
-| cut-off after trim | 2.762 MHz (1.36 %) | 2.806 MHz (0.20 %) | |
+| trimmed code | 12 | 11 | -1 code |
+| cut-off after trim | 2.833 MHz (1.18 %) | 2.797 MHz (0.12 %) | |
 | DC current gain | -0.605 dB | -0.605 dB | 0 |
-| attenuation at 10 MHz | 45.69 dB | 45.20 dB | -0.49 dB |
-| input noise, 10 kHz .. 1.92 MHz | 18.71 nA | 18.76 nA | +0.3 % |
-| out-of-band IIP3 | 5.63 mA | 5.67 mA | +0.7 % |
-| cmfb1 phase margin | 76.6 deg | 79.7 deg | +3.1 deg |
+| attenuation at 10 MHz | 44.85 dB | 45.24 dB | +0.39 dB |
+| input noise, 10 kHz .. 1.92 MHz | 18.52 nA | 18.75 nA | +1.2 % |
+| out-of-band IIP3 | 5.47 mA | 5.67 mA | +3.8 % |
+| cmfb1 phase margin | 81.2 deg | 79.7 deg | -1.5 deg |
 | wiring capacitance (pex) | estimated group: about 4.8 pF in all (wires 0.3 pF, MIM bottom plates 3.1 pF, well junctions 1.4 pF) | 35.2 pF in all (biquad1.wiring_fF), of which about 8.5 pF is the MIM units' extra plate-to-metal-4 term | |
 
 The cut-off shift comes mostly from the MIM units, which Magic extracts about 4.4 % above
-their model (design notes), and from the wiring; the trim takes it up (two codes). The
-cmfb1 figure on the extracted core is from the second issue's closing run (commit
-92dedcb), after the cmfb bench was mended: it had left the fixture's differential input on
-during the injections, and the drawn core's small asymmetries turned that drive into
-common mode at the breaks (design notes). The schematic figure was taken with that bench
-too, but a symmetric schematic turns no differential drive into common mode.
+their model (design notes), and from the wiring; the trim takes it up (one code here; two
+before cell 2's banks were resized). Both cmfb1 figures are from the cmfb bench as mended
+in the corners issue: it had left the fixture's differential input on during the
+injections, and the drawn core's small asymmetries turned that drive into common mode at
+the breaks (design notes).
