@@ -1,5 +1,5 @@
 # clepipe: make sim (the main job: every bench at the typical corner in one signoff sim
-# call, then signoff's own table of that run), make test (the Python tests, then the whole
+# call, then signoff's own table of that run), make test (the Python tests beside the whole
 # sign-off of the filter and of the drawn core), make signoff, make sim-BENCH (one bench at
 # the typical corner). The benches simulate the extracted biquad1, so each draws it first.
 # make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.

@@ -21,9 +21,10 @@ compile it with OpenVAF and compare it with the transistors at the same code.
 
 `model.py fit` (the model_fit bench) stops after step 3's fit of w0, Q and k: the trim,
 then each cell's AC response at the trimmed code, with no transient. The rows on the fitted
-Q (model_q1, model_q2) read it, so that a fault aimed at them (c2_fixed_unit) is judged at
-five corners in about a quarter of the model bench's time; the model bench makes the same
-fit and prints the same Q figures beside its own.
+Q (model_q1, model_q2) read it, so that the faults aimed at them (c1_fixed_unit,
+c2_fixed_unit) are judged at five corners in about a fifth of the model bench's time (50 s
+against 243 s at tt on an idle machine); the model bench makes the same fit and prints the
+same Q figures beside its own.
 
 Figures: fc_error_pct = |fc_model - fc_transistors| / fc_transistors (row model_fc), the
 fitted parameters, and the model's attenuation and IIP3 beside the transistors'. The fit is

@@ -65,7 +65,8 @@ not follow: the fitted cell-1 response already holds that frequency dependence.
 Rows: model_fc (locked, <= 3 %) and the project's model_q1, model_q2 (each cell's fitted Q
 within 2 % of 0.5412 and 1.3066). The Q rows read the model_fit bench (`model.py fit`:
 steps 1's trim, 2's AC and 3's linear fit, no transient; the same code and Q as the model
-bench), so that the faults aimed at them run in about a fifth of the time. Planted faults
+bench), so that the faults aimed at them run in about a fifth of the time (50 s against
+243 s at tt on an idle machine). Planted faults
 (tests/faults): c1_fixed_unit (one half of cell 2's C1 fixed part at C2's unit size) trips
 model_q2 at every corner; c2_fixed_unit (one half of C2's fixed part at C1's unit size)
 leaves the part untrimmable at ss_cold and ff_slowrc, where the bench stops, and signoff
