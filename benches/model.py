@@ -335,22 +335,22 @@ def fit_cells(cells):
     div_in = rs / (rs + rin1)             # the source's current that enters cell 1
     div_out = rout / (rout + rl)          # the output current that reaches the load
     return dict(k1f=k1f, f01=f01, q1=q1, fp1=fp1, r1=r1, k2f=k2f, f02=f02, q2=q2, fp2=fp2,
-                r2=r2, div_in=div_in, k1=k1f / div_in, k2=k2f / div_out)
+                r2=r2, div_in=div_in, k1=k1f / div_in, k2=k2f / div_out, rin1=rin1, rout=rout)
 
 
-def show_fit(c, rin1, rout):
+def show_fit(c):
     show("f0_1_mhz", c["f01"] / 1e6)
     show("q1", c["q1"])
     show("q1_error_pct", abs(c["q1"] - Q1_NOM) / Q1_NOM * 100)
     show("k1", c["k1"])
     show("fp_1_mhz", c["fp1"] / 1e6)
-    show("rin1_ohm", rin1)
+    show("rin1_ohm", c["rin1"])
     show("f0_2_mhz", c["f02"] / 1e6)
     show("q2", c["q2"])
     show("q2_error_pct", abs(c["q2"] - Q2_NOM) / Q2_NOM * 100)
     show("k2", c["k2"])
     show("fp_2_mhz", c["fp2"] / 1e6)
-    show("rout_kohm", rout / 1e3)
+    show("rout_kohm", c["rout"] / 1e3)
     show("fit_resid_1", c["r1"])
     show("fit_resid_2", c["r2"])
 
@@ -362,7 +362,7 @@ def main_fit():
     s.close()
     show("code", result.code)
     cells = transistor_cells(result.code, temp, two_tone=False)
-    show_fit(fit_cells(cells), cells["rin1"], cells["rout"])
+    show_fit(fit_cells(cells))
     return 0
 
 
@@ -392,7 +392,7 @@ def main():
     show("fc_error_pct", abs(mo["fc"] - tr["fc"]) / tr["fc"] * 100)
     show("fc_transistors_mhz", tr["fc"] / 1e6)
     show("fc_model_mhz", mo["fc"] / 1e6)
-    show_fit(c, rin1, rout)
+    show_fit(c)
     show("a3_1_per_ma2", a3_1 * 1e-6)
     show("a3_1_angle_deg", ang1)
     show("a3_2_per_ma2", a3_2 * 1e-6)

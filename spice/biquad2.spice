@@ -48,10 +48,10 @@ xiof2n outn vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd
 *** C1 bank, floating X2+ to X2-: unit Cu1 = 13.59 um square MIM = 0.380 pF, (26 + code) Cu1
 * (fixed part 26 units, as cell 1's banks)
 * Switches at X (body vss), ends alternating, 1 um of width for each unit they switch, so
-* every bit has the same Ron x C (about 1/(2 pi 60 MHz) hot) and the switches' loss, which
-* lowers Q, grows with the code only as the switched share does. With 0.42..1 um for
-* 1..8 units the bits 2..4 had 2..3.4 times bit 0's Ron x C, and Q2 at a fixed point fell
-* 2.3 % from code 3 to code 12 (design notes).
+* every bit has the same Ron x C (about 1/(2 pi 600 MHz) hot, a hand estimate from Ron near
+* 650 ohm) and the switches' loss, which lowers Q, grows with the code only as the switched
+* share does. With 0.42..1 um for 1..8 units the bits 2..4 had 2..3.4 times bit 0's Ron x C,
+* and Q2 at 105 C fell 1.7..2.9 % from code 3 to code 12 at tt and ff_slowrc (design notes).
 * fixed parts in two halves of opposite orientation: bottom plates on both legs alike
 xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=13
 xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=13
@@ -82,7 +82,7 @@ xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32
 * overdrive at ss, -40 C, 1.7 V (design review R8).
 * Cu1 and Cu2 (13.59 and 9.67 um, were 13.73 and 9.57) set C1/C2 on the blocks bench with
 * C1 x C2 kept, so w0 stays: Q2 1.292..1.322 at code 12 over the five corners and nine
-* temperature and supply points (the rows' -1.1..+1.2 %), 1.286..1.344 at codes 0..31.
+* temperature and supply points (the rows' -1.1..+1.2 %), 1.286..1.343 at codes 0, 12 and 31.
 xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=13
 xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=13
 * bits 1..4 in two halves of opposite orientation, each with its own switch
