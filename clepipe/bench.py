@@ -157,11 +157,16 @@ def trimmed(name, extra="", settle=True):
     """Open the filter, trim it at 27 C and 1.8 V with the corner's process, return
     (session, trim result). With settle the session is left at the corner's own
     temperature and supply with the trimmed code, its operating point taken and checked;
-    without, the next analysis moves itself (response_at, cutoff_at)."""
+    without, the next analysis moves itself (response_at, cutoff_at).
+
+    A part that the production trim refuses as saturated is measured at the end code it
+    reached, and trim_saturated = 1 is printed (0 otherwise) for the rows that fail it
+    (design review R14); a bad reading still raises."""
     cname, vdd, temp = corner()
     s = open_filter(name, extra)
     move(s, temp=27.0, vdd=1.8)         # each reading's operating point is checked
-    result = trim.trim(lambda code: readings(s, code))
+    result = trim.trim_or_end(lambda code: readings(s, code))
+    show("trim_saturated", int(result.saturated))
     if settle:
         set_point(s, code=result.code, temp=temp, vdd=vdd)
     return s, result

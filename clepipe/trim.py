@@ -6,7 +6,10 @@ output is still at or above TARGET_DB relative to 200 kHz (cut-off >= 2.8 MHz).
 That leaves the true setting anywhere in k..k+1, a step of 3.0..3.6 % near
 code 0; so k and k+1 are compared and the one nearer the target kept
 (design review R3). A saturated code, or readings that do not fall with the
-code, fail the part (R2, R7).
+code, fail the part (R2, R7). A saturated part is refused with TrimSaturated,
+which names the end of the range it reached, so that a bench can still measure
+it there and fail its rows (design review R14); any other TrimError is a bad
+reading and says nothing of the part.
 """
 from dataclasses import dataclass
 
@@ -24,6 +27,19 @@ class TrimError(Exception):
     """The part cannot be trimmed from these readings."""
 
 
+class TrimSaturated(TrimError):
+    """The readings are good, but no code reaches the target: the cut-off is below
+    F_CUT even at code 0 (end 0) or above it even at the top code (end _TOP). The part is
+    not programmed; end, its ratio and the codes read say where the search stopped."""
+
+    def __init__(self, end, ratio_db, codes_read):
+        self.end = end
+        self.ratio_db = ratio_db
+        self.codes_read = list(codes_read)
+        side = "below" if end == 0 else "above"
+        super().__init__(f"cut-off {side} {F_CUT:.4g} Hz even at code {end} ({ratio_db:.3f} dB)")
+
+
 @dataclass(frozen=True)
 class TrimResult:
     code: int              # code to program
@@ -31,6 +47,7 @@ class TrimResult:
     ratio_k_db: float      # ratio read at k
     ratio_k1_db: float | None   # ratio read at k+1 (None when k is the top code)
     codes_read: list       # codes in the order they were read
+    saturated: bool = False     # True only where a bench measures a refused part at its end
 
 
 def ratio_db(readings):
@@ -78,12 +95,24 @@ def trim(read):
             raise TrimError(f"ratio not falling with code: {r0:.3f} dB at code {c0}, "
                             f"{r1:.3f} dB at code {c1}")
     if k == 0 and r_k < TARGET_DB:
-        raise TrimError(f"cut-off below {F_CUT:.4g} Hz even at code 0 ({r_k:.3f} dB)")
+        raise TrimSaturated(0, r_k, order)
     if k == _TOP and r_k > TARGET_DB:
-        raise TrimError(f"cut-off above {F_CUT:.4g} Hz even at code {_TOP} ({r_k:.3f} dB)")
+        raise TrimSaturated(_TOP, r_k, order)
     if r_k < TARGET_DB or (r_k1 is not None and r_k1 > TARGET_DB):
         raise TrimError(f"readings out of order around code {k}")
 
     near_k1 = r_k1 is not None and abs(r_k1 - TARGET_DB) < abs(r_k - TARGET_DB)
     return TrimResult(code=k + 1 if near_k1 else k, k=k, ratio_k_db=r_k,
                       ratio_k1_db=r_k1, codes_read=order)
+
+
+def trim_or_end(read):
+    """For a bench, not for production: trim(read), or for a saturated part the end code it
+    reached, as a TrimResult with saturated=True, so the part is measured there and fails
+    its rows. Every other TrimError (a missing, duplicated or non-positive reading, ratios
+    out of order) still raises."""
+    try:
+        return trim(read)
+    except TrimSaturated as sat:
+        return TrimResult(code=sat.end, k=sat.end, ratio_k_db=sat.ratio_db, ratio_k1_db=None,
+                          codes_read=sat.codes_read, saturated=True)

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from clepipe.trim import F_CUT, F_LOW, TARGET_DB, TrimError, ratio_db, trim
+from clepipe.trim import (F_CUT, F_LOW, TARGET_DB, TrimError, TrimSaturated, ratio_db, trim,
+                          trim_or_end)
 
 C_FIX, C_U = 0.70, 0.025
 
@@ -57,10 +58,39 @@ def test_nearest_code(base, frac):
     assert res.code == (base if frac < 0.5 else base + 1)
 
 
-@pytest.mark.parametrize("x", [-0.3, -5.0, 31.3, 40.0])
-def test_saturated_code_raises(x):
-    with pytest.raises(TrimError, match="even at code"):
-        trim(Part(x))
+@pytest.mark.parametrize("x, end", [(-0.3, 0), (-5.0, 0), (31.3, 31), (40.0, 31)])
+def test_saturated_code_raises(x, end):
+    part = Part(x)
+    with pytest.raises(TrimSaturated, match=f"even at code {end}") as info:
+        trim(part)
+    assert info.value.end == end
+    assert info.value.codes_read == part.reads
+    ratio = ratio_db(Part(x)(end))
+    assert info.value.ratio_db == pytest.approx(ratio)
+    assert (ratio < TARGET_DB) if end == 0 else (ratio > TARGET_DB)
+
+
+@pytest.mark.parametrize("x, end", [(-5.0, 0), (40.0, 31)])
+def test_bench_measures_a_saturated_part_at_its_end(x, end):
+    res = trim_or_end(Part(x))
+    assert res.saturated and res.code == end == res.k and res.ratio_k1_db is None
+
+
+def test_bench_trim_of_a_good_part():
+    assert trim_or_end(Part(12.0)) == trim(Part(12.0))
+    assert not trim_or_end(Part(12.0)).saturated
+
+
+@pytest.mark.parametrize("part", [
+    Part(12.0, drop=(F_CUT,)),                                           # missing reading
+    lambda c: [(F_LOW, 1.0), (F_CUT, float("nan"))],                     # NaN
+    lambda c: [(F_LOW, 1.0), (F_CUT, 0.5), (F_CUT, 0.5)],                # count
+    lambda c: [(F_LOW, 1.0), (F_CUT, 10 ** ((TARGET_DB + 0.5 if c == 13 else _falling(c)) / 20))],
+], ids=["missing", "nan", "count", "order"])
+def test_bench_trim_still_raises_on_bad_readings(part):
+    with pytest.raises(TrimError) as info:
+        trim_or_end(part)
+    assert not isinstance(info.value, TrimSaturated)
 
 
 def _falling(c):
