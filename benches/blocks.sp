@@ -16,9 +16,9 @@ vt4 t4 0 {vdd*(floor(code/16)%2)}
 xctrl vdd 0 en t0 t1 t2 t3 t4 ben benb
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 ctrl
-xbias vdd 0 ben benb vcm vns vb vref1 vbp1 vbp2 vpp2 bias
+xbias vdd 0 ben benb vcm ir1 ir2 vcx vb vref1 vbp1 vbp2 vpp2 bias
 * cell 1
-xq1 vdd 0 inp inn o1p o1n vns vb vref1 vbp1 ben
+xq1 vdd 0 inp inn o1p o1n ir1 vcx vb vref1 vbp1 ben benb
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4 biquad1
 iin1 ns inj dc 0 ac 1
 vinj1 inj inp 0
@@ -31,12 +31,12 @@ eo1n o1ne 0 xbias.xt 0 1
 vo1p o1p o1pe 0
 vo1n o1n o1ne 0
 * cell 2
-xq2 vdd 0 x2p x2n outp outn vns vb vbp2 vpp2 vcm ben benb
+xq2 vdd 0 x2p x2n outp outn ir2 vcx vb vbp2 vpp2 vcm ben benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
-* a sink unit with its drain at the X target: I_U
+* a sink unit on cell 2's own vns with its drain at the X target: I_U
 exu xu 0 xbias.xt 0 1
 vum xu xud 0
-xunit xud vns 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4
+xunit xud ir2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4
 bf2p vdd x2p i = {16} * i(vum)
 bf2n vdd x2n i = {16} * i(vum)
 if2p vdd x2p dc 0 ac 1

@@ -15,8 +15,10 @@ vga1 ga1 0 {vdd*(floor(code/2)%2)}
 vga2 ga2 0 {vdd*(floor(code/4)%2)}
 vga3 ga3 0 {vdd*(floor(code/8)%2)}
 vga4 ga4 0 {vdd*(floor(code/16)%2)}
-xbias vdd 0 en enb vcm vns vb vref1 vbp1 vbp2 vpp2 bias
-xdut vdd 0 inp inn o1p o1n vns vb vref1 vbp1 en
+xbias vdd 0 en enb vcm ir1 ir2 vcx vb vref1 vbp1 vbp2 vpp2 bias
+* cell 2's reference current, which this bench does not use, into a 0.9 V source
+vir2 ir2 0 0.9
+xdut vdd 0 inp inn o1p o1n ir1 vcx vb vref1 vbp1 en enb
 + ga0 ga1 ga2 ga3 ga4 ga0 ga1 ga2 ga3 ga4 biquad1
 * source: +i into inp, -i into inn, 2 kohm per leg to the floating node ns
 iin ns inj dc 0

@@ -77,8 +77,10 @@ let out2_v = v(xdut.xq2.o2p)
 echo out2_v = $&out2_v
 let outcm_v = v(outp)
 echo outcm_v = $&outcm_v
-let vns_v = v(xdut.vns)
+let vns_v = v(xdut.ir1)
 echo vns_v = $&vns_v
+let vns2_v = v(xdut.ir2)
+echo vns2_v = $&vns2_v
 let vref1_v = v(xdut.vref1)
 echo vref1_v = $&vref1_v
 let vbp1_v = v(xdut.vbp1)

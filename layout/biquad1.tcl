@@ -60,8 +60,8 @@ proc place {cell x y} {
 
 # ------------------------------------------------------------------ spines
 # every net of the core, port order first; a spine is 1.6 um of metal 4 at a 3 um pitch
-set ports {vdd vss inp inn outp outn vns vb vref1 vbp1 ben ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4}
-set nets [concat $ports {mp mn o1p o1n vg1 cm1 na1 tl1
+set ports {vdd vss inp inn outp outn vns vcx vb vref1 vbp1 ben benb ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4}
+set nets [concat $ports {mp mn o1p o1n vg1 cm1 na1 tl1 xr1 sa1 sb1
     n1a0 n1a1a n1a1b n1a2a n1a2b n1a3a n1a3b n1a4a n1a4b
     n2b0 n2b1a n2b1b n2b2a n2b2b n2b3a n2b3b n2b4a n2b4b}]
 set i 0
@@ -331,8 +331,15 @@ set y 0
 foreach {a b} [list $msp $msn $msn $msp] {
     set y [expr {[row $y [list [list sub vss [concat [list $dn4] [lrepeat 5 $a $b] [list $dn4]]]]] + 8}]
 }
-# cmfb1 pair ABBA with its tail; C1 switches (body vss), bits side by side
-set ea [u $N 20 2 1 na1 cm1 tl1]; set eb [u $N 20 2 1 vg1 vref1 tl1]; set d2 [dum $N 20 2 vss]
+# the local sink reference (design review R24, R27) in the row above the sinks: four units
+# of Ms1's 10/4 between dummies, the power-down switch of vns; the cascode Nc1 in its own
+# isolated p-well, body at its source xr1, a dummy finger each side
+set nr [u $N 10 4 1 xr1 vns vss]
+set y [expr {[row $y [list \
+    [list sub vss [list $dn4 $nr $nr $nr $nr $dn4 [u $N 1 0.15 1 vns benb vss]]] \
+    [list iso xr1 [list [dum $N 10 1 xr1] [u $N 10 1 1 vns vcx xr1] [dum $N 10 1 xr1]]]]] + 8}]
+# cmfb1 pair ABBA with its tail and its two degeneration resistors; C1 switches (body vss), bits side by side
+set ea [u $N 20 2 1 na1 cm1 sa1]; set eb [u $N 20 2 1 vg1 vref1 sb1]; set d2 [dum $N 20 2 vss]
 set sw1 {}
 foreach {k w} {0 0.5 1 0.5 2 1 3 2 4 4} {
     if {$k == 0} { lappend sw1 [u $N $w 0.15 1 n1a0 ga0 inn]; continue }
@@ -340,6 +347,7 @@ foreach {k w} {0 0.5 1 0.5 2 1 3 2 4 4} {
 }
 set y [expr {[row $y [list \
     [list sub vss [list $d2 $ea $eb $eb $ea $d2 [u $N 80 4 8 tl1 vns vss] $dn4]] \
+    [list none vss [list {res 0.35 3.3 sa1 tl1} {res 0.35 3.3 sb1 tl1}]] \
     [list sub vss $sw1]]] + 8}]
 # Ma, Mb: each leg's device in two halves (13 + 12 fingers), the halves of the two legs
 # crosswise in two rows; every half in its own isolated p-well with its body pin, a dummy

@@ -14,12 +14,30 @@
 * Signal: +i into inp lowers Ma1p/Mb1p by i, so the fold Mf1p delivers +i more into outp.
 *
 * Ports: inp inn = X nodes (current in); outp outn = fold drains (current out, into the
-* next cell's X nodes); vns = sink gate line (unit w=10 l=4 carries I_U = I_B/4, 2.28 uA at tt, at VDS = X);
-* vb = cascode gate; vref1 = OUT1 common-mode target; vbp1 = fold gate line;
-* ben = enable (low: vg1 held at vdd, Mp1 off); ga_k = C1 bank bit k, gb_k = C2 bank bit k
-* (high = capacitor in).
-.subckt biquad1 vdd vss inp inn outp outn vns vb vref1 vbp1 ben
+* next cell's X nodes); vns = the bias's reference current I_B in (from its cascoded vpp2
+* units), which the cell's own reference below turns into its sinks' gate line (a unit
+* w=10 l=4 carries I_U = I_B/4, 2.28 uA at tt, at VDS = X); vcx = gate of that reference's
+* cascode (X target + VGS, from the bias); vb = cascode gate; vref1 = OUT1 common-mode
+* target; vbp1 = fold gate line; ben, benb = enable and its complement (en low: vg1 held at
+* vdd, Mp1 off, vns held at vss); ga_k = C1 bank bit k, gb_k = C2 bank bit k (high =
+* capacitor in).
+.subckt biquad1 vdd vss inp inn outp outn vns vcx vb vref1 vbp1 ben benb
 + ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
+
+*** local sink reference (architecture 9.1, design review R24, R27)
+* The sinks' gate line is made here, beside the sinks, from a current: a vns shared with
+* the bias would move Is1 by 1.5..2 % per mV of vss between the blocks (gm/Id 15..20 /V).
+* Four sink units (Ms1's unit, each its own instance for independent mismatch) take I_B;
+* their drain xr1 is held at the X target by the cascode Nc1 (gate vcx, the bias's diode
+* Nd's device at its current, body at its source in an isolated p-well as Nd), so a unit
+* carries I_B/4 at the sinks' own VDS.
+xnc1 vns vcx xr1 xr1 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr1a xr1 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr1b xr1 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr1c xr1 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr1d xr1 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* power-down: en low holds vns at vss, every sink off (design review R9)
+xe1ns vns benb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** stack, + leg
 * Ms: 100 sink units (250 uA); L = 4 for flicker (Id/L^2) and 0.25 uA/um so VDSsat ~0.1 V
@@ -127,8 +145,14 @@ xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 * cm1 up -> vg1 up -> Mp1 down -> OUT1 down. Dominant pole: vg1 with Mp1's ~26 pF of gate.
 * Pair w=40 l=2 (0.25 uA/um): its offset moves OUT1 and with it the fold's VSG against the
 * bias's fold replica, so If1 and cell 2's I2 = Is2 - If1 (design review R10).
-xe1a na1 cm1 tl1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=41.2 ps=81.2
-xe1b vg1 vref1 tl1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=41.2 ps=81.2
+xe1a na1 cm1 sa1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=41.2 ps=81.2
+xe1b vg1 vref1 sb1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=41.2 ps=81.2
+* source degeneration, 3 kohm a side (res_high_po 0.35 x 3.3): with the local sink
+* references the loop lost a doublet that the shared vns had put into it and crossed at
+* 4.4 MHz with 65 deg (tt); 3 kohm brings the crossover to 2.4..2.6 MHz, 72..78 deg at tt,
+* ss_cold and ff_hot, for 1.4 dB of loop gain (design notes)
+xre1a sa1 tl1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xre1b sb1 tl1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
 xe1t tl1 vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23 as=23 pd=160 ps=160
 xe1c na1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40 ps=40
 xe1d vg1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40 ps=40

@@ -11,8 +11,26 @@
 * Here Gs is only gds of Ms2 and of the fold (~1/60 kohm), so C1'/C2' is set near
 * Q2^2 corrected for Gs and D: 1.96 on the blocks bench (R1; C2 bank below).
 * Signal: +i into inp -> fold Mf2p delivers +i more -> +i into the + load.
-.subckt biquad2 vdd vss inp inn outp outn vns vb vbp2 vpp2 vcm ben benb
+* Ports: inp inn = X2 nodes (current in); outp outn = output fold drains (current out);
+* vns = the bias's reference current I_B in, which the cell's own reference below turns
+* into its sinks' gate line; vcx = that reference's cascode gate; vb = cascode gate; vbp2 =
+* output fold gate line; vpp2 = the bias's pfet mirror gate (Mp2); vcm = output
+* common-mode target; ben, benb = enable and its complement (en low: vgo and vns at vss);
+* ga_k, gb_k = C1 and C2 bank bits (high = capacitor in).
+.subckt biquad2 vdd vss inp inn outp outn vns vcx vb vbp2 vpp2 vcm ben benb
 + ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4
+
+*** local sink reference (architecture 9.1, design review R24, R27), as cell 1's
+* Here a shared vns matters most: I2 = Is2 - If1 (10 of 26 units) takes an error of Is2
+* back 2.6 times, 3.9..5.2 % of I2 per mV of vss between the blocks. Four sink units under
+* the cascode Nc2 (gate vcx, drain xr2 held at the X target) take the bias's I_B.
+xnc2 vns vcx xr2 xr2 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr2a xr2 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr2b xr2 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr2c xr2 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr2d xr2 vns vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* power-down: en low holds vns at vss, every sink off (design review R9)
+xe2ns vns benb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** stack, + leg
 * Ms2: 26 sink units = 65 uA (If1 + I2), L = 4 for flicker (R6: it sinks 65 uA, not 25).
@@ -183,4 +201,7 @@ cj_mp mp vss 77f
 cj_mn mn vss 77f
 cj_op o2p vss 16f
 cj_on o2n vss 16f
+* the local reference's wiring (~100 um) and its cascode's isolated p-well (~30 um2)
+cw_vns vns vss 10f
+cj_xr2 xr2 vss 8f
 .ends biquad2
