@@ -375,13 +375,13 @@ set y [expr {[row $y [list [list nw vdd [list $dp $mpn $mpp $dp]] \
     [list nw o1n [list [dum $P 10 1 o1n] [u $P 80 1 8 outn vbp1 o1n] [dum $P 10 1 o1n]]]]] + 8}]
 # sense resistors side by side, 267 um of res_high_po 0.35 each
 set y [expr {[row $y [list [list none vss [list {res 0.35 267 o1p cm1} {res 0.35 267 o1n cm1}]]]] + 8}]
-# sense capacitors 24.4 um each, then the banks: C2 (9 x 19 plates + ring), C1 (3 x 19 + ring)
+# sense capacitors 24.4 um each, then the banks: C2 (11 x 15 plates + ring), C1 (5 x 11 + ring)
 set y [expr {[caparray 24.4 27.6 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
-set y [expr {[caparray 26.48 29.6 $y [centroid 9 19 {mp n2b0} {
-    {1 {mp n2b0} {mp n2b0}} {39 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
+set y [expr {[caparray 26.48 29.6 $y [centroid 11 15 {mp n2b0} {
+    {1 {mp n2b0} {mp n2b0}} {36 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
     {6 {mp n2b2a} {mn n2b2b}} {12 {mp n2b3a} {mn n2b3b}} {24 {mp n2b4a} {mn n2b4b}}}]] + 4}]
-set y [caparray 28.64 31.8 $y [centroid 3 19 {inp n1a0} {
-    {13 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
+set y [caparray 28.64 31.8 $y [centroid 5 11 {inp n1a0} {
+    {12 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
     {4 {inp n1a3a} {inn n1a3b}} {8 {inp n1a4a} {inn n1a4b}}}]]
 
 # ------------------------------------------------------------------ spines and ports

@@ -5,7 +5,7 @@
 *   inp (X+) --Ms1p-- vss             sink, sets the stack current Is1 = 250 uA
 *   X+ --Ma1p(g = m-)-- m+ --Mb1p(g = vb)-- o1p      cross-connected pair + cascode
 *   vdd --Mp1p(g = vg1)-- o1p --Mf1p(g = vbp1)-- outp   top source Is1 + If1, fold If1
-*   C1 bank floating X+ to X-, C2 bank floating m+ to m- (code 0..31, C = (26 + code) Cu)
+*   C1 bank floating X+ to X-, C2 bank floating m+ to m- (code 0..31, C = (24 + code) Cu)
 *
 * Per leg with C1' = 2 C1, C2' = 2 C2 and Gs = 1/2 kohm + gds(Ms1):
 *   w0 = sqrt(ga*gmb)/sqrt(C1'C2'),  1/Q = ((ga + Gs)/G) sqrt(C2'/C1') + (D/G) sqrt(C1'/C2')
@@ -71,16 +71,18 @@ xmf1n outn vbp1 o1n o1n sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23 as=23 pd
 xmc1n vdd vb o1n o1n sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
 
 *** C1 bank, floating X+ to X-: unit Cu1 = 28.64 um square MIM = 1.658 pF
-* C(code) = (26 + code) Cu1: 43.1 pF at code 0, 94.5 pF at 31, 2.19x. The fixed part was
-* 28 units (the range R2 asks for at the nominal corners); 26 gives the slow corner's -3
-* sigma part its range at code 0 (design review R10: 2.873 MHz with 28, against 2.884), with
-* the fast corner's +3 sigma part still inside at code 31. Unit sizes set on the blocks
+* C(code) = (24 + code) Cu1: 39.8 pF at code 0, 91.2 pF at 31, 2.29x. The fixed part was
+* 28 units (the range R2 asks for at the nominal corners), then 26 for the slow corner's -3
+* sigma part (design review R10: 2.873 MHz with 28, against 2.884); 24 gives that part its
+* range at the corner where the range really ends, ff_slowrc (design review R15: fc(0) mean
+* - 3 sigma 2.860 MHz with 26 and the local sink references), with the +3 sigma part at
+* ss_fastrc still inside at code 31 (2.507 MHz with 26, against 2.718). Unit sizes set on the blocks
 * bench (f0 2.79 MHz, Q 0.542 at code 12, tt, first cut). Switches at X (CM ~0.18 V, body vss),
 * ends alternating between the legs; Ron ~60 ohm x 29 pF (bit 4) < 1/(2 pi 50 MHz).
 * the fixed part in two halves of opposite orientation, so its bottom plates load X+ and
 * X- alike (a one-sided metal-3 plate turns common mode into differential)
-xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=13
-xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=13
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=12
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=12
 * bits 1..4 in two halves of opposite orientation, each with its own switch, so the
 * bottom plates load both legs alike at every code; bit 0 is one unit
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=1
@@ -110,8 +112,8 @@ xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * only ~0.17 V over threshold: the first widths (half these) let Q1 and Q2 fall 1.5 and
 * 5.8 % there (design review R8), so each half bit's switch is 1 um per 0.4 pF.
 * the fixed part in two halves of opposite orientation (bottom plates on m+ and m- alike)
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=39
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=39
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=36
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=36
 * bits 1..4 in two halves of opposite orientation, each with its own switch
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48 m=3
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -63,16 +63,16 @@ xmf2n outn vbp2 o2n o2n sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.
 xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 xiof2n outn vns vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 
-*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.59 um square MIM = 0.380 pF, (26 + code) Cu1
-* (fixed part 26 units, as cell 1's banks)
+*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.59 um square MIM = 0.380 pF, (24 + code) Cu1
+* (fixed part 24 units, as cell 1's banks)
 * Switches at X (body vss), ends alternating, 1 um of width for each unit they switch, so
 * every bit has the same Ron x C (about 1/(2 pi 600 MHz) hot, a hand estimate from Ron near
 * 650 ohm) and the switches' loss, which lowers Q, grows with the code only as the switched
 * share does. With 0.42..1 um for 1..8 units the bits 2..4 had 2..3.4 times bit 0's Ron x C,
 * and Q2 at 105 C fell 1.7..2.9 % from code 3 to code 12 at tt and ff_slowrc (design notes).
 * fixed parts in two halves of opposite orientation: bottom plates on both legs alike
-xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=13
-xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=13
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=12
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=12
 * bits 1..4 in two halves of opposite orientation, each with its own switch, so the
 * bottom plates load both legs alike at every code; bit 0 is one unit
 xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.59 l=13.59 m=1
@@ -101,8 +101,8 @@ xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32
 * Cu1 and Cu2 (13.59 and 9.67 um, were 13.73 and 9.57) set C1/C2 on the blocks bench with
 * C1 x C2 kept, so w0 stays: Q2 1.292..1.322 at code 12 over the five corners and nine
 * temperature and supply points (the rows' -1.1..+1.2 %), 1.286..1.343 at codes 0, 12 and 31.
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=13
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=13
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=12
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=12
 * bits 1..4 in two halves of opposite orientation, each with its own switch
 xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.67 l=9.67 m=1
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -165,8 +165,8 @@ cw_o2p o2p vss 10f
 cw_o2n o2n vss 10f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cb_c1fa inn vss 59f
-cb_c1fb inp vss 59f
+cb_c1fa inn vss 54f
+cb_c1fb inp vss 54f
 cb_n1a0 n1a0 vss 4.5f
 cb_n1a1a n1a1a vss 4.5f
 cb_n1a1b n1a1b vss 4.5f
@@ -176,8 +176,8 @@ cb_n1a3a n1a3a vss 18f
 cb_n1a3b n1a3b vss 18f
 cb_n1a4a n1a4a vss 36f
 cb_n1a4b n1a4b vss 36f
-cb_c2fa mn vss 36f
-cb_c2fb mp vss 36f
+cb_c2fa mn vss 34f
+cb_c2fb mp vss 34f
 cb_n2b0 n2b0 vss 2.8f
 cb_n2b1a n2b1a vss 2.8f
 cb_n2b1b n2b1b vss 2.8f
