@@ -14,7 +14,8 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
          |  C1 bank X1+..X1-, C2 bank m1+..m1-, cmfb1 (OUT1 CM = vref1)  C1/C2 banks, Io + Iof sinks, cmfb2 (outp/outn CM = vcm)
  inn  o--+------> X1- ==[Ma/Mb pair]==> OUT1- -fold1-> X2- ==[pair]==> OUT2- -fold2-> outn -> 20k to 0.9 V
  en, trim[4:0] -> ctrl (sky130_fd_sc_hd) -> bias enable, bank switch gates (en low: every gate line at its off level)
- bias: cascoded beta multiplier + start-up -> vns (sinks), vnb (the bias's own replicas), vb (cascodes,
+ bias: cascoded beta multiplier + start-up -> ir1, ir2 (a reference current to each cell, which makes
+       its own sinks' vns beside them), vnb (the bias's own replicas), vcx, vb (cascodes,
        replica-held), vref1, vbp1, vbp2, vpp2
 ```
 

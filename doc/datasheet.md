@@ -17,7 +17,8 @@ production.
          |  C1 bank X1+..X1-, C2 bank m1+..m1-, cmfb1 (OUT1 CM = vref1)  C1/C2 banks, Io + Iof sinks, cmfb2 (outp/outn CM = vcm)
  inn  o--+------> X1- ==[Ma/Mb pair]==> OUT1- -fold1-> X2- ==[pair]==> OUT2- -fold2-> outn -> 20k to 0.9 V
  en, trim[4:0] -> ctrl (routed sky130_fd_sc_hd block) -> ben/benb, bank gates = trim_k AND en
- bias: cascoded beta multiplier + start-up -> vns, vnb, vb, vref1, vbp1, vbp2, vpp2
+ bias: cascoded beta multiplier + start-up -> ir1, ir2 (each cell's reference current; the cell
+       makes its own vns), vnb, vcx, vb, vref1, vbp1, vbp2, vpp2
 ```
 
 ## Pins
@@ -115,12 +116,14 @@ output amplitude at each (two readings per code, matched by frequency, not by or
 binary decisions, MSB first, find the largest code k whose 2.8 MHz reading is still at or
 above -3.0103 dB relative to 200 kHz; k and k + 1 are then compared and the one nearer
 the target kept (design review R3). A saturated code (no code reaches the target at either
-end), a missing reading, or readings that do not fall with the code fail the part. The
+end) fails the part with TrimSaturated, which names the end code it reached (design review
+R14: the benches measure such a part there and fail it); a missing reading, or readings
+that do not fall with the code, fail the part with a plain TrimError. The
 code found is programmed on trim0..trim4 (the user's fuses or register) and held; it is
 kept over temperature and supply (the drift figures). The trim range covers the process,
-R and C corners and mismatch (codes 3 .. 23 were chosen at the five corners: tt 11,
-ss_cold 4, ff_hot 22, ss_fastrc 23, ff_slowrc 3; fc at code 0
-and 31 over mismatch, above). tests/test_trim.py tests the procedure against a synthetic
+R and C corners and mismatch (codes 5 .. 25 were chosen at the five corners: tt 13,
+ss_cold 6, ff_hot 24, ss_fastrc 25, ff_slowrc 5, with the fixed bank part at 24 units;
+fc at code 0 and 31 over mismatch at the range's ends, above). tests/test_trim.py tests the procedure against a synthetic
 Butterworth response with a known code, readings in both orders and a missing reading.
 
 ## Blockers and desensitisation

@@ -1,8 +1,9 @@
 # clepipe review table
 
-The findings of the clepipe design review (its review of the architecture plan, R1..R7, and
-its review of the first circuit, R8..R13), the run that covers each, the figure it gave and
-its status. Unless a row says otherwise, figures are from the second issue's last whole run
+The findings of the clepipe design review (its review of the architecture plan, R1..R7, its
+review of the first circuit, R8..R13, of the drawn core, the model, the logic and the
+datasheet, R14..R24, of the layout plan, R25..R29, and the study S1), the run that covers
+each, the figure it gave and its status. Unless a row says otherwise, figures are from the second issue's last whole run
 on the schematic, `signoff run signoff/clepipe.toml` before biquad1 was drawn (transistors,
 estimated loads) at the five corners tt, ss_cold, ff_hot, ss_fastrc and ff_slowrc, the nine temperature
 and supply points of each where a row has them, and 30 mismatch samples where a row has
@@ -23,3 +24,20 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R11 | not every feedback amplifier's stability shown; G/(1 - G) at the reference overstates | `cmfb` (benches/cmfb.py): cmfb1, cmfb2 and the bias amplifiers A2 (vb), A4 (vbp1), A5 (vbp2), each broken at its sensing gate (nets cm1, cm2, xq, vs1, tp), Middlebrook's voltage and current injections combined, code 12, each corner's own temperature and supply; rows cmfb1_pm, cmfb2_pm and own rows pm_vb, pm_vbp1, pm_vbp2 (>= 55 deg) | cmfb1 74.8 deg worst (ff_slowrc), cmfb2 72.3 (ff_hot), vb 66.3 (ss_fastrc), vbp1 66.5 (ff_hot), vbp2 88.9 (ff_hot). The sensing-gate break first showed cmfb1's open loop with right-half-plane poles (a second loop through its reference input, the vb replica and the cells' sink line), removed by giving the bias's replicas their own sink reference (design notes) | met on the schematic and on the extracted biquad1: the second issue's closing run (`signoff run signoff/clepipe.toml`, commit 92dedcb) gives cmfb1 78.6 deg worst (ss_fastrc), cmfb2 79.1 (ff_hot), vb 65.2 (ss_fastrc), vbp1 65.2 (ff_hot), vbp2 89.0 (ff_hot). The first runs on the extracted core found several crossings of abs(T) = 1: the bench had left the fixture's differential input on during the injections (design notes), mended in benches/cmfb.py |
 | R12 | schematic lacks the layout's loads | biquad1: drawn (layout/biquad1.tcl), its estimated loads removed from spice/biquad1.spice; `signoff run signoff/core.toml --only drc,lvs,pex` (extraction, C only) and the core_dc row on the extracted core. Other blocks: estimated wire loads, MIM bottom plates and the well junctions in a marked group of each block; ad, as, pd, ps on every device of the bias | biquad1 extracted: inp 2202, inn 2176 fF and mp 5102, mn 4879 fF to every net but each other (the estimate put 495 and 907 fF on X and m to ground); core_dc_gain -0.173 dB tt, -0.300 dB worst on the extracted core; Magic adds 4.4 % of each MIM unit in parallel (design notes). Earlier: the bottom plates first broke the common-mode loops (design notes), fixed by splitting each bank's fixed part and bits 1..4 into halves of opposite orientation; the kit's pw2dn/ps2dn diodes stopped the operating point, so the junctions stand as their capacitance at reverse bias (forward conduction not modelled) | met for biquad1: drawn, extracted, and simulated through its layout key in every row of signoff/clepipe.toml (closing run, commit 92dedcb: every row but model_fc met at five corners); the other blocks keep their estimated loads (not drawn in this release) |
 | R13 | a single strong blocker desensitises the filter well below its IIP3 | `make desens` (after `make layout`): the `desens` command bench (benches/desens.py) in one `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot` call, extracted biquad1, each corner trimmed by the bench; 10 uA per leg tone at 500 kHz, one blocker at 10 or 19.5 MHz stepped 0.1..3 mA per leg (8 steps), coherent FFT; doc/desens.md and doc/desens.png from that run (590 s wall at commit 1ec7ed9, after cell 2's bank switches were resized; the runs before, 509 s, gave every figure within 0.001 mA, and a repeat of one of them identical figures); and on the model: `make blockers`: single blockers of 0.1..3 mA at 5..40 MHz on the fitted model at tt, ss_cold, ff_hot, a 1 uA tone at 500 kHz ("clepipe: single-blocker sweeps on the model"); benches/desens_tr.py: the same on the transistors at tt, 10 MHz, 0.6 and 2 mA | 1 dB desensitisation at 10 MHz: 0.691 mA tt, 0.521 mA ss_cold, 0.873 mA ff_hot; at 19.5 MHz: 1.349, 1.008, 1.894 mA (the review read 0.60 and 1.3 mA at tt on the schematic with a 1 uA tone at 200 kHz). No collapse: every step keeps X1, OUT1 and the output common mode in their windows (X1 rises to 345 mV at 3 mA, 10 MHz; its lowest point 105 mV at 1 mA, tt, as the review saw). Model: model: 1 dB drop at 2.09 mA (10 MHz, tt), 0.83 mA worst (5 MHz, ss_cold); transistors at tt, 10 MHz: 0.75 dB at 0.6 mA and 4.91 dB at 2 mA, where the model gives 0.085 and 0.92 dB | partly met: characterised on the transistors at three corners (desens) and on the model (blockers); the model's cubic (fitted to IM3) understates the transistors' desensitisation about ninefold in dB at 0.6 mA, so its drops are no bound (a rectification term fitted per corner is not built); no specification row, so no limit row (figures printed, not judged); whether the sinks leave saturation under the blocker is not measured |
+| R14 | an untrimmable part stopped the bench instead of failing its rows | clepipe/trim.py: the production trim refuses a saturated part with TrimSaturated (a TrimError carrying the end code); clepipe.trim.trim_or_end (benches only) measures such a part at that end; every bench that trims prints trim_saturated; own rows trim_saturated_trim, _noise, _iip3, _model, _model_fit (<= 0, every corner) and trim_saturated_mismatch (30 samples at tt); tests/test_trim.py (saturated ends, bad readings still raise); signoff's faults check with c2_fixed_unit (patch unchanged but for its text and, after R15, its fixed-part line) | scratch copy with c2_fixed_unit, `signoff sim signoff/clepipe.toml model_fit --corner ss_cold,ff_slowrc` (before R15's fixed part): trim_saturated 1, code 0, Q2 1.0814 and 1.0941 (17.2 and 16.3 % low), model_q2 failed there; the clean design: trim_saturated 0 at five corners and over 150 trim samples | met (the whole run's faults figures: see the closing note and README) |
+| R15 | the trim range over mismatch was judged at the wrong corners | rows trim_range_code0_3sigma at ss_cold and ff_slowrc, trim_range_code31_3sigma at ff_hot and ss_fastrc, 30 samples each (`signoff sim signoff/clepipe.toml trim --corner ss_cold,ff_slowrc,ff_hot,ss_fastrc,tt --samples 30 -j 8`) | with the local references and the fixed part at 26 units: fc(0) mean - 3 sigma 2.8595 MHz at ff_slowrc (short of 2.884), 2.9783 at ss_cold; fc(31) mean + 3 sigma 2.5066 at ss_fastrc, 2.4716 at ff_hot. First attempt, the fixed part 24 units in all four banks: 3.0895 (ff_slowrc), 3.2177 (ss_cold); 2.5998 (ss_fastrc), 2.5544 (ff_hot) MHz; no sample saturates | met (first attempt) |
+| R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets with a recorded RC spot run | not run here | open: the issue that redraws the core |
+| R17 | the floor plan wastes about 70 % of its area | signoff's biquad1.area_um2 (plan 0.45 mm2) | 1.055 mm2 after this issue's devices and arrays (`signoff run signoff/core.toml`) | open: the issue that redraws the core |
+| R18 | the legs are not drawn alike | per-leg extracted capacitance of X, m, OUT1 at codes 0, 12, 31 | not run here | open: the issue that redraws the core |
+| R19 | antennas, substrate taps and fill | the layout build's own antenna check; tap and fill notes | not run here | open: the issue that redraws the core |
+| R20 | the extraction's accounting is off | doc/layout.md's table made again | not run here | open: the issue that redraws the core |
+| R21 | the model diverges with capacitance at its inputs | a model-bench transient with 2 pF per input and across | not run here | open: the issue on the model and the datasheet |
+| R22 | no row judges the model beyond its cut-off and Q | own rows model against transistors (attenuation, DC gain, IIP3) and a planted slip | not run here | open: the issue on the model and the datasheet |
+| R23 | the datasheet lacks what an integrator needs | characterisation benches, pin data, every figure with its run | not run here | open: the issue on the model and the datasheet |
+| R24 | vns, a voltage, was distributed across blocks | local sink references (spice/bias.spice ir1, ir2; each cell's xnc, xnr units and power-down switch); every row at every corner; a scratch copy of the op bench at tt (schematic) with 1 mV between the bias's vss and the cells' (`--at vbo=0,0.001`) | with one shared vns: Is1 +1.76 %, I2 +4.16 % per mV at 27 C (2.16 and 5.06 at -40 C, 1.43 and 3.40 at 105 C); with the local references: Is1 0.00 %, I2 +0.01 %; is1 sigma/mean 1.21 % over 30 samples at tt on the extracted core (`signoff sim signoff/clepipe.toml op dc trim --corner tt --samples 30`); cmfb1's margin, which fell to 61 deg with the split, 69.2 deg worst after its pair was degenerated (design notes) | circuit met; its run of record, the RC spot run on the assembled macro (is1 and i2 within 1 %), comes with the macro issue |
+| R25 | the checks never saw the assembled macro | macro.toml, the macro's RC spot run | the locked macro.limits.toml is copied; no configuration yet (signoff/pending: macro) | open: the macro issue |
+| R26 | the LEF left the input capacitors open to chip routing | the LEF's OBS and ANTENNA entries, signoff's lef check | not built | open: the macro issue |
+| R27 | the vss budget failed at the floor plan's distances; cell 2 2.6 times more sensitive | each cell's local reference fed with a current (as R24); both sensitivities stated in the design notes from the scratch run of R24 (Is1 1.43..2.16 %/mV, I2 3.40..5.06 %/mV of vss difference with a shared line) | as R24 | circuit met; each block's RC spot run (is1, i2, if1 within 1 %) comes with its redraw, the replicas drawn from the same unit with the bias's drawing |
+| R28 | the floor plan broke its own rule of straight straps | the top script's plot | not built | open: the macro issue |
+| R29 | four capacitors cannot be drawn as written; area did not close | lvs of each drawn block; signoff's area figures | not built (biquad2 and the bias not drawn) | open: the issue that draws biquad2 and the bias |
+| S1 | two thirds of the in-band noise unshaped; no headroom to degenerate the sinks | the noise bench's own rows (14 nA at tt, 17 nA at every corner) after the lvt pair and degenerated sinks | noise 18.74 nA tt, 23.02 nA worst (ff_hot) on this issue's circuit (`signoff sim ... noise --corner tt,ss_cold,ff_hot,ss_fastrc,ff_slowrc --samples 0`, before R15's fixed part) | open: the issue that raises X for lower noise |
