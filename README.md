@@ -21,43 +21,47 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Results of `.ci/run` on a clean clone of commit 1ec7ed9 with an empty HOME (`make test`:
-`signoff run signoff/clepipe.toml`, spec check on 8 cores, beside `signoff run
-signoff/core.toml` and the Python tests): transistor level, with biquad1 drawn and
-extracted (C only), ctrl as the routed netlist of its OpenROAD flow, and the bias and
-biquad2 as schematics with their estimated wiring, bottom-plate and well loads. Every row
-is met; the verdict is SIGNOFF OPEN only through the planted fault c2_fixed_unit, which
-signoff does not count as caught (the faulty part cannot be trimmed at two corners, so the
-row has no value there) and which stands as a listed miss on signoff/pending; the other
-model fault, c1_fixed_unit, is caught. Worst over the five corners tt (27 C, 1.8 V),
-ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
-ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
-and over 30 mismatch samples at tt where the row has them. signoff's own table of that run
-is its spec/table.md; every corner's figure is in the datasheet (doc/datasheet.md).
+Results of `.ci/run` on a clean clone of commit ede828c with an empty HOME (1473 s, rc 0;
+`make test`: `signoff run signoff/clepipe.toml`, spec check 1324 s on 8 cores, beside
+`signoff run signoff/core.toml` and the Python tests, 84 passed): transistor level, with
+biquad1 drawn and extracted (C only), ctrl as the routed netlist of its OpenROAD flow, and
+the bias and biquad2 as schematics with their estimated wiring, bottom-plate and well
+loads. Both configurations end SIGNOFF PASS: the filter's 64 rows met, its four planted
+faults caught (c2_fixed_unit too, since a saturated trim is a measured failure: design
+review R14), and the core's drc, lvs, pex, row and layout fault. Worst over the five
+corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C,
+1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C,
+1.95 V, R and C high), and over 30 mismatch samples where the row has them. signoff's own
+table of that run is its spec/table.md; every corner's figure is in the datasheet
+(doc/datasheet.md).
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|
-| power | <= 3.6 mW | 1.33 mW | tt only |
-| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point; mismatch -0.61 dB |
-| cut-off after trim | <= 3 % | 0.12 % | 1.46 % (ss_cold); mismatch 1.43 % |
-| cut-off drift, 9 points | <= 10 % | 2.34 % | 3.52 % (ss_cold) |
-| attenuation at 10 MHz | >= 38 dB | 45.2 dB | 44.0 dB (ss_fastrc) |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.7 nA | 23.0 nA (ff_hot) |
+| power | <= 3.6 mW | 1.35 mW | tt only |
+| DC current gain | -1.5 .. 0 dB | -0.61 dB | -0.72 dB (ff_slowrc); -1.14 dB over every temperature and supply point; mismatch -0.62 dB |
+| cut-off after trim | <= 3 % | 0.29 % | 1.78 % (ss_cold); mismatch 1.40 % |
+| cut-off drift, 9 points | <= 10 % | 2.56 % | 3.92 % (ss_cold) |
+| attenuation at 10 MHz | >= 38 dB | 45.3 dB | 44.1 dB (ss_fastrc) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 18.8 nA | 23.0 nA (ff_hot) |
 | out-of-band IIP3 | >= 1 mA (stretch 2) | 5.7 mA | 4.2 mA (ss_cold) |
-| bias settling after a supply ramp | <= 20 us | 5.7 us | 10.9 us (ss_cold) |
-| cmfb1 phase margin | >= 55 deg | 79.7 deg | 78.6 deg (ss_fastrc) |
-| cmfb2 phase margin | >= 55 deg | 80.2 deg | 79.1 deg (ff_hot) |
-| model cut-off against transistors | <= 3 % | 0.01 % | 0.27 % (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | 3.7 us | 7.4 us (ss_cold) |
+| cmfb1 phase margin | >= 55 deg | 72.8 deg | 69.2 deg (ss_fastrc) |
+| cmfb2 phase margin | >= 55 deg | 79.6 deg | 78.4 deg (ff_hot) |
+| model cut-off against transistors | <= 3 % | 0.01 % | 0.26 % (ss_cold) |
 | extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.17 dB | -0.30 dB (ff_hot) |
 
 The project's own rows include each cell's fitted Q: on the model_fit bench at the trimmed
-code, Q1 within 0.62 % and Q2 within 1.17 % (ss_fastrc) at the five corners; on the blocks
-bench at code 12, within 0.64 % and 1.16 % at all 45 temperature and supply points. The
+code, Q1 within 0.71 % and Q2 within 1.23 % (ss_fastrc) at the five corners; on the blocks
+bench at code 12, within 0.73 % and 1.21 % at all 45 temperature and supply points; the
+trim range where it ends (design review R15), fc(0) mean - 3 sigma 3.089 MHz at ff_slowrc
+and fc(31) mean + 3 sigma 2.600 MHz at ss_fastrc over 30 samples (bars 2.884 and 2.718);
+the cell-1 stack current's sigma/mean 1.21 % (bar 1.5 %); no trim saturated. The
 logic: its bench 0 failures on the RTL and on the routed netlist; the flow routed with 0 DRC
 violations, worst slack with a 5 % derate 1.51 ns setup (ss -40 C 1.60 V) and 6.40 ns hold
 (ff -40 C 1.95 V) (doc/logic.md). Blocker desensitisation (design review R13, no row of the
 specification): 1 dB at 0.69 mA per leg at 10 MHz and 1.35 mA at 19.5 MHz at tt, 0.52 and
-1.01 mA at ss_cold (`make desens` at commit 1ec7ed9, 590 s, doc/desens.md).
+1.01 mA at ss_cold (`make desens` at commit 1ec7ed9, 590 s, doc/desens.md; not run again
+on this issue's circuit).
 
 The drawn core (doc/layout.md): 1.110 mm2, `signoff run signoff/core.toml` ends SIGNOFF
 PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
@@ -95,8 +99,9 @@ signoff/pending.
 
 `signoff` is a tool the project needs (on PATH; the project neither edits nor wraps it).
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failure is listed in signoff/pending; this release is not
-signed off (signoff/pending lists the planted fault c2_fixed_unit as a miss).
+SIGNOFF OPEN means every failure is listed in signoff/pending. At commit ede828c both
+signoff/clepipe.toml and signoff/core.toml end SIGNOFF PASS; signoff/pending lists the
+parts not built yet (biquad2 and the bias drawn, the assembled macro).
 
 ## Where things are
 

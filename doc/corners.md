@@ -2,17 +2,17 @@
      core runs; do not edit -->
 | figure | limit | tt | ss_cold | ff_hot | ss_fastrc | ff_slowrc |
 |---|---|---|---|---|---|---|
-| supply power, enabled | <= 3.6 mW | 1.332 mW | - | - | - | - |
-| DC current gain | -1.5 .. 0 dB | -0.6052 dB | -0.6492 dB | -0.7092 dB | -0.6681 dB | -0.7177 dB |
-| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.1195 % | 1.462 % | 0.3089 % | 0.07299 % | 1.457 % |
-| cut-off drift, 9 points | <= 10 % | 2.343 % | 3.517 % | 2.38 % | 2.842 % | 2.901 % |
-| attenuation at 10 MHz | >= 38 dB | 45.24 dB | 45.98 dB | 45.51 dB | 43.99 dB | 46.94 dB |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 18.75 nA rms | 15.54 nA rms | 23.01 nA rms | 18.53 nA rms | 19.42 nA rms |
-| out-of-band IIP3 | >= 1 mA | 5.671 mA peak | 4.196 mA peak | 8.31 mA peak | 5.873 mA peak | 5.793 mA peak |
-| bias settling after a supply ramp | <= 20 us | 5.742 us | 10.9 us | 5.638 us | 7.012 us | 6.072 us |
-| cmfb1 phase margin | >= 55 deg | 79.75 deg | 79.78 deg | 80.32 deg | 78.61 deg | 79.36 deg |
-| cmfb2 phase margin | >= 55 deg | 80.21 deg | 81.29 deg | 79.07 deg | 80.02 deg | 80.58 deg |
-| model cut-off against transistors | <= 3 % | 0.01073 % | 0.2658 % | 0.1273 % | 0.2073 % | 0.204 % |
-| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.4479 % | 0.2821 % | 0.0441 % | 0.6159 % | 0.0632 % |
-| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.1874 % | 0.662 % | 0.6358 % | 1.172 % | 0.9067 % |
-| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1727 dB | -0.1832 dB | -0.3003 dB | - | - |
+| supply power, enabled | <= 3.6 mW | 1.348 mW | - | - | - | - |
+| DC current gain | -1.5 .. 0 dB | -0.6052 dB | -0.6492 dB | -0.7093 dB | -0.6681 dB | -0.7178 dB |
+| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.2908 % | 1.776 % | 0.6448 % | 0.3013 % | 1.526 % |
+| cut-off drift, 9 points | <= 10 % | 2.564 % | 3.921 % | 2.727 % | 3.227 % | 2.992 % |
+| attenuation at 10 MHz | >= 38 dB | 45.28 dB | 46.01 dB | 45.58 dB | 44.06 dB | 46.93 dB |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 18.75 nA rms | 15.55 nA rms | 23.04 nA rms | 18.56 nA rms | 19.42 nA rms |
+| out-of-band IIP3 | >= 1 mA | 5.733 mA peak | 4.181 mA peak | 8.412 mA peak | 5.873 mA peak | 5.808 mA peak |
+| bias settling after a supply ramp | <= 20 us | 3.662 us | 7.351 us | 5.873 us | 4.514 us | 5.553 us |
+| cmfb1 phase margin | >= 55 deg | 72.83 deg | 69.75 deg | 76.12 deg | 69.24 deg | 76.53 deg |
+| cmfb2 phase margin | >= 55 deg | 79.64 deg | 80.83 deg | 78.41 deg | 79.52 deg | 79.96 deg |
+| model cut-off against transistors | <= 3 % | 0.01208 % | 0.2587 % | 0.1081 % | 0.2027 % | 0.1914 % |
+| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.5666 % | 0.4253 % | 0.0548 % | 0.7081 % | 0.1524 % |
+| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.1522 % | 0.7682 % | 0.5976 % | 1.226 % | 0.8565 % |
+| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1727 dB | -0.1832 dB | -0.3005 dB | - | - |

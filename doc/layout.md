@@ -8,8 +8,12 @@ build/layout/, not committed). The plot below is made by `make layout-png`
 
 ![biquad1 layout](layout.png)
 
-- Area: 813.4 um x 1364.9 um = 1.110 mm2 (signoff's biquad1.area_um2 = 1.1102e6, from
-  `signoff run signoff/core.toml`).
+- Area: 663.8 um x 1589.9 um = 1.055 mm2 (signoff's biquad1.area_um2 = 1.0554e6, from
+  `signoff run signoff/core.toml` at commit 1ff026d), after the issue on SIGNOFF PASS and
+  local sink references added the local reference (four sink units, the cascode Nc1 in its
+  isolated p-well, the vns power-down switch) in a row above the sinks, cmfb1's two
+  degeneration resistors, and reshaped the arrays for the 24-unit fixed part (design
+  notes). The plan's redraw to 0.45 mm2 is design review R17, still open.
 - `signoff run signoff/core.toml` (second issue, last run, 2 min 48 s): SIGNOFF PASS:
   drc (Magic full rules and the kit's KLayout deck, zero errors), lvs (circuits match,
   83 devices and 47 nets), pex (C only; biquad1.wiring_fF = 35,221 fF), core_dc_gain
@@ -17,11 +21,14 @@ build/layout/, not committed). The plot below is made by `make layout-png`
   and the planted layout fault tests/faults/c2_bit3_gate.patch caught by lvs.
 - Matching: Ms1 of both legs interdigitated over two rows; Ma and Mb as halves placed
   crosswise over two rows, each half in its own isolated p-well with its body net, dummy
-  fingers at the ends; C1 (3 x 19 units) and C2 (9 x 19 plates) common-centroid with
+  fingers at the ends; C1 (5 x 11 units) and C2 (11 x 15 plates) common-centroid with
   the bits spread and a ring of dummy units on vss; each pair's tracks (X, m and the
   others) swap places every other row.
 
 ## Schematic against extracted, at tt
+
+This table is from the circuit at commit 1ec7ed9 (a shared vns, the fixed bank part at 26
+units); it has not been made again on the local references and the 24-unit fixed part.
 
 Schematic: biquad1 with its estimated loads (wiring, MIM bottom plates, well junctions:
 the group spice/biquad1.spice had before it was drawn, taken from commit ffb0389 into a
