@@ -36,7 +36,10 @@ xq2 vdd 0 x2p x2n outp outn ir2 vcx vb vbp2 vpp2 vcm ben benb
 * a sink unit on cell 2's own vns with its drain at the X target: I_U
 exu xu 0 xbias.xt 0 1
 vum xu xud 0
-xunit xud ir2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4
+xunit xud ir2 xus 0 sky130_fd_pr__nfet_01v8 w=10 l=4
+* its degeneration as the cells' sinks: two Ru in series for one unit
+xuru xus xusm 0 sky130_fd_pr__res_high_po w=0.35 l=38
+xurv xusm 0 0 sky130_fd_pr__res_high_po w=0.35 l=38
 bf2p vdd x2p i = {16} * i(vum)
 bf2n vdd x2n i = {16} * i(vum)
 if2p vdd x2p dc 0 ac 1

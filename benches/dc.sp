@@ -6,11 +6,11 @@ set num_threads=1
 * gain and shares from two DC points, idm = -1 uA and +1 uA per leg (differential)
 save i(vlp) i(vln) i(vsp) i(vsn) v(inp) v(inn) v(outp) v(outn)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmp1n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xms2n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xmp2n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xmf2n.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xio2n.msky130_fd_pr__nfet_01v8[id]
@@ -26,7 +26,7 @@ echo gain_db = $&gain_db
 * shares of the input current lost in each shunt (positive = lost), per leg
 let sh_src = -ddm(i(vsp), i(vsn))
 let sh_ms1 = -ddm(@m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id], @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id])
-let i_mb1 = -ddm(@m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8[id], @m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8[id])
+let i_mb1 = -ddm(@m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id], @m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8_lvt[id])
 let i_f1 = ddm(@m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id], @m.xdut.xq1.xmf1n.msky130_fd_pr__pfet_01v8_lvt[id])
 let sh_mp1 = -ddm(@m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id], @m.xdut.xq1.xmp1n.msky130_fd_pr__pfet_01v8_lvt[id])
 let sh_sense1 = ddm(@r.xdut.xq1.xrs1p.rbody[i], @r.xdut.xq1.xrs1n.rbody[i])

@@ -96,7 +96,10 @@ xq2 vdd 0 x2p x2n outp outn ir2 vcx vb vbp2 vpp2 vcm ben benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
 exu xu 0 xbias.xt 0 1
 vum xu xud 0
-xunit xud ir2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4
+xunit xud ir2 xus 0 sky130_fd_pr__nfet_01v8 w=10 l=4
+* its degeneration as the cells' sinks: two Ru in series for one unit
+xuru xus xusm 0 sky130_fd_pr__res_high_po w=0.35 l=38
+xurv xusm 0 0 sky130_fd_pr__res_high_po w=0.35 l=38
 bf2p vdd x2p i = {{16}} * i(vum)
 bf2n vdd x2n i = {{16}} * i(vum)
 if2p vdd x2p dc 0 ac 1
@@ -110,9 +113,9 @@ iotn 0 outn dc 0 ac 0
 """
 # operating-point windows of the block set-up (design review R7)
 BLOCK_WINDOWS = {
-    "v(inp)": (0.05, 0.35),            # X1
+    "v(inp)": (0.2, 0.6),              # X1 (raised, architecture 3.1)
     "v(xq1.o1p)": (0.9, 1.35),         # OUT1
-    "v(x2p)": (0.05, 0.35),            # X2
+    "v(x2p)": (0.2, 0.6),              # X2
     "v(xq2.o2p)": (1.15, 1.6),         # OUT2
     "v(outp)": (0.8, 1.0),             # output common mode
     "v(outn)": (0.8, 1.0),

@@ -11,8 +11,8 @@ let ms1p = (abs(@m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x
 let ms1n = (abs(@m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_ms1_mv = (ms1p + ms1n - abs(ms1p - ms1n)) / 2
 echo margin_ms1_mv = $&margin_ms1_mv
-let mb1p = (abs(@m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let mb1n = (abs(@m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let mb1p = (abs(@m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xq1.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let mb1n = (abs(@m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xq1.xmb1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_mb1_mv = (mb1p + mb1n - abs(mb1p - mb1n)) / 2
 echo margin_mb1_mv = $&margin_mb1_mv
 let mf1p = (abs(@m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -27,8 +27,8 @@ let ms2p = (abs(@m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x
 let ms2n = (abs(@m.xdut.xq2.xms2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xms2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_ms2_mv = (ms2p + ms2n - abs(ms2p - ms2n)) / 2
 echo margin_ms2_mv = $&margin_ms2_mv
-let mb2p = (abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let mb2n = (abs(@m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let mb2p = (abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let mb2n = (abs(@m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.xmb2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_mb2_mv = (mb2p + mb2n - abs(mb2p - mb2n)) / 2
 echo margin_mb2_mv = $&margin_mb2_mv
 let mf2p = (abs(@m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -55,7 +55,7 @@ let ip1_ua = abs(@m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 echo ip1_ua = $&ip1_ua
 let is2_ua = abs(@m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id]) * 1e6
 echo is2_ua = $&is2_ua
-let i2_ua = abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let i2_ua = abs(@m.xdut.xq2.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo i2_ua = $&i2_ua
 let if2_ua = abs(@m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 echo if2_ua = $&if2_ua

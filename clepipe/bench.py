@@ -17,7 +17,7 @@ VDDS = (1.7, 1.8, 1.95)
 # Operating-point windows every command bench asserts after each operating point (design
 # review R7): a filter in a wrong or dead state fails the run instead of being measured.
 WINDOWS = {
-    "v(inp)": (0.05, 0.35),             # X1, the first cell's input common mode
+    "v(inp)": (0.2, 0.6),               # X1, the first cell's input common mode (0.34..0.52 V since the X raise, architecture 3.1)
     "v(xdut.xq1.o1p)": (0.9, 1.35),     # OUT1, held at vref1 by cmfb1
     "v(xdut.xq2.o2p)": (1.15, 1.6),     # OUT2
     "v(outp)": (0.8, 1.0),              # output common mode, held at vcm by cmfb2

@@ -3,9 +3,10 @@
 # Writes build/layout/biquad1.mag (+ device cells) and build/layout/biquad1.gds.
 #
 # Plan (um, y up): a column of vertical metal-4 spines, one a net, at x < 0; to its right
-# the transistor rows, the sense resistors, then the C2 and C1 arrays on top. Every device
-# pin goes on a straight metal-2 stub (metal 3 from a MIM bottom plate) to a horizontal
-# track of its net in the channel beside its row, and each track runs left to its spine.
+# the sinks' degeneration resistors, the transistor rows, the sense resistors, then the C2
+# and C1 arrays on top. Every device pin goes on a straight metal-2 stub (metal 3 from a
+# MIM bottom plate) to a horizontal track of its net in the channel beside its row, and
+# each track runs left to its spine.
 # No router: stubs, tracks and spines are the only wires.
 
 set out build/layout
@@ -61,7 +62,7 @@ proc place {cell x y} {
 # ------------------------------------------------------------------ spines
 # every net of the core, port order first; a spine is 1.6 um of metal 4 at a 3 um pitch
 set ports {vdd vss inp inn outp outn vns vcx vb vref1 vbp1 ben benb ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4}
-set nets [concat $ports {mp mn o1p o1n vg1 cm1 na1 tl1 xr1 sa1 sb1
+set nets [concat $ports {mp mn o1p o1n vg1 cm1 na1 tl1 xr1 sa1 sb1 s1p s1n sr1 st1
     n1a0 n1a1a n1a1b n1a2a n1a2b n1a3a n1a3b n1a4a n1a4b
     n2b0 n2b1a n2b1b n2b2a n2b2b n2b3a n2b3b n2b4a n2b4b}]
 set i 0
@@ -102,7 +103,7 @@ proc mos {u x yc} {
     global req
     lassign $u dev w l nf d g s
     set p [pitch $l $nf]
-    set wf [expr {double($w) / $nf}]
+    set wf [expr {round(double($w) / $nf * 200) / 200.0}]   ;# on the 5 nm grid: 88.4 / 13 = 6.8
     place [devcell $dev w $wf l $l nf $nf guard 0 topc 1 botc 1] [expr {$x + $nf*$p/2.0}] $yc
     set off [expr {[string match nfet* $dev] ? 0.16 : 0.205}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -322,23 +323,40 @@ proc centroid {R C centre groups} {
 # nfet/pfet units {dev w l nf drain gate source}; dummies have every pin on their body
 proc u {dev w l nf d g s} { return [list $dev $w $l $nf $d $g $s] }
 proc dum {dev w l b} { return [u $dev $w $l 1 $b $b $b] }
-set N nfet_01v8; set P pfet_01v8_lvt
+set N nfet_01v8; set NL nfet_01v8_lvt; set P pfet_01v8_lvt
+# the sinks' degeneration unit Ru: res_high_po 0.35 wide, RDEG long (~39 kohm at 38)
+set RDEG 38
+# finger widths: Ma, Mb 170/25 (6.8 um); the clamps Mc 100/10 (10 um)
+set WAB 6.8; set WMC 10
 
-# Ms1: 2 x 100 fingers of 10/4, as ten units of ten a leg, in two rows P N P N .. / N P N P ..
-set msp [u $N 100 4 10 inp vns vss]; set msn [u $N 100 4 10 inn vns vss]
-set dn4 [dum $N 10 4 vss]
+# degeneration of every sink on vns, one Ru per two sink units to vss, in a row of its own
+# under the sinks on the p-substrate: Ms1's 55 + 55 (s1p, s1n) interleaved ABBA .. AB (the
+# row read backwards is the row with the legs swapped, so both legs see the same gradient
+# and neighbours), flanked by the reference's 2 (sr1) and cmfb1 tail's 4 (st1) at the ends,
+# so that every s1p and s1n resistor has a resistor on both sides
+set rp [list res 0.35 $RDEG s1p vss]; set rn [list res 0.35 $RDEG s1n vss]
+set rr [list res 0.35 $RDEG sr1 vss]; set rt [list res 0.35 $RDEG st1 vss]
 set y 0
+set y [expr {[row $y [list [list none vss [concat [list $rt $rt $rr] \
+    [lrepeat 27 $rp $rn $rn $rp] [list $rp $rn $rr $rt $rt]]]]] + 8}]
+# Ms1: 2 x 110 fingers of 10/4, as eleven units of ten a leg, in two rows of eleven
+# P N P N .. P / N P N P .. N (point-symmetric: one row is the other reversed with the legs
+# swapped); sources on their leg's degeneration (s1p, s1n), dummies on vss
+set msp [u $N 100 4 10 inp vns s1p]; set msn [u $N 100 4 10 inn vns s1n]
+set dn4 [dum $N 10 4 vss]
 foreach {a b} [list $msp $msn $msn $msp] {
-    set y [expr {[row $y [list [list sub vss [concat [list $dn4] [lrepeat 5 $a $b] [list $dn4]]]]] + 8}]
+    set y [expr {[row $y [list [list sub vss [concat [list $dn4] [lrepeat 5 $a $b] [list $a $dn4]]]]] + 8}]
 }
 # the local sink reference (design review R24, R27) in the row above the sinks: four units
-# of Ms1's 10/4 between dummies, the power-down switch of vns; the cascode Nc1 in its own
-# isolated p-well, body at its source xr1, a dummy finger each side
-set nr [u $N 10 4 1 xr1 vns vss]
+# of Ms1's 10/4 between dummies, their sources on their degeneration sr1, the power-down
+# switch of vns; the cascode Nc1 in its own isolated p-well, body at its source xr1, a dummy
+# finger each side
+set nr [u $N 10 4 1 xr1 vns sr1]
 set y [expr {[row $y [list \
     [list sub vss [list $dn4 $nr $nr $nr $nr $dn4 [u $N 1 0.15 1 vns benb vss]]] \
     [list iso xr1 [list [dum $N 10 1 xr1] [u $N 10 1 1 vns vcx xr1] [dum $N 10 1 xr1]]]]] + 8}]
-# cmfb1 pair ABBA with its tail and its two degeneration resistors; C1 switches (body vss), bits side by side
+# cmfb1 pair ABBA with its tail (source on its degeneration st1) and the pair's two
+# degeneration resistors; C1 switches (body vss), bits side by side
 set ea [u $N 20 2 1 na1 cm1 sa1]; set eb [u $N 20 2 1 vg1 vref1 sb1]; set d2 [dum $N 20 2 vss]
 set sw1 {}
 foreach {k w} {0 0.5 1 0.5 2 1 3 2 4 4} {
@@ -346,23 +364,26 @@ foreach {k w} {0 0.5 1 0.5 2 1 3 2 4 4} {
     lappend sw1 [u $N $w 0.15 1 n1a${k}a ga$k inn] [u $N $w 0.15 1 n1a${k}b ga$k inp]
 }
 set y [expr {[row $y [list \
-    [list sub vss [list $d2 $ea $eb $eb $ea $d2 [u $N 80 4 8 tl1 vns vss] $dn4]] \
+    [list sub vss [list $d2 $ea $eb $eb $ea $d2 [u $N 80 4 8 tl1 vns st1] $dn4]] \
     [list none vss [list {res 0.35 3.3 sa1 tl1} {res 0.35 3.3 sb1 tl1}]] \
     [list sub vss $sw1]]] + 8}]
-# Ma, Mb: each leg's device in two halves (13 + 12 fingers), the halves of the two legs
-# crosswise in two rows; every half in its own isolated p-well with its body pin, a dummy
-# finger at each end. Clamps Mc (body OUT1) at the row ends.
-proc half {d g s nf l b} { return [list iso $b [list [dum nfet_01v8 10 $l $b] [u nfet_01v8 [expr {10*$nf}] $l $nf $d $g $s] [dum nfet_01v8 10 $l $b]]] }
+# Ma, Mb (lvt): each leg's device in two halves (13 + 12 fingers of WAB), the halves of the
+# two legs crosswise in two rows; every half in its own isolated p-well with its body pin, a
+# dummy finger of the same device and width at each end. Clamps Mc (lvt, 2 fingers of
+# WMC, body OUT1) at the row ends.
+proc half {dev wf d g s nf l b} {
+    return [list iso $b [list [dum $dev $wf $l $b] [u $dev [expr {$wf*$nf}] $l $nf $d $g $s] [dum $dev $wf $l $b]]]
+}
 foreach {la lb} {p n n p} {
     set y [expr {[row $y [list \
-        [half m$la m$lb in$la 13 1 in$la] [half m$lb m$la in$lb 12 1 in$lb] \
-        [half o1$la vb m$la 13 1 m$la] [half o1$lb vb m$lb 12 1 m$lb] \
-        [half vdd vb o1$la 10 0.5 o1$la]]] + 10}]
+        [half $NL $WAB m$la m$lb in$la 13 1 in$la] [half $NL $WAB m$lb m$la in$lb 12 1 in$lb] \
+        [half $NL $WAB o1$la vb m$la 13 1 m$la] [half $NL $WAB o1$lb vb m$lb 12 1 m$lb] \
+        [half $NL $WMC vdd vb o1$la 2 0.5 o1$la]]] + 10}]
 }
-# C2 switches in isolated p-wells, body at their side's m (half bits a on mn, b on mp)
-set sa [list [u $N 8 0.15 2 n2b0 gb0 mn]]; set sb {}
+# C2 switches (lvt) in isolated p-wells, body at their side's m (half bits a on mn, b on mp)
+set sa [list [u $NL 8 0.15 2 n2b0 gb0 mn]]; set sb {}
 foreach {k w nf} {1 8 2 2 16 4 3 32 8 4 64 16} {
-    lappend sa [u $N $w 0.15 $nf n2b${k}a gb$k mn]; lappend sb [u $N $w 0.15 $nf n2b${k}b gb$k mp]
+    lappend sa [u $NL $w 0.15 $nf n2b${k}a gb$k mn]; lappend sb [u $NL $w 0.15 $nf n2b${k}b gb$k mp]
 }
 set y [expr {[row $y [list [list iso mn $sa] [list iso mp $sb]]] + 10}]
 # Mp1 (29 + 29 fingers a leg, ABBA over two rows) with cmfb1's loads and power-down switch;
@@ -375,12 +396,13 @@ set y [expr {[row $y [list [list nw vdd [list $dp $mpn $mpp $dp]] \
     [list nw o1n [list [dum $P 10 1 o1n] [u $P 80 1 8 outn vbp1 o1n] [dum $P 10 1 o1n]]]]] + 8}]
 # sense resistors side by side, 267 um of res_high_po 0.35 each
 set y [expr {[row $y [list [list none vss [list {res 0.35 267 o1p cm1} {res 0.35 267 o1n cm1}]]]] + 8}]
-# sense capacitors 24.4 um each, then the banks: C2 (11 x 15 plates + ring), C1 (5 x 11 + ring)
+# sense capacitors 24.4 um each, then the banks: C2 (11 x 15 plates + ring), C1 (5 x 11 + ring),
+# plates at spice/biquad1.spice's unit sizes, 3.12 um (C2) and 3.16 um (C1) apart
 set y [expr {[caparray 24.4 27.6 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
-set y [expr {[caparray 26.48 29.6 $y [centroid 11 15 {mp n2b0} {
+set y [expr {[caparray 26.64 29.76 $y [centroid 11 15 {mp n2b0} {
     {1 {mp n2b0} {mp n2b0}} {36 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
     {6 {mp n2b2a} {mn n2b2b}} {12 {mp n2b3a} {mn n2b3b}} {24 {mp n2b4a} {mn n2b4b}}}]] + 4}]
-set y [caparray 28.64 31.8 $y [centroid 5 11 {inp n1a0} {
+set y [caparray 28.67 31.83 $y [centroid 5 11 {inp n1a0} {
     {12 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
     {4 {inp n1a3a} {inn n1a3b}} {8 {inp n1a4a} {inn n1a4b}}}]]
 

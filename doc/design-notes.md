@@ -652,3 +652,59 @@ ss_fastrc 25, ff_slowrc 5). The same run with tt added (8 min 46 s): fc(0) mean 
 corners (ss_cold, code 6, a step of 3.3 %), 1.74 % worst over the samples. The core's
 arrays follow (C2 11 x 15, C1 5 x 11 units inside their dummy rings) and `signoff run
 signoff/core.toml` passed.
+
+## X raised for lower noise (architecture 3.1, design review S1)
+
+All runs below are `signoff sim signoff/clepipe.toml BENCH --schematic --samples 0` on the
+working tree, five corners unless a corner is named; the baseline (ede828c's circuit) gave
+18.67 nA at tt on the noise bench.
+
+**Step 1: the pair in nfet_01v8_lvt, the sinks degenerated.** Ma, Mb of both cells, the C2
+switches, the bias's half-stack replica, its Mb copy and the multiplier's N1, N2 and Np in
+nfet_01v8_lvt; every sink on a cell's vns (Ms1, Ms2, the local reference units, cmfb1's and
+cmfb2's tails, Iof2) over one res_high_po Ru (w 0.35) per two units, so the ratios hold;
+the X target Rx raised (l 55 -> 140). Noise at tt 18.67 -> 10.60 nA (`noise --corner tt`),
+Ms1 gone from the top of the list (Mp1, Mb1 and the degeneration resistors lead). Three
+faults followed, each below.
+
+**vb at ss_fastrc, not ss_cold, bounds X.** Symptom: vb 1.626 V at ss_fastrc, 105 C, 1.7 V
+(vdd - vb = 74 mV), OUT1 1.356 V above op_out1's 1.3, Mp1 28 mV from triode. Cause: the X
+target is I_B Rx, and with low resistors I_B (about 1/R^2) rises faster than Rx falls; X
+rose 0.36 -> 0.54 V from -40 to 105 C there. Fix: Rx l = 112 (X 0.34 V at tt 27 C), Ru l =
+42 -> 38 (0.16 V of degeneration) to keep Ms1's margin: 47 mV worst (ff_hot, 105 C, 1.95 V).
+
+**f0 8 % high with the lvt pair.** Symptom: cell 1's f0 at code 12 3.01 MHz at tt (2.79
+before), cell 2's 3.16; ff_hot trimmed at code 29, the row's limit. Cause: at the same
+current the lvt pair's gm is higher, and the multiplier (now lvt too) does not take it
+back. Fix: the bank units re-sized with C1/C2 kept (cell 1 and cell 2 separately), and Q
+re-centred on the blocks bench; final units cell 1 28.67 / 26.64 um, cell 2 13.57 / 10.1 um.
+
+**ngspice lost the operating point at 1 to 2 % of the points.** Symptom: gmin and source
+stepping failed and a transient operating point followed at scattered points (op at
+ff_hot -40 C 1.8 V, dc at four points, trim at three corners), each moving with any small
+change of the netlist. A census of the operating point at 135 points (five corners, nine
+temperature and supply points, codes 0, 12, 31) on copies: every point converged with the
+standard-vt Mb (Ma lvt), none of the variants of the multiplier, the switches or the
+degeneration made a difference, and without the OUT1 clamp Mc 28 of 135 fell back to a
+transient. Cause: with Mb in lvt and Mc in standard vt the clamp engaged only once Mb had
+left saturation, so OUT1 had a second, clamped state on Newton's path. Fix: Mc in
+nfet_01v8_lvt as Mb (135 of 135 converge). Not kept: a nodeset on the multiplier, ngspice
+options (rshunt, gmin, more stepping): each moved the failures, none removed them.
+
+**IIP3 fell below its figure before the change.** Symptom: 5.63 mA at tt and 4.06 at
+ss_cold (5.73 and 4.18 before). Cause: the lvt pair's lower overdrive at the same current.
+Runs (iip3 at five corners): the pair at w 200 instead of 250 +2.4 % at tt, +1 % at
+ss_cold; Ms1 108 units +8 % current gave +8 % and +7 %; 116 units gave ss_cold 4.66 mA
+but op_is1 367 uA at ss_fastrc, 105 C (window 350). Fix: Ms1 110 units (348 uA there) and
+the pair at w 170 (cell 2's at 20), the replicas at the pair's density: IIP3 6.34 / 4.42 /
+9.31 / 6.37 / 6.18 mA (tt, ss_cold, ff_hot, ss_fastrc, ff_slowrc), noise 10.7 nA at tt,
+13.5 at ff_hot.
+
+**The DC gain fell to -2.1 dB at 105 C.** Symptom: dc_gain_crossings -2.09 dB at
+ss_fastrc, 105 C, 1.7 V (-1.38 at ff_hot), cell 1's fold passing 0.83 of the signal.
+Causes, each shown by a copy (dc and kick at ff_hot, ss_fastrc, tt): OUT1 = (vb + mc)/2
+sat 0.1 V higher with Mb in lvt, leaving Mp1 88 mV from triode (its conductance took 14 %
+of the signal); lowering vref1 alone made it worse (-3.0 dB at ff_hot), because the lvt
+clamp Mc (w 100) then conducted below threshold at OUT1 = vref1. Fix: vref1 = mc + 3/8 (vb
+- mc) (500 + 300 kohm) and Mc at w 20: -1.20 dB worst over the 45 points, no latch after
+the kick at five corners, the 135-point census still converging.
