@@ -708,3 +708,16 @@ of the signal); lowering vref1 alone made it worse (-3.0 dB at ff_hot), because 
 clamp Mc (w 100) then conducted below threshold at OUT1 = vref1. Fix: vref1 = mc + 3/8 (vb
 - mc) (500 + 300 kohm) and Mc at w 20: -1.20 dB worst over the 45 points, no latch after
 the kick at five corners, the 135-point census still converging.
+
+**Q1 and the drift left their rows with vref1 at 3/8 (open, attempt 1 of 3).** Symptom: the
+clean-clone run of c676416 (`.ci/run`, stopped after the filter's spec check) met 70 of 73
+rows and missed fc_drift (13.30 % at ff_hot, 12.86 at ss_fastrc), q1_blocks (4.951 % at
+ss_fastrc, 105 C, 1.7 V) and model_q1 (4.473 % at ff_hot); the same benches on the working
+tree before the vref1 change had given 7.3 %, 1.83 % and 1.49 %. Cause: the lower OUT1 left
+Mb1 67 mV from triode at 105 C, 1.7 V, and the cascode's output conductance enters D and so
+w0 and Q. First attempt: vref1 at 7/16 (450 + 350 kohm): Mb1 99 mV, Mp1 125 mV; `signoff sim
+signoff/clepipe.toml blocks trim dc op model_fit kick --samples 0 -j 8` (6 min 26 s):
+fc_drift 9.59 % (met), dc_gain_crossings -1.40 dB (met), q1_blocks 3.229 % at one of 45
+points, model_q1 2.319 % at ff_hot (both still missed; signoff/pending). Levers not yet
+tried: Q1's predistortion re-centred for the hot, low-supply points; Mb1's headroom (vb's
+margin to vdd at ss_fastrc, 105 C is 0.13 V, under the plan's 0.15 V).
