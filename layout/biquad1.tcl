@@ -380,17 +380,18 @@ foreach {la lb} {p n n p} {
         [half $NL $WAB o1$la vb m$la 13 1 m$la] [half $NL $WAB o1$lb vb m$lb 12 1 m$lb] \
         [half $NL $WMC vdd vb o1$la 2 0.5 o1$la]]] + 10}]
 }
-# C2 switches (lvt) in isolated p-wells, body at their side's m (half bits a on mn, b on mp)
-set sa [list [u $NL 8 0.15 2 n2b0 gb0 mn]]; set sb {}
-foreach {k w nf} {1 8 2 2 16 4 3 32 8 4 64 16} {
+# C2 switches (lvt, 1 um per 0.13 pF: at ss, 105 C, 1.7 V their gate has 0.27 V over threshold)
+# in isolated p-wells, body at their side's m (half bits a on mn, b on mp)
+set sa [list [u $NL 32 0.15 8 n2b0 gb0 mn]]; set sb {}
+foreach {k w nf} {1 32 8 2 64 16 3 128 32 4 256 64} {
     lappend sa [u $NL $w 0.15 $nf n2b${k}a gb$k mn]; lappend sb [u $NL $w 0.15 $nf n2b${k}b gb$k mp]
 }
 set y [expr {[row $y [list [list iso mn $sa] [list iso mp $sb]]] + 10}]
-# Mp1 (29 + 29 fingers a leg, ABBA over two rows) with cmfb1's loads and power-down switch;
+# Mp1 (44 + 44 fingers a leg, ABBA over two rows) with cmfb1's loads and power-down switch;
 # the folds Mf1 each in its own n-well, body at its source (OUT1)
-set mpp [u $P 290 4 29 o1p vg1 vdd]; set mpn [u $P 290 4 29 o1n vg1 vdd]; set dp [dum $P 10 4 vdd]
+set mpp [u $P 440 4 44 o1p vg1 vdd]; set mpn [u $P 440 4 44 o1n vg1 vdd]; set dp [dum $P 10 4 vdd]
 set y [expr {[row $y [list [list nw vdd [list $dp $mpp $mpn $dp \
-    [u $P 20 4 2 na1 na1 vdd] [u $P 20 4 2 vg1 na1 vdd] [u pfet_01v8 1 0.15 1 vg1 ben vdd] $dp]]]] + 8}]
+    [u $P 30 4 3 na1 na1 vdd] [u $P 30 4 3 vg1 na1 vdd] [u pfet_01v8 1 0.15 1 vg1 ben vdd] $dp]]]] + 8}]
 set y [expr {[row $y [list [list nw vdd [list $dp $mpn $mpp $dp]] \
     [list nw o1p [list [dum $P 10 1 o1p] [u $P 80 1 8 outp vbp1 o1p] [dum $P 10 1 o1p]]] \
     [list nw o1n [list [dum $P 10 1 o1n] [u $P 80 1 8 outn vbp1 o1n] [dum $P 10 1 o1n]]]]] + 8}]
@@ -399,10 +400,10 @@ set y [expr {[row $y [list [list none vss [list {res 0.35 267 o1p cm1} {res 0.35
 # sense capacitors 24.4 um each, then the banks: C2 (11 x 15 plates + ring), C1 (5 x 11 + ring),
 # plates at spice/biquad1.spice's unit sizes, 3.12 um (C2) and 3.16 um (C1) apart
 set y [expr {[caparray 24.4 27.6 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
-set y [expr {[caparray 26.64 29.76 $y [centroid 11 15 {mp n2b0} {
+set y [expr {[caparray 26.69 29.81 $y [centroid 11 15 {mp n2b0} {
     {1 {mp n2b0} {mp n2b0}} {36 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
     {6 {mp n2b2a} {mn n2b2b}} {12 {mp n2b3a} {mn n2b3b}} {24 {mp n2b4a} {mn n2b4b}}}]] + 4}]
-set y [caparray 28.67 31.83 $y [centroid 5 11 {inp n1a0} {
+set y [caparray 28.61 31.77 $y [centroid 5 11 {inp n1a0} {
     {12 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
     {4 {inp n1a3a} {inn n1a3b}} {8 {inp n1a4a} {inn n1a4b}}}]]
 

@@ -721,3 +721,32 @@ fc_drift 9.59 % (met), dc_gain_crossings -1.40 dB (met), q1_blocks 3.229 % at on
 points, model_q1 2.319 % at ff_hot (both still missed; signoff/pending). Levers not yet
 tried: Q1's predistortion re-centred for the hot, low-supply points; Mb1's headroom (vb's
 margin to vdd at ss_fastrc, 105 C is 0.13 V, under the plan's 0.15 V).
+
+**Q1 over temperature and supply (second attempt, met).** Symptom: with vref1 at 7/16,
+q1_blocks 3.229 % at ss_fastrc, 105 C, 1.7 V and model_q1 2.319 % at ff_hot (code 21,
+105 C). Cause, from AC runs of the blocks bench on copies at the named points (schematic):
+(1) the C2 switches: at ss, 105 C, 1.7 V their gate has ~0.27 V over threshold (m sits at
+0.99 V since the X raise); twice their width raised Q1 there from 0.5254 to 0.5329 and four
+times to 0.5472, against 0.5346..0.549 at 1.95 V; Mp1 twice as wide changed nothing there.
+(2) Mb1's output conductance: its drain sees the fold's ~2.3 kohm, so Mb1's conductance at
+m falls by (1 + gds·Z), 13..22 % from -40 to 105 C as Mb1's margin shrinks; OUT1 50 mV
+higher moved f0 by +3..+5 % and Q1 by +1.1..+2 % at tt (the Q1 slope from -40 to 105 C
+-2.56 % at vref1 7/16, -1.7 % at +50 mV); an ideal fold three times stronger gave -2.17 %.
+The rest of the slope is not assigned. Fix: the C2 switches of cell 1 at four times their
+width (1 um per 0.13 pF); Mp1 at w 880 (was 580) for VSDsat ~60 mV lower at ss_fastrc,
+105 C, and vref1 back at (vb + mc)/2 (400 + 400 kohm), which the wider Mp1 now affords
+(OUT1 1.288 V at most against op_out1's 1.3); cmfb1's loads at Mp1's new density (w 30);
+the units re-centred for Q (Cu1 28.61, Cu2 26.69 um, C1 x C2 about kept). Runs: `signoff
+sim signoff/clepipe.toml dc op blocks trim kick model_fit startup cmfb --samples 0 -j 8`
+on the redrawn biquad1 (13 min 58 s, every row met): q1_blocks 1.251 % (ff_hot, 105 C,
+1.95 V), model_q1 1.711 %, fc_drift 8.28 %, dc_gain_crossings -1.304 dB (ss_fastrc, 105 C,
+1.7 V), op_margin_mp1 140.8 mV, op_margin_mb1 131.1 mV; then with the units above, `blocks
+model_fit` (same form): q1_blocks 1.33 % (ss_fastrc, -40 C, 1.95 V), model_q1 1.42 %
+(ff_hot). The schematic set (`... dc op power startup kick cmfb trim noise iip3 model_fit
+--schematic`, 4 min 5 s) met every row but one dc point, whose operating point fell back
+to a transient one (ss_fastrc, 27 C, 1.8 V; its gain -0.50 dB lies between its neighbours'
+at 1.7 and 1.95 V); on copies a 1 % change of the vref1 divider or Mp1 back at 580 moved
+the fallback to another point or removed it, and the extracted core's 50 dc points and the
+schematic's 45 op points all converged: a numerical fragility of the schematic netlist, not a
+second state; kept on record here. The layout fault c2_bit3_gate regenerated on the new
+switch line; `signoff run signoff/core.toml` SIGNOFF PASS, area 1.1281 mm2.
