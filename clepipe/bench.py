@@ -54,7 +54,13 @@ def move(s, code=None, temp=None, vdd=None, reparse=False):
     (a re-parse of the whole deck) takes about 5 s on the extracted filter, most of a trim
     reading's time. The parameters are altered too, so that a later re-parse gives the same
     sources. reparse=True re-parses all the same, for a bench that altered a parameter of
-    its own (alterparam takes effect only at a reset)."""
+    its own (alterparam takes effect only at a reset).
+
+    Every plot of the points before is destroyed first: a trim session on the extracted
+    filter keeps some fifty operating points and AC sweeps, and ngspice then held 3.8 GB
+    (its "approaching max data size" warning), eight sessions more than the machine's
+    memory."""
+    s.cmd("destroy all")
     if code is not None:
         s.code = int(code)
         s.cmd(f"alterparam code={s.code}")
@@ -118,7 +124,9 @@ def op_at(s, temp):
 def read(s, vec):
     """One value of the present operating point."""
     out = s.cmd(f"print {vec}")
-    m = re.search(r"=\s*(\S+)", out)
+    # only the line that names the vector: ngspice may put a warning with its own
+    # "= number" in the same output
+    m = re.search(rf"^\s*{re.escape(vec)}\s*=\s*(\S+)\s*$", out, re.M | re.I)
     if not m:
         raise SimError(f"no operating-point reading for {vec}: {out!r}")
     return float(m.group(1))

@@ -380,16 +380,17 @@ foreach {la lb} {p n n p} {
         [half $NL $WAB o1$la vb m$la 13 1 m$la] [half $NL $WAB o1$lb vb m$lb 12 1 m$lb] \
         [half $NL $WMC vdd vb o1$la 2 0.5 o1$la]]] + 10}]
 }
-# C2 switches (lvt, 1 um per 0.13 pF: at ss, 105 C, 1.7 V their gate has 0.27 V over threshold)
+# C2 switches (lvt, fingers of 16 um, 1 um per 0.13 pF: at ss, 105 C, 1.7 V their gate has
+# 0.27 V over threshold)
 # in isolated p-wells, body at their side's m (half bits a on mn, b on mp)
-set sa [list [u $NL 32 0.15 8 n2b0 gb0 mn]]; set sb {}
-foreach {k w nf} {1 32 8 2 64 16 3 128 32 4 256 64} {
+set sa [list [u $NL 32 0.15 2 n2b0 gb0 mn]]; set sb {}
+foreach {k w nf} {1 32 2 2 64 4 3 128 8 4 256 16} {
     lappend sa [u $NL $w 0.15 $nf n2b${k}a gb$k mn]; lappend sb [u $NL $w 0.15 $nf n2b${k}b gb$k mp]
 }
 set y [expr {[row $y [list [list iso mn $sa] [list iso mp $sb]]] + 10}]
-# Mp1 (44 + 44 fingers a leg, ABBA over two rows) with cmfb1's loads and power-down switch;
+# Mp1 (22 + 22 fingers of 20 um a leg, ABBA over two rows) with cmfb1's loads and power-down switch;
 # the folds Mf1 each in its own n-well, body at its source (OUT1)
-set mpp [u $P 440 4 44 o1p vg1 vdd]; set mpn [u $P 440 4 44 o1n vg1 vdd]; set dp [dum $P 10 4 vdd]
+set mpp [u $P 440 4 22 o1p vg1 vdd]; set mpn [u $P 440 4 22 o1n vg1 vdd]; set dp [dum $P 10 4 vdd]
 set y [expr {[row $y [list [list nw vdd [list $dp $mpp $mpn $dp \
     [u $P 30 4 3 na1 na1 vdd] [u $P 30 4 3 vg1 na1 vdd] [u pfet_01v8 1 0.15 1 vg1 ben vdd] $dp]]]] + 8}]
 set y [expr {[row $y [list [list nw vdd [list $dp $mpn $mpp $dp]] \

@@ -750,3 +750,18 @@ the fallback to another point or removed it, and the extracted core's 50 dc poin
 schematic's 45 op points all converged: a numerical fragility of the schematic netlist, not a
 second state; kept on record here. The layout fault c2_bit3_gate regenerated on the new
 switch line; `signoff run signoff/core.toml` SIGNOFF PASS, area 1.1281 mm2.
+
+**The trim session held 3.8 GB and a warning was read as a figure.** Symptom: the
+clean-clone CI at d3ee15c took 2842 s (spec check 2471 s, 1324 s at ede828c), the clean
+copy of a planted-case test timed out after 30 minutes on trim at tt, and trim at ss_fastrc
+stopped with "v(outp) = 3783, window 0.8 .. 1". Cause: a trim session keeps every
+operating point and AC sweep of its ~50 points as an ngspice plot; on the extracted core
+with the wider C2 switches (4 um fingers, 248 of them) each session reached 3.8 GB, eight
+of them more than the machine's 23 GB, and ngspice's "approaching max data size: current
+size = 3782.664 MB" warning came in the same output as `print v(outp)`, whose reading took
+the first "= number". Fix: clepipe.bench.move destroys the plots of the points before
+(a session now stays near 0.65 GB); a reading is taken only from the line that names its
+vector; the C2 switches and Mp1 in fingers of 16 and 20 um (62 and 88 devices, 248 and 176
+before). `signoff sim signoff/clepipe.toml blocks model_fit trim --samples 0 -j 8` (4 min 6
+s): every row met, q1_blocks 1.373 %, model_q1 1.408 %, fc_drift 8.07 %; `signoff run
+signoff/core.toml` SIGNOFF PASS, area 1.1498 mm2.
