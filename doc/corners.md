@@ -2,17 +2,17 @@
      core runs; do not edit -->
 | figure | limit | tt | ss_cold | ff_hot | ss_fastrc | ff_slowrc |
 |---|---|---|---|---|---|---|
-| supply power, enabled | <= 3.6 mW | 1.348 mW | - | - | - | - |
-| DC current gain | -1.5 .. 0 dB | -0.6052 dB | -0.6492 dB | -0.7093 dB | -0.6681 dB | -0.7178 dB |
-| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.2908 % | 1.776 % | 0.6448 % | 0.3013 % | 1.526 % |
-| cut-off drift, 9 points | <= 10 % | 2.564 % | 3.921 % | 2.727 % | 3.227 % | 2.992 % |
-| attenuation at 10 MHz | >= 38 dB | 45.28 dB | 46.01 dB | 45.58 dB | 44.06 dB | 46.93 dB |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 18.75 nA rms | 15.55 nA rms | 23.04 nA rms | 18.56 nA rms | 19.42 nA rms |
-| out-of-band IIP3 | >= 1 mA | 5.733 mA peak | 4.181 mA peak | 8.412 mA peak | 5.873 mA peak | 5.808 mA peak |
-| bias settling after a supply ramp | <= 20 us | 3.662 us | 7.351 us | 5.873 us | 4.514 us | 5.553 us |
-| cmfb1 phase margin | >= 55 deg | 72.83 deg | 69.75 deg | 76.12 deg | 69.24 deg | 76.53 deg |
-| cmfb2 phase margin | >= 55 deg | 79.64 deg | 80.83 deg | 78.41 deg | 79.52 deg | 79.96 deg |
-| model cut-off against transistors | <= 3 % | 0.01208 % | 0.2587 % | 0.1081 % | 0.2027 % | 0.1914 % |
-| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.5666 % | 0.4253 % | 0.0548 % | 0.7081 % | 0.1524 % |
-| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.1522 % | 0.7682 % | 0.5976 % | 1.226 % | 0.8565 % |
-| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1727 dB | -0.1832 dB | -0.3005 dB | - | - |
+| supply power, enabled | <= 3.6 mW | 1.445 mW | - | - | - | - |
+| DC current gain | -1.5 .. 0 dB | -0.4565 dB | -0.5039 dB | -0.492 dB | -0.5418 dB | -0.492 dB |
+| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.8351 % | 1.111 % | 0.1056 % | 0.6991 % | 0.2795 % |
+| cut-off drift, 9 points | <= 10 % | 7.558 % | 7.35 % | 7.354 % | 8.073 % | 5.898 % |
+| attenuation at 10 MHz | >= 38 dB | 45.25 dB | 44.22 dB | 46.64 dB | 42.89 dB | 47.5 dB |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 11.12 nA rms | 9.137 nA rms | 13.71 nA rms | 10.55 nA rms | 11.76 nA rms |
+| out-of-band IIP3 | >= 1 mA | 6.599 mA peak | 4.646 mA peak | 9.725 mA peak | 6.726 mA peak | 6.516 mA peak |
+| bias settling after a supply ramp | <= 20 us | 3.892 us | 7.082 us | 5.527 us | 4.165 us | 5.647 us |
+| cmfb1 phase margin | >= 55 deg | 82.41 deg | 81 deg | 82.03 deg | 80.25 deg | 83.58 deg |
+| cmfb2 phase margin | >= 55 deg | 79.84 deg | 80.44 deg | 79.22 deg | 79.25 deg | 80.52 deg |
+| model cut-off against transistors | <= 3 % | 0.1696 % | 0.4787 % | 0.06546 % | 0.3986 % | 0.05622 % |
+| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.3409 % | 1.045 % | 1.408 % | 0.9527 % | 0.7676 % |
+| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.3215 % | 0.5143 % | 0.1071 % | 0.8645 % | 0.3135 % |
+| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1631 dB | -0.1848 dB | -0.2187 dB | - | - |

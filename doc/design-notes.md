@@ -765,3 +765,11 @@ vector; the C2 switches and Mp1 in fingers of 16 and 20 um (62 and 88 devices, 2
 before). `signoff sim signoff/clepipe.toml blocks model_fit trim --samples 0 -j 8` (4 min 6
 s): every row met, q1_blocks 1.373 %, model_q1 1.408 %, fc_drift 8.07 %; `signoff run
 signoff/core.toml` SIGNOFF PASS, area 1.1498 mm2.
+
+**Closing run of the X raise.** `.ci/run` on a clean clone of dd97ac2 with an empty HOME
+(1828 s, rc 0): `signoff run signoff/clepipe.toml` SIGNOFF PASS (71 of 71 rows, spec check
+1655 s, four planted faults caught), `signoff run signoff/core.toml` SIGNOFF PASS, 84
+Python tests passed. Noise 11.12 nA at tt, 13.71 worst (ff_hot); IIP3 6.60 mA at tt, 4.65
+worst (ss_cold); power 1.445 mW; q1_blocks 1.373 %, model_q1 1.408 %. What the change cost,
+all within their rows: the cut-off drift 8.07 % worst (3.92 % at ede828c), fc(0) mean - 3
+sigma 2.897 MHz at ff_slowrc against 2.884 (3.089), the core 1.150 mm2 (1.055).

@@ -40,4 +40,4 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R27 | the vss budget failed at the floor plan's distances; cell 2 2.6 times more sensitive | each cell's local reference fed with a current (as R24); both sensitivities stated in the design notes from the scratch run of R24 (Is1 1.43..2.16 %/mV, I2 3.40..5.06 %/mV of vss difference with a shared line) | as R24 | circuit met; each block's RC spot run (is1, i2, if1 within 1 %) comes with its redraw, the replicas drawn from the same unit with the bias's drawing |
 | R28 | the floor plan broke its own rule of straight straps | the top script's plot | not built | open: the macro issue |
 | R29 | four capacitors cannot be drawn as written; area did not close | lvs of each drawn block; signoff's area figures | not built (biquad2 and the bias not drawn) | open: the issue that draws biquad2 and the bias |
-| S1 | two thirds of the in-band noise unshaped; no headroom to degenerate the sinks | the pair, the C2 switches, Mc and the bias's replicas in nfet_01v8_lvt, every sink on vns degenerated, X raised (architecture 3.1); own rows noise_lvt_tt (14 nA), noise_lvt (17 nA) and iip3_kept at each corner | schematic benches at five corners (`signoff sim signoff/clepipe.toml iip3 noise ... --samples 0`, design notes): noise 10.7 nA tt (18.7 before), 13.5 nA worst (ff_hot; 23.0 before); IIP3 6.34 / 4.42 / 9.31 / 6.37 / 6.18 mA (tt, ss_cold, ff_hot, ss_fastrc, ff_slowrc), each above its figure before; FoM -173.9 dB at tt (10 log(P/(4 fc)) - 2/3 20 log(IIP3/sqrt 2 / noise), -170.3 before; 10.71 nA and 6.34 mA from the schematic benches before the last vref1 and Mc changes, P 1.445 mW from the clean-clone run of c676416) | noise and IIP3 met; q1_blocks and model_q1 open (signoff/pending, attempt 1 of 3); the closing clean-clone run is recorded in the closing note |
+| S1 | two thirds of the in-band noise unshaped; no headroom to degenerate the sinks | the pair, the C2 switches, Mc and the bias's replicas in nfet_01v8_lvt, every sink on vns degenerated, X raised (architecture 3.1); then Q1 held over temperature and supply (cell 1's C2 switches four times as wide, Mp1 at w 880, vref1 at (vb + mc)/2, units re-centred: design notes); own rows noise_lvt_tt (14 nA), noise_lvt (17 nA) and iip3_kept at each corner | clean-clone CI at dd97ac2 (`.ci/run`, 1828 s, rc 0; `signoff run signoff/clepipe.toml` and `signoff run signoff/core.toml` SIGNOFF PASS): noise 11.12 nA tt (18.75 before), 13.71 nA worst (ff_hot; 23.04 before); IIP3 6.60 / 4.65 / 9.73 / 6.73 / 6.52 mA (tt, ss_cold, ff_hot, ss_fastrc, ff_slowrc), each above its figure before; power 1.445 mW; FoM -173.9 dB at tt (10 log(P/(4 fc)) - 2/3 20 log(IIP3/sqrt 2 / noise), -170.3 before); q1_blocks 1.373 %, model_q1 1.408 %; costs: fc_drift 8.07 % (3.92 before), fc(0) mean - 3 sigma 2.897 MHz at ff_slowrc (bar 2.884) | closed |
