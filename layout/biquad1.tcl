@@ -324,8 +324,9 @@ proc centroid {R C centre groups} {
 proc u {dev w l nf d g s} { return [list $dev $w $l $nf $d $g $s] }
 proc dum {dev w l b} { return [u $dev $w $l 1 $b $b $b] }
 set N nfet_01v8; set NL nfet_01v8_lvt; set P pfet_01v8_lvt
-# the sinks' degeneration unit Ru: res_high_po 0.35 wide, RDEG long (~39 kohm at 38)
-set RDEG 38
+# the sinks' degeneration unit Ru: res_high_po 0.35 wide, RDEG long (~28 kohm at 29; 38 before
+# vb's headroom at the hot, low-supply point asked for less drop under the sinks)
+set RDEG 29
 # finger widths: Ma, Mb 170/25 (6.8 um); the clamps Mc 100/10 (10 um)
 set WAB 6.8; set WMC 10
 
