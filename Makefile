@@ -2,6 +2,9 @@
 # call, then signoff's own table of that run), make test (the Python tests beside the whole
 # sign-off of the filter and of the drawn core), make signoff, make sim-BENCH (one bench at
 # the typical corner). The benches simulate the extracted biquad1, so each draws it first.
+# --corner tt replaces each row's own corners, so the typical runs include
+# signoff/clepipe.typical.toml (no rows) in place of signoff/clepipe.corners.toml, the own
+# rows meant only for other corners: a row is judged at tt only where it is meant for tt.
 # make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
@@ -18,18 +21,19 @@ CONFIG  := signoff/clepipe.toml
 PYTHON  ?= python3
 JOBS    ?= 2
 SIM_OUT := build/sim
+TYPICAL := --corner tt --samples 0 -D corner_rows=signoff/clepipe.typical.toml
 
 .PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
 	@status=0; \
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(SIM_OUT) || status=$$?; \
+	signoff sim $(CONFIG) $(BENCHES) $(TYPICAL) -j $(JOBS) --out $(SIM_OUT) || status=$$?; \
 	echo; cat $(SIM_OUT)/spec/table.md || status=1; \
 	exit $$status
 
 $(BENCHES:%=sim-%): sim-%: layout
-	signoff sim $(CONFIG) $* --corner tt --samples 0 -j $(JOBS) --out build/sim-$*
+	signoff sim $(CONFIG) $* $(TYPICAL) -j $(JOBS) --out build/sim-$*
 
 # design review R13: in-band desensitisation by one blocker at 10 and 19.5 MHz, at three
 # corners in one signoff sim call (one ngspice a corner), then doc/desens.md and

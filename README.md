@@ -85,8 +85,14 @@ The project's own rows (fitted Q of each cell at every temperature and supply po
 the trimmed code, trim range over mismatch, stack-current spread, no latch after a 1 mA
 kick, operating-point margins and windows at every point, the bias amplifiers' phase
 margins, bias, power-down currents of every pin, the logic's failures and the flow's
-slack) are in signoff/clepipe.toml; `make sim` runs every bench at tt in one `signoff sim`
-call and prints that run's table (signoff's spec/table.md, left in build/sim/).
+slack) are in signoff/clepipe.toml, except those meant only for corners other than tt
+(the IIP3 kept at ss_cold, ff_hot, ss_fastrc and ff_slowrc, the trimmed code at ff_hot, the
+trim range's ends at 3 sigma), which are in signoff/clepipe.corners.toml, included by
+signoff/clepipe.toml through its [vars] entry corner_rows. `make sim` runs every bench at
+tt in one `signoff sim` call with `-D corner_rows=signoff/clepipe.typical.toml` (a file
+with no rows), since `--corner tt` would judge those rows at tt, and prints that run's
+table (signoff's spec/table.md, left in build/sim/); `signoff run signoff/clepipe.toml`
+judges every row at its own corners.
 
 ## Two commands
 
@@ -95,6 +101,11 @@ python3 -m pip install -r requirements.txt && make sim    # every bench at typic
 make test                                                 # Python tests beside the whole sign-off
 make desens                                               # design review R13: blocker desensitisation, three corners (about 8 min on 3 cores)
 ```
+
+`make sim` on a clean copy of the project's files with an empty HOME (2026-12-24, commit
+1d6f69d with the corner-only rows split off into signoff/clepipe.corners.toml; JOBS=2,
+the default, on a shared 8-core machine): 13 min 44 s wall (user 25 min 16 s), exit 0, its
+table 62 rows, every one met; the pip install before it took about 15 s.
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints
 signoff/pending.
@@ -116,7 +127,9 @@ signoff/pending.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means every failure is listed in signoff/pending. At commit dd97ac2 both
 signoff/clepipe.toml and signoff/core.toml end SIGNOFF PASS; signoff/pending lists the
-parts not built yet (biquad2 and the bias drawn, the assembled macro).
+parts not built yet (biquad2 and the bias drawn, the assembled macro). A new own row
+whose corners list does not name tt goes in signoff/clepipe.corners.toml; every other own
+row goes in signoff/clepipe.toml.
 
 ## Where things are
 

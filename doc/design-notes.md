@@ -3,7 +3,7 @@
 Each failure met while designing: what was seen, why, what was changed. Runs are named by
 the bench (`signoff sim signoff/clepipe.toml BENCH --corner tt`) unless said otherwise.
 
-## First cut at the typical corner (issue 2)
+## First cut at the typical corner
 
 **Fold carried half its current.** Symptom: with the folds' gates at the value worked out
 from a single device (vref1 - 0.585 V), the first cell's fold carried about 20 uA instead
@@ -123,12 +123,12 @@ right-half-plane poles (one counter-clockwise crossing left of -1, two with its 
 image), and it sits 70.3 deg (ss_cold) and 74.4 deg (ss_fastrc) from -180 deg at the
 crossing; neither is a sign-off figure. Circuit fix: open (signoff/pending).
 
-## Corners, crossings and mismatch (the second issue)
+## Corners, crossings and mismatch
 
 **The cell-1 stack current spread 6.8 % over mismatch.** Symptom: `signoff sim
 signoff/clepipe.toml op --corner tt` with the own row is1_spread (30 samples): sigma/mean
 of op.is1_ua 0.068; X1 sigma 11.6 mV, I2 sigma 12.8 %. Cause: the bias, not the MIM units
-(the first issue's closing note blamed the MIM units' shared draw; that was wrong, the
+(the first cut's closing note blamed the MIM units' shared draw; that was wrong, the
 stack current does not see the caps). The kit's threshold mismatch is 3.36 mV um for
 nfet_01v8, 5.86 for pfet_01v8 and 10.9 for pfet_01v8_lvt; the beta multiplier's N1/N2
 offset and its P1/P2 mirror error come back about 1.6x in its current (1/(gm1 R + gm1/gm2
@@ -197,7 +197,7 @@ as before, but not on a failed dynamic gmin stepping that ngspice follows with a
 true gmin stepping.
 
 **The shortest benches at sf and fs, once, outside CI.** Run: `signoff sim build/sffs.toml
-op startup cmfb dc blocks --corner sf,fs --samples 0` on the final schematic of this issue
+op startup cmfb dc blocks --corner sf,fs --samples 0` on the final schematic of this work
 (build/sffs.toml, a scratch configuration not committed, includes signoff/clepipe.toml and
 adds sf: -40 C, 1.7 V, R and C high, and fs: 105 C, 1.95 V, R and C low; op, dc and blocks
 run at their nine temperature and supply points). sf: every op margin met (smallest Ms1
@@ -773,3 +773,20 @@ Python tests passed. Noise 11.12 nA at tt, 13.71 worst (ff_hot); IIP3 6.60 mA at
 worst (ss_cold); power 1.445 mW; q1_blocks 1.373 %, model_q1 1.408 %. What the change cost,
 all within their rows: the cut-off drift 8.07 % worst (3.92 % at ede828c), fc(0) mean - 3
 sigma 2.897 MHz at ff_slowrc against 2.884 (3.089), the core 1.150 mm2 (1.055).
+
+## The typical run (make sim)
+
+**A row meant for ff_hot judged at tt.** Symptom: `make sim` exited 2; `signoff sim
+signoff/clepipe.toml iip3 --corner tt --samples 0` gives iip3_kept_ff_hot missed, 6.599 mA
+against its 8.412 mA, and iip3_kept_ss_cold, _ss_fastrc and _ff_slowrc met at tt against
+figures meant for their own corners. Cause: `--corner` replaces each row's own corners, so
+a row written for other corners only is judged at the typical corner too. Fix: those rows
+(the four IIP3 rows kept from before the X raise, trim_code_ff, trim_range_code0_3sigma,
+trim_range_code31_3sigma) moved to signoff/clepipe.corners.toml, which
+signoff/clepipe.toml includes through its [vars] entry corner_rows; make sim sets that
+entry to signoff/clepipe.typical.toml, which holds no rows. The whole sign-off reads the
+same 73 rows (71 and the two stretch rows) with the same keys as before (signoff's own
+configuration reader on both trees). The same iip3 run with `-D
+corner_rows=signoff/clepipe.typical.toml` judges iip3, iip3_stretch, trim_saturated_iip3
+and iip3_kept_tt only, all met (4 min 8 s). `make sim` on a clean copy with an empty HOME:
+exit 0, 13 min 44 s, 62 rows met.

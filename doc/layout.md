@@ -55,6 +55,6 @@ own trimmed code.
 The cut-off shift comes mostly from the MIM units, which Magic extracts about 4.4 % above
 their model (design notes), and from the wiring; the trim takes it up (one code here; two
 before cell 2's banks were resized). Both cmfb1 figures are from the cmfb bench as mended
-in the corners issue: it had left the fixture's differential input on during the
+in the work on corners, crossings and mismatch: it had left the fixture's differential input on during the
 injections, and the drawn core's small asymmetries turned that drive into common mode at
 the breaks (design notes).
