@@ -1,6 +1,6 @@
 """iip3 bench: trim at 27 C and 1.8 V, then at the corner's own temperature and supply a
 two-tone transient, 100 uA peak per leg at 10 MHz and 19.5 MHz, IM3 read at 500 kHz
-(2 x 10 - 19.5 MHz) at the output by a coherent FFT over two periods of 500 kHz, referred
+(2 x 10 - 19.5 MHz) at the output by a coherent FFT over one period of 500 kHz, referred
 to the input through |H(500 kHz)| from an AC run at the same point:
 IIP3 = A^1.5 / sqrt(IM3_in)."""
 import sys
@@ -17,7 +17,9 @@ F1, F2 = 10e6, 19.5e6
 FIM3 = 2 * F1 - F2
 T_SETTLE = 3e-6          # filter and loops settled after the tones start (3 us gave the
                          # IIP3 of 6 us to five digits at all five corners: design notes)
-T_WINDOW = 4e-6          # two periods of 500 kHz, whole cycles of both tones
+T_WINDOW = 2e-6          # one period of 500 kHz: whole cycles of both tones (20 and 39);
+                         # a second period read the same IIP3 within the spread of
+                         # successive windows (design review R40: 5 us a run, not 7)
 # the tones: a second differential pair of ideal sources beside the fixture's AC source
 TONES = f"""
 itp1 ns inp dc 0 sin(0 {A:g} {F1:g})
@@ -46,7 +48,7 @@ def main():
         show("iip3_ma", measure.iip3(A, im3, h_im3) * 1e3)
         # for the datasheet's curves (doc/curves.py): the output spectrum over the window,
         # resampled on a uniform grid of whole periods (rectangular window, coherent)
-        n = 8000
+        n = 4000                         # the transient's 0.5 ns step
         tu = T_SETTLE + np.arange(n) * (T_WINDOW / n)
         xu = np.interp(tu, t, x)
         spec = np.abs(np.fft.rfft(xu)) * 2 / n

@@ -52,7 +52,9 @@ A2 = 30e-6                            # tones per leg into cell 2 alone
 F1, F2 = 10e6, 19.5e6
 FIM3 = 2 * F1 - F2
 T_SETTLE = 2e-6                       # the tones' start-up gone (see above)
-T_WINDOW = 4e-6                       # two periods of 500 kHz, whole cycles of every tone
+T_WINDOW = 2e-6                       # one period of 500 kHz: whole cycles of every tone
+# (20 of 10 MHz, 39 of 19.5 MHz); the 4 us window before read the same IM3 within the spread
+# of successive 2 us windows after 2 us (design review R40: each transient 4 us, not 6)
 FIT_BAND = (100e3, 10e6)
 VA = ROOT / "model" / "clepipe.va"
 

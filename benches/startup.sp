@@ -3,6 +3,12 @@
 * is up and en goes from low to high at 5 us. The post script (settle.py) takes, for each
 * bias current of the filter, the time from the ramp's end (from en's edge) until it stays
 * within 1% of its final value; settle_us is the latest of them after the ramp.
+* Lengths (design review R40): each run lasts its start (ramp end 10 us, en edge 5 us) plus
+* the rows' 20 us plus the 5 us over which settle.py takes the final value, so a bias that
+* settles within 20 us is measured against its settled value and one that does not reads
+* as the run's length after its start, about 25 us, and fails: run 1 35 us, run 2 30 us
+* (60 us each before; settle_us and settle_en_us the same at tt, ss_cold, ss_fastrc and
+* ff_slowrc, the slowest 7.08 us after the ramp at ss_cold, 12.83 us after en at ff_slowrc).
 .include spice/clepipe.spice
 .param code=12 tramp=10u run2=0
 * run2 = 0: supply, trim pins and en ramp together over tramp; run2 = 1: supply and trim
@@ -39,7 +45,7 @@ save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
-tran 5n 60u 0 5n
+tran 5n 35u 0 5n
 wrdata startup_ramp.data i(vdd)
 + @m.xdut.xq1.xms1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq1.xms1n.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -53,7 +59,7 @@ save i(vdd) i(vcm) i(vret) v(outp) v(outn)
 + @m.xdut.xq1.xmp1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.xmf1p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xms2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xmp2p.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xq2.xmf2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq2.xio2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xq2.xiof2p.msky130_fd_pr__nfet_01v8[id]
-tran 5n 60u 0 5n
+tran 5n 30u 0 5n
 * en low, supply up: the current of every pin, and where the outputs sit
 meas tran iq_vdd avg i(vdd) from=3u to=4.9u
 meas tran iq_vcm avg i(vcm) from=3u to=4.9u

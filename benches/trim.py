@@ -5,10 +5,22 @@ One ngspice session for the whole run (one mismatch draw). Figures: fc_error_pct
 atten_10m_db, fc_drift_pct, the trimmed code, fc at codes 0 and 31 (design review R2) and at
 the code's neighbours (R3), and the drift table with its resistor term (R5). For the
 datasheet's curves a corner's run also leaves response.txt, drift.txt and fc_codes.txt (fc
-at all 32 codes) in its folder. A mismatch sample stops after the cut-off at its trimmed
-code and at codes 0 and 31: the rows over samples read only those (fc_trim_mismatch,
-trim_range_code0_3sigma, trim_range_code31_3sigma), and the 90 samples are most of the
-whole run's time; the neighbours, the attenuation and the drift are judged at the corners.
+at all 32 codes) in its folder.
+
+A mismatch sample measures only what the rows over samples read from it (design review
+R40: the 150 samples, each with the whole trim and three cut-offs, were most of the bench's
+CPU). Which that is follows from the corner's passives, read from the kit's rescap file that
+signoff's header includes (clepipe.spice.rescap); the cut-off goes as 1/RC (gm tracks 1/R):
+- R and C typical (tt): the production trim and the cut-off at its code: trim_saturated,
+  code, codes_read, fc_error_pct, fc_mhz (rows fc_trim_mismatch, trim_saturated_mismatch);
+- R and C high (ss_cold, ff_slowrc): the cut-off is lowest, so the range's low end, code 0,
+  is the one at risk: fc_code0_mhz alone, no trim (row trim_range_code0_3sigma);
+- R and C low (ff_hot, ss_fastrc): the cut-off is highest, so code 31: fc_code31_mhz alone,
+  no trim (row trim_range_code31_3sigma).
+A header that names none of them fails a sample. Samples run at a corner named on the
+command line (signoff sim --corner) therefore leave the sample rows of the other kinds
+without a figure there. The neighbours, the attenuation and the drift are judged at the
+corners, without mismatch; a nominal run prints every figure as before.
 """
 import sys
 from pathlib import Path
@@ -16,23 +28,42 @@ from pathlib import Path
 import numpy as np
 
 from clepipe import measure
-from clepipe.bench import (F_NOM, TEMPS, VDDS, cutoff_at, move, resistor_ohm, response_at, show,
-                           trimmed)
-from clepipe.spice import corner, env, mismatch_sample
+from clepipe.bench import (F_NOM, TEMPS, VDDS, cutoff_at, move, open_filter, resistor_ohm,
+                           response_at, show, trimmed)
+from clepipe.spice import corner, env, mismatch_sample, rescap
+
+# the end of the code range at risk where R and C are both high or both low
+END_AT_RISK = {"high": 0, "low": 31}
+
+
+def sample():
+    """A mismatch sample: only the figures its rows read (see above)."""
+    rc = rescap()
+    if rc in END_AT_RISK:
+        end = END_AT_RISK[rc]
+        with open_filter("trim") as s:
+            show(f"fc_code{end}_mhz", cutoff_at(s, code=end, temp=27.0, vdd=1.8) / 1e6)
+        return
+    s, result = trimmed("trim", settle=False)
+    with s:
+        show("code", result.code)
+        show("codes_read", len(result.codes_read))
+        fc = cutoff_at(s, code=result.code, temp=27.0, vdd=1.8)
+        show("fc_error_pct", abs(fc - F_NOM) / F_NOM * 100)
+        show("fc_mhz", fc / 1e6)
 
 
 def main():
     name, vdd, temp = corner()
+    if mismatch_sample():
+        return sample()
     s, result = trimmed("trim", settle=False)
     with s:
         show("code", result.code)
         show("codes_read", len(result.codes_read))
         # at the trim conditions: the chosen code, its neighbours, the ends of the range
-        sample = mismatch_sample()
         fc = {}
-        codes = {0, 31, result.code}
-        if not sample:
-            codes |= {max(result.code - 1, 0), min(result.code + 1, 31)}
+        codes = {0, 31, result.code, max(result.code - 1, 0), min(result.code + 1, 31)}
         for code in sorted(codes):
             fc[code] = cutoff_at(s, code=code, temp=27.0, vdd=1.8)
         show("fc_error_pct", abs(fc[result.code] - F_NOM) / F_NOM * 100)
@@ -42,8 +73,6 @@ def main():
                 show(f"fc_code{'m1' if code < result.code else 'p1'}_mhz", fc[code] / 1e6)
         show("fc_code0_mhz", fc[0] / 1e6)
         show("fc_code31_mhz", fc[31] / 1e6)
-        if sample:
-            return
         # attenuation at 10 MHz at the corner's own temperature and supply
         f, h = response_at(s, code=result.code, temp=temp, vdd=vdd)
         show("atten_10m_db", measure.level_db(f, np.abs(h), 10e6))

@@ -53,6 +53,30 @@ def mismatch_sample():
     return float(m.group(1)) != 0
 
 
+# the kit's passive corner files, as signoff's header includes them:
+# .../combined/rescap/res_high__cap_high.spice (and its __lin companion)
+_RESCAP = re.compile(r"^\.include\s+\S*rescap/res_(\w+?)__cap_(\w+?)(?:__lin)?\.spice\"?\s*$",
+                     re.M | re.I)
+
+
+def rescap():
+    """The corner's resistors and capacitors as signoff's header sets them: "high" (R and C
+    high), "low" (both low) or "typical" (both typical), read from the kit's rescap file
+    that the header includes. A header that names no rescap file, names two different
+    ones, or sets R and C apart fails the run: a bench that chooses what to measure from
+    it cannot decide."""
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    found = {(r.lower(), c.lower()) for r, c in _RESCAP.findall(text)}
+    if len(found) != 1:
+        raise SimError(f"signoff's header names {len(found)} rescap corners "
+                       f"({sorted(found)}), need exactly one")
+    (res, cap), = found
+    if res != cap or res not in ("high", "low", "typical"):
+        raise SimError(f"signoff's header sets R {res} and C {cap}: not one of "
+                       "high, low, typical for both")
+    return res
+
+
 class Session:
     """An ngspice process in pipe mode on a deck built from signoff's header and netlist."""
 

@@ -3,7 +3,8 @@
 1. A forced operating-point failure: tests/faults/op_no_convergence.patch (a deliberate
    test bug) is applied with patch -p1 to a copy of the project; the trim bench must then
    fail with the error reported and give no figure, while an unpatched copy gives
-   trim.fc_error_pct.
+   trim.fc_error_pct (the nominal trim run of case 2's first run, the same bench at the
+   same corner and point: one whole trim run and copy fewer, design review R40).
 2. One mismatch sample run twice gives the same figures: the trim and op benches with
    mismatch samples, run twice into two folders, print equal figures for each sample.
 
@@ -32,8 +33,10 @@ WHERE = "tt temp=27.0 vdd=1.8"
 # Where each bench prints its figures in its run folder: a command bench's output is
 # command.log (op too: it runs its deck through benches/deckrun.py).
 FIGURE_LOG = {"trim": "command.log", "op": "command.log"}
-# The figures that the rows over mismatch samples read from each sample's run.
-SAMPLE_FIGURES = {"trim": {"fc_error_pct", "fc_code0_mhz", "fc_code31_mhz"},
+# The figures that the rows over mismatch samples read from each sample's run at tt: a trim
+# sample there prints the production trim and the cut-off at its code (fc_trim_mismatch,
+# trim_saturated_mismatch); fc at code 0 or 31 only at the corners with R and C high or low.
+SAMPLE_FIGURES = {"trim": {"fc_error_pct", "trim_saturated"},
                   "op": {"is1_ua"}}
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # ngspice's own prints in the trim session log, e.g. "v(inp) = 1.6440775293e-01"
@@ -103,7 +106,7 @@ def run_folders(out, bench):
 
 # ---------------------------------------------------------------- forced op failure
 
-def test_forced_op_failure_fails_the_trim_bench(tmp_path):
+def test_forced_op_failure_fails_the_trim_bench(tmp_path, two_runs):
     need("patch")
     args = ("trim", "--corner", "tt", "--samples", "0")
 
@@ -123,12 +126,12 @@ def test_forced_op_failure_fails_the_trim_bench(tmp_path):
     printed = figures(session_log.parent / "command.log")
     assert not any(name == "fc_error_pct" for name, _ in printed), printed
 
-    clean = copy_project(tmp_path / "clean" / "clepipe")
-    status, text = signoff_sim(clean, tmp_path / "out_clean", *args)
-    got = values(tmp_path / "out_clean")
-    assert ("fc_trim", "tt") in got, text
-    assert math.isfinite(float(got[("fc_trim", "tt")]))
-    session_log = tmp_path / "out_clean" / "spec" / "trim" / "tt" / "trim.log"
+    # the unpatched copy: the nominal trim run at tt, 27 C, 1.8 V of the repeat runs below
+    (clean, _), texts = two_runs
+    got = values(clean)
+    assert ("fc_trim", WHERE) in got, texts[0]
+    assert math.isfinite(float(got[("fc_trim", WHERE)]))
+    session_log = run_folders(clean, "trim")["tt_temp_27.0_vdd_1.8"] / "trim.log"
     assert "transient op" not in session_log.read_text().lower()
 
 

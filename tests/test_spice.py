@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from clepipe.spice import Session, SimError, mismatch_sample
+from clepipe.spice import Session, SimError, mismatch_sample, rescap
 
 
 @pytest.fixture
@@ -63,3 +63,25 @@ def test_mismatch_sample_reads_the_header(signoff_env, line, sample):
             mismatch_sample()
     else:
         assert mismatch_sample() is sample
+
+
+KIT = "/opt/pdk/sky130A/libs.tech/combined/rescap"
+
+
+@pytest.mark.parametrize("files, corner", [
+    (["res_high__cap_high.spice", "res_high__cap_high__lin.spice"], "high"),
+    (["res_low__cap_low.spice", "res_low__cap_low__lin.spice"], "low"),
+    (["res_typical__cap_typical.spice"], "typical"),
+    ([], None),                                                  # names none
+    (["res_high__cap_low.spice"], None),                         # R and C apart
+    (["res_high__cap_high.spice", "res_low__cap_low.spice"], None)])
+def test_rescap_reads_the_header(signoff_env, files, corner):
+    """The trim bench's samples choose what to measure from the corner's passives (design
+    review R40): a header that does not name one of the three fails the run."""
+    lines = "".join(f".include {KIT}/{f}\n" for f in files)
+    (signoff_env / "header.spice").write_text(f"* ss_cold sample 1\n{lines}.param vdd=1.7\n")
+    if corner is None:
+        with pytest.raises(SimError):
+            rescap()
+    else:
+        assert rescap() == corner
