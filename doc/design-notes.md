@@ -790,3 +790,67 @@ configuration reader on both trees). The same iip3 run with `-D
 corner_rows=signoff/clepipe.typical.toml` judges iip3, iip3_stretch, trim_saturated_iip3
 and iip3_kept_tt only, all met (4 min 8 s). `make sim` on a clean copy with an empty HOME:
 exit 0, 13 min 44 s, 62 rows met.
+
+## Headroom at the hot, low-supply points (design review R30, R31, R32)
+
+The op bench now reads every bias and reference device that copies or carries a current
+(its lowest VDS - VDSsat per group, own rows op_margin_* at the 45 points) and vdd - vb
+(op_vb_headroom, at least 150 mV). Its first run on the circuit after the X raise (a scratch
+copy of the op bench printing each device, extracted biquad1, the 45 points) found more
+than the review named.
+
+**vb 125 mV under the supply, and no X that suits both Ms1 and vb.** Symptom: vdd - vb
+124.8 mV at ss_fastrc, 105 C, 1.7 V (152 mV at 27 C, 166 at -40 C; every other corner 215 mV
+or more), and vb's pull-ups (two vpp2 units) 107 mV in triode there, 26 mV at ff_hot, 105 C,
+1.7 V. Cause: with R and C low and ss devices, the X target (I_B Rx, 0.410 V) and the
+pair's two VGS (0.58 V each at 1.4 uA/um) both sit high: vb = X + 2 VGS = 1.575 V. Ms1's
+margin there was 66 mV, so X could fall at most 36 mV, while vb had to fall 25 mV plus its
+mismatch: a window of about 11 mV for X. Lowering X alone would have taken Ms1 below 30 mV at
+ff_hot (47.7 mV at 105 C, 1.95 V). Fix: less degeneration under every sink on vns (Ru l = 38
+-> 29, in biquad1, biquad2 and both cells' references, so Is/I_B keeps its ratio) and the
+X target with it (Rx l = 112 -> 99): X1 falls about 45 mV and so do vb and OUT1, Ms1's
+margin stays (49.2 mV worst, ff_hot, 105 C, 1.95 V). vdd - vb is now 182 mV at its worst
+point. The pull-up is a pfet mirror of W/L 80 (XP6m/XP6o) fed 2 I_U by two vnb sink units,
+VSDsat about 0.1 V instead of a unit's 0.23..0.25 V at 105 C: 98 mV of margin at its worst
+point. Costs: Ms1's noise current falls by (1 + gm R) less (gm R about 1.4 instead of 1.75);
+Q2 rose 0.85 % (cell 2's sinks' conductance), re-centred below.
+
+**The multiplier's nfet cascode in triode since the X raise.** Symptom: XN3 up to 190 mV in
+triode at 105 C (and at 27 C everywhere but ss_cold and tt at -40 C). Cause: vcn was taken
+0.12 V above vcx = xt + VGS, so a1 = xt + 0.12 V followed the raised X target to 0.42..0.45 V,
+above g1 (N1's VGS, 0.45 V at ff, 105 C). Fix: Rc (18 kohm) between vcx and the diode Nd's
+drain, which is vcn = vcx - I_B Rc, and N3/N4 at W/L 40 (VDSsat 0.13 V at ff, 105 C): a1
+0.16..0.25 V, N1 101 mV and N3 125 mV from triode at their worst points. XP6 (the cascode
+above vcx) gains the same 0.3 V. The start-up's pull-up XS1b now sees a lower vcn and carries
+up to 0.3 uA once the core is on (105 C, 1.95 V); XS2 holds st at 0.14 V at most (op
+bench), far below XS3/XS4's threshold.
+
+**The pfet cascodes on vpc.** Symptom: XP4 (the cascode whose drain is the mirror's gate
+vpp2) 92..99 mV in triode at ff_hot and ff_slowrc, 105 C. Cause: its VSD is VSG(unit) -
+VSD(unit): at ff, 105 C a unit's VSG is 0.52 V and its VSDsat 0.25 V, and the units were held
+at 0.40 V (Rp 75 kohm) under W/L 20 cascodes of VSDsat 0.21 V. Fix: every cascode on vpc at
+W/L 80 (w 40, l 0.5) and XPd at W/L 40, Rp 53 kohm (units at 0.21..0.33 V): XP4 63 mV, the
+master's units 64 mV at their worst points.
+
+**The fold-1 replica's cascode.** Symptom: XPfc 163 mV in triode at ss_fastrc, 105 C, 1.7 V.
+Cause: it and its units share vdd - vref1, 0.41..0.45 V at 1.7 V, less than two VSDsat at
+105 C. Fix: the eight units straight into vs1, uncascoded (201 mV worst for the group).
+Their VSD now moves with the supply: If1 at tt, 27 C rises 0.44 % from 1.7 to 1.95 V (36.64
+-> 36.80 uA; 0.1 % with the cascode) and I2 falls 0.16 % (op bench).
+
+**The Mb replica's drain.** XNbr's drain (vdd - I_B Rt) sat 145 mV below OUT1 at ss_fastrc,
+105 C, 1.7 V: Rt 50 -> 37 kohm puts it 56 mV above OUT1 there and above OUT1 at every point;
+XNbr 206 mV from triode at its worst point.
+
+**cmfb2's tail and pair.** Symptom: the tail 35 mV in triode at ss_fastrc, 105 C (R31).
+Cause: its drain sits at vcm - VGS of the pair whatever the supply, and its two Ru take
+0.14..0.22 V. Fix: the pair in nfet_01v8_lvt, at w 4 (the tail 68 mV worst). At w 10 the
+lvt pair left the pair's output side (xe2b, whose drain is Io's gate) 18 mV at ff_slowrc,
+105 C, 1.7 V; at w 4 it has 44 mV. The tail keeps one Ru per unit like every sink on vns,
+since without it its current would no longer be a copy of the reference's (the plan's
+"no degeneration" would need a gate line of its own); the review allowed either repair.
+
+**Q2 re-centred.** With less degeneration under Ms2, cell 2's fitted Q read 1.305..1.3315
+over the 45 points (blocks bench), 1.9 % high at ff_hot, -40 C, 1.95 V. Cu1/Cu2 13.57/10.1 ->
+13.51/10.15 um, C1 x C2 kept; the planted c1_fixed_unit and c2_fixed_unit patches follow
+the new sizes (the same slip).
