@@ -11,7 +11,7 @@
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
-# make blockers fits the Verilog-A model at each of MODEL_CORNERS (the model bench, one
+# make blockers fits the Verilog-A model at each of MODEL_CORNERS (the model_a3 bench, one
 # signoff sim a corner, into build/md_CORNER) and sweeps single blockers on it (build/blockers,
 # summary in doc/blockers.md).
 # signoff is a tool the project needs (on PATH); only its SIGNOFF PASS is signed off.
@@ -112,8 +112,8 @@ MODEL_CORNERS ?= tt ss_cold ff_hot
 build/model/%.json: model/clepipe.va benches/model.py build/layout/biquad1.gds
 	rm -rf build/md_$*
 	mkdir -p build/model
-	-signoff sim $(CONFIG) model --corner $* -j 1 --out build/md_$*
-	cp build/md_$*/spec/model/$*/model_fit.json $@
+	-signoff sim $(CONFIG) model_a3 --corner $* -j 1 --out build/md_$*
+	cp build/md_$*/spec/model_a3/$*/model_fit.json $@
 
 blockers: $(MODEL_CORNERS:%=build/model/%.json)
 	$(PYTHON) benches/blockers.py $^ --out build/blockers --table doc/blockers.md \

@@ -1,6 +1,6 @@
 """Blocker sweeps on the fitted model (make blockers).
 
-For each corner's fit (model_fit.json, written by the model bench in its run folder) the
+For each corner's fit (model_fit.json, written by the model_a3 bench in its run folder) the
 compiled model runs in ngspice in the fixture's conventions, with the source and load
 resistors as ideal resistors of the values the bench measured at that corner (so the kit
 is not loaded):

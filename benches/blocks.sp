@@ -2,7 +2,7 @@
 * cell 1 with its Norton source (2 kohm res_high_po per leg), its outputs held at the bias's
 * X target, the level of the next cell's X nodes; cell 2 from an ideal current source, into the 20 kohm
 * loads, its DC input If1 = 16 I_U per leg (what cell 1's folds give it) from behavioural
-* sources that copy a sink unit's current, so the pair gets its own current at every corner.
+* sources that copy cell 2's own reference current (4 I_U), so the pair gets its own current.
 * Both at code 12, at the corner's own temperature and supply (no trim).
 .param code=12
 vdd vdd 0 {vdd}
@@ -16,7 +16,8 @@ vt4 t4 0 {vdd*(floor(code/16)%2)}
 xctrl vdd 0 en t0 t1 t2 t3 t4 ben benb
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 ctrl
-xbias vdd 0 ben benb vcm ir1 ir2 vcx vb vref1 vbp1 vbp2 vpp2 bias
+xbias vdd 0 ben benb vcm ir1 ir2b vcx vb vref1 vbp1 vbp2 vpp2 bias
+vir2 ir2b ir2 0
 * cell 1
 xq1 vdd 0 inp inn o1p o1n ir1 vcx vb vref1 vbp1 ben benb
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4 biquad1
@@ -33,15 +34,10 @@ vo1n o1n o1ne 0
 * cell 2
 xq2 vdd 0 x2p x2n outp outn ir2 vcx vb vbp2 vpp2 vcm ben benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
-* a sink unit on cell 2's own vns with its drain at the X target: I_U
-exu xu 0 xbias.xt 0 1
-vum xu xud 0
-xunit xud ir2 xus 0 sky130_fd_pr__nfet_01v8 w=10 l=4
-* its degeneration as the cells' sinks: two Ru in series for one unit
-xuru xus xusm 0 sky130_fd_pr__res_high_po w=0.35 l=38
-xurv xusm 0 0 sky130_fd_pr__res_high_po w=0.35 l=38
-bf2p vdd x2p i = {16} * i(vum)
-bf2n vdd x2n i = {16} * i(vum)
+* cell 2's reference current I_B = 4 I_U, as the bias sends it (vir2): If1 = 16 I_U = 4 I_B,
+* a copy that follows the sink units' own degeneration and corner
+bf2p vdd x2p i = {4} * i(vir2)
+bf2n vdd x2n i = {4} * i(vir2)
 if2p vdd x2p dc 0 ac 1
 if2n vdd x2n dc 0 ac -1
 vlp outp lp 0

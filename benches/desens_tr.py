@@ -5,7 +5,7 @@ tone's gain against the tone alone, after the production trim.
 It reuses a model bench run's folder (its signoff header and netlist, so the corner's
 models, temperature and cells), and writes its own decks and logs into --out.
 
-usage: python3 benches/desens_tr.py build/md_tt/spec/model/tt --fb 10e6 --levels 0.6e-3 2e-3
+usage: python3 benches/desens_tr.py build/md_tt/spec/model_a3/tt --fb 10e6 --levels 0.6e-3 2e-3
 """
 import argparse
 import os

@@ -19,6 +19,12 @@ compile it with OpenVAF and compare it with the transistors at the same code.
    the fixture's conventions (2 kohm res_high_po Norton source, 20 kohm res_high_po loads):
    cut-off, 10 MHz attenuation, IIP3 with the same tones.
 
+`model.py fc` (the model bench, whose row model_fc reads the cut-off) leaves out every
+two-tone part: the whole filter's and the cells' transients, the cubic terms (a3 = 0) and
+the model's transient; the cut-off is the model's linear part, which the cubic terms do not
+enter (design review R40: the transients were about half the bench's time and no row read
+them). `model.py` alone (the model_a3 bench, `make blockers`) runs every step.
+
 `model.py fit` (the model_fit bench) stops after step 3's fit of w0, Q and k: the trim,
 then each cell's AC response at the trimmed code, with no transient. The rows on the fitted
 Q (model_q1, model_q2) read it, so that the faults aimed at them (c1_fixed_unit,
@@ -28,7 +34,7 @@ same Q figures beside its own.
 
 Figures: fc_error_pct = |fc_model - fc_transistors| / fc_transistors (row model_fc), the
 fitted parameters, and the model's attenuation and IIP3 beside the transistors'. The fit is
-written to $SIGNOFF_DIR/model_fit.json (read by the blocker sweeps). Nothing is stored
+written to $SIGNOFF_DIR/model_fit.json by the model_a3 bench (read by the blocker sweeps). Nothing is stored
 between runs: each corner's model comes from that corner's runs.
 """
 import cmath
@@ -80,7 +86,8 @@ vt4 t4 0 {code_v4}
 xctrl vdd 0 en t0 t1 t2 t3 t4 ben benb
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 ctrl
-xbias vdd 0 ben benb vcm ir1 ir2 vcx vb vref1 vbp1 vbp2 vpp2 bias
+xbias vdd 0 ben benb vcm ir1 ir2b vcx vb vref1 vbp1 vbp2 vpp2 bias
+vir2 ir2b ir2 0
 xq1 vdd 0 inp inn o1p o1n ir1 vcx vb vref1 vbp1 ben benb
 + ga1_0 ga1_1 ga1_2 ga1_3 ga1_4 gb1_0 gb1_1 gb1_2 gb1_3 gb1_4 biquad1
 iin1 ns inj dc 0 ac 1
@@ -96,14 +103,10 @@ vo1p o1p o1pe 0
 vo1n o1n o1ne 0
 xq2 vdd 0 x2p x2n outp outn ir2 vcx vb vbp2 vpp2 vcm ben benb
 + ga2_0 ga2_1 ga2_2 ga2_3 ga2_4 gb2_0 gb2_1 gb2_2 gb2_3 gb2_4 biquad2
-exu xu 0 xbias.xt 0 1
-vum xu xud 0
-xunit xud ir2 xus 0 sky130_fd_pr__nfet_01v8 w=10 l=4
-* its degeneration as the cells' sinks: two Ru in series for one unit
-xuru xus xusm 0 sky130_fd_pr__res_high_po w=0.35 l=38
-xurv xusm 0 0 sky130_fd_pr__res_high_po w=0.35 l=38
-bf2p vdd x2p i = {{16}} * i(vum)
-bf2n vdd x2n i = {{16}} * i(vum)
+* cell 2's reference current I_B = 4 I_U, as the bias sends it (vir2): If1 = 16 I_U = 4 I_B,
+* a copy that follows the sink units' own degeneration and corner
+bf2p vdd x2p i = {{4}} * i(vir2)
+bf2n vdd x2n i = {{4}} * i(vir2)
 if2p vdd x2p dc 0 ac 1
 if2n vdd x2n dc 0 ac -1
 vlp outp lp 0
@@ -149,10 +152,7 @@ set wr_vecnames
 wrdata {out}.ac i(vlp) i(vln)
 ac lin 1 {fim3:g} {fim3:g}
 wrdata {out}.h500k i(vlp) i(vln)
-option reltol=1e-4 method=gear
-tran 0.5n {tstop:g} 0 0.5n
-wrdata {out}.tran i(vlp) i(vln)
-.endc
+{tran}.endc
 .end
 """
 
@@ -210,9 +210,10 @@ def a3_closed_form(k, f0, q, fp, u1, u2, im3):
     return float(np.sign(ratio.real) * abs(ratio)), float(np.degrees(cmath.phase(ratio)))
 
 
-def transistor_filter():
-    """Trim, then the whole filter's cut-off, attenuation and IIP3 at the corner's point."""
-    s, result = trimmed("model", extra=tones(A1, "inp", "inn", "ns", "f"))
+def transistor_filter(two_tone=True):
+    """Trim, then the whole filter's cut-off, attenuation and (with two_tone) IIP3 at the
+    corner's point."""
+    s, result = trimmed("model", extra=tones(A1, "inp", "inn", "ns", "f") if two_tone else "")
     with s:
         vx = read(s, "v(inp)")
         f, h = response(s)
@@ -221,6 +222,9 @@ def transistor_filter():
         gain_db = 20 * np.log10(abs(h[0]))
         d = s.data(f"ac lin 1 {FIM3:g} {FIM3:g}", ["i(vlp)", "i(vln)"])
         h500 = abs((d["i(vlp)"][0] - d["i(vln)"][0]) / 2)
+        if not two_tone:
+            return dict(code=result.code, fc=fc, atten=atten, gain_db=gain_db, vx=vx,
+                        iip3=None, im3=None)
         s.cmd("option reltol=1e-4 method=gear")
         s.cmd("save i(vlp) i(vln)")
         tr = s.data(f"tran 0.5n {T_SETTLE + T_WINDOW:g} 0 0.5n", ["i(vlp)", "i(vln)"])
@@ -283,8 +287,15 @@ def cells_im3(s):
             phasors(t, (tr["i(vlp)"] - tr["i(vln)"]) / 2, [FIM3])[0])
 
 
-def run_model(fit, out_dir):
-    """Compile the model and run it at the fit in the fixture's conventions."""
+MODEL_TRAN = """option reltol=1e-4 method=gear
+tran 0.5n {tstop:g} 0 0.5n
+wrdata {out}.tran i(vlp) i(vln)
+"""
+
+
+def run_model(fit, out_dir, two_tone=True):
+    """Compile the model and run it at the fit in the fixture's conventions; with two_tone
+    also the two-tone transient (its IIP3), else iip3 and im3 are None."""
     osdi = out_dir / "clepipe.osdi"
     if osdi.exists():
         osdi.unlink()
@@ -301,8 +312,10 @@ def run_model(fit, out_dir):
     deck = out_dir / "model_run.sp"
     deck.write_text(MODEL_DECK.format(corner=corner()[0], header=env("SIGNOFF_HEADER"),
                                       params=params, osdi=osdi, out=base,
-                                      tones=tones(A1, "inp", "inn", "ns", "f"),
-                                      fim3=FIM3, tstop=T_SETTLE + T_WINDOW))
+                                      tones=tones(A1, "inp", "inn", "ns", "f") if two_tone else "",
+                                      fim3=FIM3,
+                                      tran=MODEL_TRAN.format(tstop=T_SETTLE + T_WINDOW, out=base)
+                                      if two_tone else ""))
     r = subprocess.run(["ngspice", "-b", str(deck)], cwd=out_dir, capture_output=True,
                        text=True, timeout=600)
     log = r.stdout + r.stderr
@@ -324,10 +337,13 @@ def run_model(fit, out_dir):
     h = ((ac[:, 1] + 1j * ac[:, 2]) - (ac[:, 3] + 1j * ac[:, 4])) / 2
     h5 = load(".h500k")
     h500 = abs(((h5[0, 1] + 1j * h5[0, 2]) - (h5[0, 3] + 1j * h5[0, 4])) / 2)
-    tr = load(".tran")
-    im3 = abs(phasors(tr[:, 0], (tr[:, 1] - tr[:, 2]) / 2, [FIM3])[0])
+    iip3 = im3 = None
+    if two_tone:
+        tr = load(".tran")
+        im3 = abs(phasors(tr[:, 0], (tr[:, 1] - tr[:, 2]) / 2, [FIM3])[0])
+        iip3 = measure.iip3(A1, im3, h500)
     return dict(fc=measure.cutoff(f, np.abs(h)), atten=measure.level_db(f, np.abs(h), 10e6),
-                gain_db=20 * np.log10(abs(h[0])), iip3=measure.iip3(A1, im3, h500), im3=im3)
+                gain_db=20 * np.log10(abs(h[0])), iip3=iip3, im3=im3)
 
 
 def fit_cells(cells):
@@ -371,14 +387,33 @@ def main_fit():
     return 0
 
 
-def main():
+def main(two_tone=True):
+    """The model bench (two_tone=False: `model.py fc`, the cut-off alone) and the model_a3
+    bench (the two-tone parts too, for the cubic terms, the IIP3 comparison and the fit file
+    that the blocker sweeps read)."""
     name, vdd, temp = corner()
     out_dir = Path(env("SIGNOFF_DIR"))
-    tr = transistor_filter()
+    tr = transistor_filter(two_tone)
     show("code", tr["code"])
-    cells = transistor_cells(tr["code"], temp)
+    cells = transistor_cells(tr["code"], temp, two_tone)
     c = fit_cells(cells)
     rs, rin1, rl, rout = cells["rs"], cells["rin1"], cells["rl"], cells["rout"]
+    if not two_tone:
+        # the cut-off is the model's linear part: its cubic terms do not enter an AC run
+        fit = {"va": {"f0_1": c["f01"], "q1": c["q1"], "k1": c["k1"], "fp_1": c["fp1"],
+                      "a3_1": 0.0, "rin1": rin1, "vx": tr["vx"], "f0_2": c["f02"],
+                      "q2": c["q2"], "k2": c["k2"], "fp_2": c["fp2"], "a3_2": 0.0,
+                      "rout": rout}}
+        mo = run_model(fit, out_dir, two_tone=False)
+        show("fc_error_pct", abs(mo["fc"] - tr["fc"]) / tr["fc"] * 100)
+        show("fc_transistors_mhz", tr["fc"] / 1e6)
+        show("fc_model_mhz", mo["fc"] / 1e6)
+        show_fit(c)
+        show("gain_db", tr["gain_db"])
+        show("model_gain_db", mo["gain_db"])
+        show("atten_10m_db", tr["atten"])
+        show("model_atten_10m_db", mo["atten"])
+        return 0
     # tones' phasors (sin is the cosine phasor -j) as currents into each cell
     a3_1, ang1 = a3_closed_form(c["k1"], c["f01"], c["q1"], c["fp1"], -1j * A1 * c["div_in"],
                                 -1j * A1 * c["div_in"], cells["im3_1"])
@@ -415,6 +450,8 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:] == ["fit"]:
         sys.exit(main_fit())
+    if sys.argv[1:] == ["fc"]:
+        sys.exit(main(two_tone=False))
     if sys.argv[1:]:
-        sys.exit(f"usage: {sys.argv[0]} [fit]")
+        sys.exit(f"usage: {sys.argv[0]} [fit | fc]")
     sys.exit(main())

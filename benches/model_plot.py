@@ -47,7 +47,7 @@ def model_png(out):
     fig, (ax, ad) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True,
                                  gridspec_kw={"height_ratios": [3, 1.3]})
     for c, color in zip(CORNERS, COLORS):
-        run = ROOT / "build" / f"md_{c}" / "spec" / "model" / c
+        run = ROOT / "build" / f"md_{c}" / "spec" / "model_a3" / c
         if not (run / "model_run.ac").exists():
             continue
         ft, ht = transistor_ac(run)

@@ -34,13 +34,15 @@ set num_threads=1
 save i(vpc) i(vpb) i(vp1) i(vp2) v(vsup)
 * gear: the logic cells' nodes are stiff while the supply is still below threshold
 option method=gear
-tran 20n 60u
-* mean over 40..60 us, after the start-up has settled (startup bench: <= 20 us from the ramp)
-meas tran vsupply avg v(vsup) from=40u to=60u
-meas tran ictrl avg i(vpc) from=40u to=60u
-meas tran ibias avg i(vpb) from=40u to=60u
-meas tran icell1 avg i(vp1) from=40u to=60u
-meas tran icell2 avg i(vp2) from=40u to=60u
+tran 20n 40u
+* mean over 30..40 us: the ramp ends at 10 us and the start-up settles within the 20 us
+* after it that its row allows (startup bench); 60 us before, the same figures to five
+* digits at the five corners (design review R40)
+meas tran vsupply avg v(vsup) from=30u to=40u
+meas tran ictrl avg i(vpc) from=30u to=40u
+meas tran ibias avg i(vpb) from=30u to=40u
+meas tran icell1 avg i(vp1) from=30u to=40u
+meas tran icell2 avg i(vp2) from=30u to=40u
 let p_mw = (ictrl + ibias + icell1 + icell2) * vsupply * 1000
 let ibias_ua = ibias * 1e6
 let icell1_ua = icell1 * 1e6

@@ -5,7 +5,7 @@ One ngspice session for the whole run (one mismatch draw). Figures: fc_error_pct
 atten_10m_db, fc_drift_pct, the trimmed code, fc at codes 0 and 31 (design review R2) and at
 the code's neighbours (R3), and the drift table with its resistor term (R5). For the
 datasheet's curves a corner's run also leaves response.txt, drift.txt and fc_codes.txt (fc
-at all 32 codes) in its folder.
+at every fourth code and at the codes read for the rows) in its folder.
 
 A mismatch sample measures only what the rows over samples read from it (design review
 R40: the 150 samples, each with the whole trim and three cut-offs, were most of the bench's
@@ -95,12 +95,14 @@ def main():
                 if v == 1.8:
                     show(f"rterm_{tag}_pct", (resistor_ohm(s) / r27 - 1) * 100)
         show("fc_drift_pct", worst)
-        # for the datasheet's curves: the drift table, and fc at every code at 27 C, 1.8 V
+        # for the datasheet's curves: the drift table, and fc against code at 27 C, 1.8 V at
+        # every fourth code (the curve is smooth; all 32 codes were about half of a corner's
+        # run, design review R40)
         run = Path(env("SIGNOFF_DIR"))
         np.savetxt(run / "drift.txt", np.array(drift), header="temp_c vdd_v fc_error_pct")
         # (the codes read above at 27 C and 1.8 V are not read again)
         curve = [(code, fc[code] if code in fc else cutoff_at(s, code=code, temp=27.0, vdd=1.8))
-                 for code in range(32)]
+                 for code in sorted(set(range(0, 32, 4)) | set(fc))]
         np.savetxt(run / "fc_codes.txt", np.array(curve), header="code fc_hz (27 C, 1.8 V)")
 
 

@@ -402,10 +402,10 @@ set y [expr {[row $y [list [list none vss [list {res 0.35 267 o1p cm1} {res 0.35
 # sense capacitors 24.4 um each, then the banks: C2 (11 x 15 plates + ring), C1 (5 x 11 + ring),
 # plates at spice/biquad1.spice's unit sizes, 3.12 um (C2) and 3.16 um (C1) apart
 set y [expr {[caparray 24.4 27.6 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
-set y [expr {[caparray 26.69 29.81 $y [centroid 11 15 {mp n2b0} {
+set y [expr {[caparray 26.02 29.14 $y [centroid 11 15 {mp n2b0} {
     {1 {mp n2b0} {mp n2b0}} {36 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
     {6 {mp n2b2a} {mn n2b2b}} {12 {mp n2b3a} {mn n2b3b}} {24 {mp n2b4a} {mn n2b4b}}}]] + 4}]
-set y [caparray 28.61 31.77 $y [centroid 5 11 {inp n1a0} {
+set y [caparray 27.9 31.06 $y [centroid 5 11 {inp n1a0} {
     {12 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
     {4 {inp n1a3a} {inn n1a3b}} {8 {inp n1a4a} {inn n1a4b}}}]]
 

@@ -74,7 +74,7 @@ xio2n outn vgo vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=
 xiof2n outn vns sf2n vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 xrf2n sf2n vss vss sky130_fd_pr__res_high_po w=0.35 l=29 m=4
 
-*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.51 um square MIM (~0.38 pF), (24 + code) Cu1
+*** C1 bank, floating X2+ to X2-: unit Cu1 = 13.23 um square MIM (~0.36 pF), (24 + code) Cu1
 * (fixed part 24 units, as cell 1's banks)
 * Switches at X (body vss), ends alternating, 1 um of width for each unit they switch, so
 * every bit has the same Ron x C (about 1/(2 pi 600 MHz) hot, a hand estimate from Ron near
@@ -82,59 +82,58 @@ xrf2n sf2n vss vss sky130_fd_pr__res_high_po w=0.35 l=29 m=4
 * share does. With 0.42..1 um for 1..8 units the bits 2..4 had 2..3.4 times bit 0's Ron x C,
 * and Q2 at 105 C fell 1.7..2.9 % from code 3 to code 12 at tt and ff_slowrc (design notes).
 * fixed parts in two halves of opposite orientation: bottom plates on both legs alike
-xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=12
-xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=12
+xc1fa inp inn sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=12
+xc1fb inn inp sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=12
 * bits 1..4 in two halves of opposite orientation, each with its own switch, so the
 * bottom plates load both legs alike at every code; bit 0 is one unit
-xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=1
+xc1b0 inp n1a0 sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=1
 xs1b0 n1a0 ga0 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b1a inp n1a1a sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=1
+xc1b1a inp n1a1a sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=1
 xs1b1a n1a1a ga1 inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b1b inn n1a1b sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=1
+xc1b1b inn n1a1b sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=1
 xs1b1b n1a1b ga1 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1b2a inp n1a2a sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=2
+xc1b2a inp n1a2a sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=2
 xs1b2a n1a2a ga2 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1b2b inn n1a2b sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=2
+xc1b2b inn n1a2b sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=2
 xs1b2b n1a2b ga2 inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1b3a inp n1a3a sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=4
+xc1b3a inp n1a3a sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=4
 xs1b3a n1a3a ga3 inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc1b3b inn n1a3b sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=4
+xc1b3b inn n1a3b sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=4
 xs1b3b n1a3b ga3 inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc1b4a inp n1a4a sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=8
+xc1b4a inp n1a4a sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=8
 xs1b4a n1a4a ga4 inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51 m=8
+xc1b4b inn n1a4b sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 m=8
 xs1b4b n1a4b ga4 inp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-*** C2 bank, floating m+ to m-: unit Cu2 = 10.15 um square MIM (~0.21 pF, Cu1/Cu2 ~1.8)
+*** C2 bank, floating m+ to m-: unit Cu2 = 9.85 um square MIM (~0.2 pF, Cu1/Cu2 ~1.8)
 * Switches in Mb2's isolated p-wells, body at that side's m, 2 um of width for each unit
 * they switch (the same Ron x C in every bit, as the C1 bank's), for the ~0.17 V of
 * overdrive at ss, -40 C, 1.7 V (design review R8).
-* With the sinks' Ru at l = 29 (vb's headroom, design review R30) Q2 rose 0.85 % (1.305..
-* 1.3315 over the 45 points at 13.57 and 10.1 um): Cu1 and Cu2 are 13.51 and 10.15 um, C1 x
-* C2 kept. After the X raise they were 13.57 and 10.1 um (Gs no longer holds Ms2's gds; Q2
+* 13.23 and 9.85 um: every unit of both cells 2.5 % smaller in side for the trim range's
+* low end (biquad1.spice). Since the X raise Cu1 and Cu2 were 13.57 and 10.1 um (Gs no longer holds Ms2's gds; Q2
 * 1.296..1.319 over the 45 points). Before: Cu1 and Cu2 (13.59 and 9.67 um, were 13.73 and 9.57) set C1/C2 on the blocks bench with
 * C1 x C2 kept, so w0 stays: Q2 1.292..1.322 at code 12 over the five corners and nine
 * temperature and supply points (the rows' -1.1..+1.2 %), 1.286..1.343 at codes 0, 12 and 31.
-xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=12
-xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=12
+xc2fa mp mn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=12
+xc2fb mn mp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=12
 * bits 1..4 in two halves of opposite orientation, each with its own switch
-xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=1
+xc2b0 mp n2b0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=1
 xs2b0 n2b0 gb0 mn mn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=1
+xc2b1a mp n2b1a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=1
 xs2b1a n2b1a gb1 mn mn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=1
+xc2b1b mn n2b1b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=1
 xs2b1b n2b1b gb1 mp mp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=2
+xc2b2a mp n2b2a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2
 xs2b2a n2b2a gb2 mn mn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=2
+xc2b2b mn n2b2b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2
 xs2b2b n2b2b gb2 mp mp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=4
+xc2b3a mp n2b3a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4
 xs2b3a n2b3a gb3 mn mn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=4
+xc2b3b mn n2b3b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4
 xs2b3b n2b3b gb3 mp mp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=8
+xc2b4a mp n2b4a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=8
 xs2b4a n2b4a gb4 mn mn sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 m=8
+xc2b4b mn n2b4b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=8
 xs2b4b n2b4b gb4 mp mp sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 *** cmfb2: output common mode held at vcm by the output sinks Io

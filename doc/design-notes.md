@@ -850,7 +850,63 @@ lvt pair left the pair's output side (xe2b, whose drain is Io's gate) 18 mV at f
 since without it its current would no longer be a copy of the reference's (the plan's
 "no degeneration" would need a gate line of its own); the review allowed either repair.
 
-**Q2 re-centred.** With less degeneration under Ms2, cell 2's fitted Q read 1.305..1.3315
-over the 45 points (blocks bench), 1.9 % high at ff_hot, -40 C, 1.95 V. Cu1/Cu2 13.57/10.1 ->
-13.51/10.15 um, C1 x C2 kept; the planted c1_fixed_unit and c2_fixed_unit patches follow
-the new sizes (the same slip).
+**A bench's copy of a sink unit kept the old degeneration.** Symptom: after the Ru change
+cell 2's fitted Q read 1.305..1.3315 over the 45 points (blocks bench), and the clean-clone
+CI's model bench put the model's cut-off 2.3..7.3 % off the transistors' (row model_fc, 3 %;
+0.17..0.48 % before), with cell 2's fitted f0 3.54 MHz against cell 1's 2.79 at tt. Cause:
+the blocks deck and the model bench feed cell 2's X nodes If1 = 16 I_U from a copy of one
+sink unit written into the bench, with its two Ru at l = 38: the copy carried less than the
+cells' units, so cell 2's pair got more than I2. The units of cell 2 had been re-sized on
+that reading (13.51/10.15 um) before the cause was found; they went back. Fix: the benches
+take If1 as four times cell 2's own reference current (a 0 V probe between the bias and the
+cell), so no bench holds a copy of a device's size: with the units as below, Q2
+1.2899..1.3134 and Q1 0.5356..0.5486 over the 45 points, model_fc 0.70..1.09 % at the five
+corners (`signoff sim signoff/clepipe.toml trim blocks model model_fit`, 7 min 38 s on 7
+cores).
+
+**The trim range's low end.** Symptom: the clean-clone CI after the headroom repairs missed
+trim_range_code0_3sigma: fc(0) mean - 3 sigma 2.864 MHz at ff_slowrc against 2.884 (mean
+3.086, sigma 0.074 MHz; 2.897 before the repairs). With every unit 1 % smaller in side the
+nominal fc(0) rose 2.5 % but the row read 2.868 (mean 3.157, sigma 0.096): the samples are
+not the same draws once the capacitors' sizes change (per-sample ratios 0.985..1.084), and
+sigma over 30 samples is itself uncertain by about 13 %. Cause: less degeneration lowered the
+nominal fc(0) (3.083 MHz at ff_slowrc), and the code-0 end, where the fixed bank parts carry
+all of C (each an m=12 instance, one mismatch draw for twelve units), has the widest spread.
+Fix: every unit of both cells 2.5 % smaller in side (27.9/26.02 um in cell 1, 13.23/9.85 um
+in cell 2, every ratio kept), which lifts the whole range about 5 %: the code-31 end keeps its
+margin. The same run: fc(0) mean - 3 sigma 2.931 MHz at ff_slowrc (mean 3.226, sigma 0.098),
+fc(31) mean + 3 sigma 2.574 MHz at ss_fastrc (bar 2.718), fc_trim 1.23 % worst, fc_drift
+8.54 % (ss_fastrc; 7.40 % at 1 % smaller, 8.07 % before the repairs), ff_hot trims at code 23.
+
+## CI's CPU time (design review R40)
+
+**CI would not fit a 2-core machine.** Symptom: `.ci/run` on a clean clone used 267
+CPU-minutes (user + sys), about 134 min on 2 cores against CI's 120. Cause: the trim bench was
+48 % of the spec check's CPU, since each of the 120 samples at the four 3-sigma corners ran
+the whole production trim and three cut-offs while its row reads one; the two-tone
+transients of iip3 and model read two periods of 500 kHz where one gives the same IIP3; the
+startup bench's two runs lasted 60 us where the rows need their start plus 20 us; and the
+R7 forced-failure test simulated an unpatched copy whose nominal trim the repeat-run test
+already makes. Fix: a trim sample measures only what its rows read, chosen from the
+corner's passives as signoff's header sets them (R and C high: fc(0) alone; low: fc(31)
+alone; typical: the trim and the cut-off at its code), and fails on a header that names none;
+one 2 us window of 500 kHz after the 3 us (iip3) and 2 us (model) settle; the startup runs
+35 and 30 us (start, 20 us, and the 5 us over which the final value is taken, so an
+unsettled bias still reads about 25 us and fails); the R7 control reuses the repeat run's
+trim. Per run, side by side on one header and netlist: a trim sample 29.5 -> 5.8 CPU-s at
+ss_cold, 32.0 -> 8.3 at ff_hot, 25.3 -> 21.9 at tt; iip3 at tt 174.7 -> 114.8; model at tt
+338.5 -> 237.9; startup at tt 248.2 -> 126.5; `pytest -k r7` 942 -> 522. The figures the
+rows read were the same at every corner run (iip3 6.59921 -> 6.59916 mA at tt, inside the
+spread of successive windows; settle_us and settle_en_us equal at tt, ss_cold, ss_fastrc
+and ff_slowrc; the trim samples' figures equal to the digit).
+
+**Still 205 CPU-minutes.** Symptom: the first clean-clone `.ci/run` with those cuts and the
+new operating-point rows (30 samples at ss_fastrc, 105 C, 1.7 V, cmfb at two more points)
+used 205 CPU-minutes (user 198 min 56 s, sys 6 min 29 s; 27 min 6 s wall on 8 cores). Cause,
+from the run folders' times: the trim bench's nominal runs still read the cut-off at all 32
+codes for the datasheet's curve (about half of each), the model bench still ran its two-tone
+transients for figures no row reads, and the power bench averaged over 40..60 us. Fix: the
+curve at every fourth code and the codes read for the rows; the sign-off's model bench runs
+`model.py fc` (the trim, the cells' fits and the model's cut-off: 81 CPU-s at tt against about
+240), the whole bench being model_a3 for `make blockers`; the power bench 40 us long, its
+mean over 30..40 us (the same power and bias current to five digits at the five corners).

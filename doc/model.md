@@ -81,7 +81,13 @@ which gave the same codes and Q). Figures are from the drawn and extracted biqua
 configuration's layout key), the other blocks as schematics. One corner alone is
 
     make build/model/CORNER.json
-    # = signoff sim signoff/clepipe.toml model --corner CORNER -j 1 --out build/md_CORNER
+    # = signoff sim signoff/clepipe.toml model_a3 --corner CORNER -j 1 --out build/md_CORNER
+
+Since design review R40 the sign-off's model bench runs `benches/model.py fc`: the same
+trim, cell fits and model cut-off (row model_fc) without the two-tone transients, which no
+row reads; the whole bench, with the cubic terms, the IIP3 comparison and the fit file of
+the blocker sweeps, is the model_a3 bench (`make blockers`). The table below was made by the
+whole bench, under its former name.
 
 | figure | tt | ss_cold | ff_hot | ss_fastrc | ff_slowrc |
 |---|---|---|---|---|---|
