@@ -21,56 +21,70 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Results of `.ci/run` on a clean clone of commit dd97ac2 with an empty HOME (1828 s, rc 0;
-`make test`: `signoff run signoff/clepipe.toml`, spec check 1655 s on 8 cores, beside
-`signoff run signoff/core.toml` and the Python tests, 84 passed): transistor level, with
-biquad1 drawn and extracted (C only), ctrl as the routed netlist of its OpenROAD flow, and
-the bias and biquad2 as schematics with their estimated wiring, bottom-plate and well
-loads. Both configurations end SIGNOFF PASS: the filter's 71 rows met, its four planted
-faults caught, and the core's drc, lvs, pex, row and layout fault. Worst over the five
-corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C,
-1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C,
-1.95 V, R and C high), and over 30 mismatch samples where the row has them. signoff's own
-table of that run is its spec/table.md; every corner's figure is in the datasheet
-(doc/datasheet.md).
+Results of `.ci/run` on a clean clone of commit f79fb74 with an empty HOME (21 min 29 s
+wall, 158.6 CPU-minutes user + sys, rc 0; `make test`: `signoff run signoff/clepipe.toml`,
+spec check 1160 s on 8 cores, beside `signoff run signoff/core.toml` and the Python tests,
+90 passed): transistor level, with biquad1 drawn and extracted (C only), ctrl as the routed
+netlist of its OpenROAD flow, and the bias and biquad2 as schematics with their estimated
+wiring, bottom-plate and well loads. Both configurations end SIGNOFF PASS: the filter's 104
+rows met, its four planted faults caught, and the core's drc, lvs, pex, row and layout
+fault. Worst over the five corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C
+high), ff_hot (ff, 105 C, 1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and C low)
+and ff_slowrc (ff, 105 C, 1.95 V, R and C high), and over 30 mismatch samples where the row
+has them. signoff's own table of that run is its spec/table.md; every corner's figure is in
+the datasheet (doc/datasheet.md).
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|
-| power | <= 3.6 mW | 1.445 mW | tt only |
-| DC current gain | -1.5 .. 0 dB | -0.46 dB | -0.54 dB (ss_fastrc); -1.30 dB over every temperature and supply point; mismatch -0.47 dB |
-| cut-off after trim | <= 3 % | 0.84 % | 1.11 % (ss_cold); mismatch 1.50 % |
-| cut-off drift, 9 points | <= 10 % | 7.56 % | 8.07 % (ss_fastrc) |
-| attenuation at 10 MHz | >= 38 dB | 45.3 dB | 42.9 dB (ss_fastrc) |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 11.1 nA | 13.7 nA (ff_hot) |
-| out-of-band IIP3 | >= 1 mA (stretch 2) | 6.6 mA | 4.6 mA (ss_cold) |
-| bias settling after a supply ramp | <= 20 us | 3.9 us | 7.1 us (ss_cold) |
-| cmfb1 phase margin | >= 55 deg | 82.4 deg | 80.3 deg (ss_fastrc) |
-| cmfb2 phase margin | >= 55 deg | 79.8 deg | 79.2 deg (ff_hot) |
-| model cut-off against transistors | <= 3 % | 0.17 % | 0.48 % (ss_cold) |
-| extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.16 dB | -0.22 dB (ff_hot) |
+| power | <= 3.6 mW | 1.458 mW | tt only |
+| DC current gain | -1.5 .. 0 dB | -0.46 dB | -0.53 dB (ss_fastrc); -0.96 dB over every temperature and supply point; mismatch -0.47 dB |
+| cut-off after trim | <= 3 % | 0.06 % | 1.23 % (ss_cold); mismatch 1.42 % |
+| cut-off drift, 9 points | <= 10 % | 6.86 % | 8.54 % (ss_fastrc) |
+| attenuation at 10 MHz | >= 38 dB | 45.0 dB | 43.3 dB (ss_fastrc) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 11.4 nA | 14.1 nA (ff_hot) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 6.5 mA | 4.5 mA (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | 3.5 us | 6.4 us (ss_cold) |
+| cmfb1 phase margin | >= 55 deg | 82.5 deg | 78.6 deg (ss_fastrc) |
+| cmfb2 phase margin | >= 55 deg | 80.9 deg | 80.4 deg (ff_hot) |
+| model cut-off against transistors | <= 3 % | 1.09 % | 1.09 % (tt, ff_slowrc) |
+| extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.15 dB | -0.20 dB (ff_hot) |
+
+**Headroom at the hot, low-supply points (design review R30, R31).** The op bench reads
+every bias and reference device that copies or carries a current (a row per group at all
+45 temperature and supply points) and vdd - vb, and runs ss_fastrc at 105 C, 1.7 V over 30
+samples. To hold them: every sink's degeneration resistor shorter (l 38 -> 29) and the X
+target with it, so X, vb and OUT1 fall about 45 mV and Ms1 keeps its margin; vb's pull-up a
+low-VSDsat mirror; the multiplier's nfet cascodes biased below vcx and the pfet cascodes
+wider; the fold-1 replica uncascoded; the Mb replica's drain above OUT1; cmfb2's pair in
+lvt; every bank unit 2.5 % smaller in side for the trim range's low end (design notes).
+Figures of the run above: vdd - vb 182 mV at its worst point (125 before), 162 mV mean - 3
+sigma at ss_fastrc, 105 C, 1.7 V; OUT1 1.254 V mean + 3 sigma there (1.3 V window); every
+group of bias and reference devices 44 mV or more from triode at the 45 points (cmfb2's
+tail 68 mV, -35 before) and 54 mV or more at 3 sigma at the hot point; cmfb1 and cmfb2 80.9
+and 80.4 deg at 105 C, 1.7 V. Costs against the run of dd97ac2: noise 11.4 nA at tt and
+14.1 worst (11.1, 13.7), IIP3 4.5 mA at ss_cold (4.6), the drift 8.5 % worst (8.1).
 
 **X raised for lower noise (architecture 3.1, design review S1).** The pair, the C2
 switches, the clamp Mc and the bias's replicas are in nfet_01v8_lvt and every sink on a
 cell's vns is degenerated by res_high_po; cell 1's C2 switches are four times as wide, its
 top sources Mp1 half again as wide and vref1 at (vb + mc)/2, which hold Q1 over
-temperature and supply (design notes). Against the run of ede828c, before the change:
-noise 11.1 nA at tt and 13.7 nA worst (18.8 and 23.0), IIP3 6.6 mA at tt and 4.6 mA worst
-(5.7 and 4.2), power 1.445 mW (1.348); figure of merit 10 log(P/(4 fc)) - 2/3 20
-log(IIP3/sqrt 2 / noise) = -173.9 dB at tt from this run's power, noise and IIP3 (-170.3
-dB before). Its costs: the cut-off drift 8.1 % worst (3.9 % before), the code-0 end of the
-trim range at ff_slowrc 2.897 MHz mean - 3 sigma against 2.884 (3.089 before), and the
-core's area 1.150 mm2 (1.055). Noise shares at tt by schematic device (`signoff sim
-signoff/clepipe.toml noise --corner tt --schematic --samples 0` on dd97ac2, 10.92 nA, both
-legs of each device together; on the extracted core the noise bench lists cell 1's
-fingers one by one): Mp1 31.2 %, Mb1 22.9 %, Ms1's degeneration resistors 11.7 %, Ma1
-6.4 %, Ms1 5.3 %, Mp2 5.2 %; the source resistors' own 2.81 nA are outside the row.
+temperature and supply (design notes). Against the run of ede828c, before the change, the
+run of dd97ac2 gave noise 11.1 nA at tt and 13.7 nA worst (18.8 and 23.0), IIP3 6.6 mA at
+tt and 4.6 mA worst (5.7 and 4.2), power 1.445 mW (1.348). Figure of merit 10 log(P/(4
+fc)) - 2/3 20 log(IIP3/sqrt 2 / noise) = -173.6 dB at tt from the power, noise and IIP3 of
+the run of f79fb74 (-173.9 dB at dd97ac2, -170.3 dB before the raise). Noise shares at tt by
+schematic device (`signoff sim signoff/clepipe.toml noise --corner tt --schematic
+--samples 0` on dd97ac2, before the headroom repairs, 10.92 nA, both legs of each device
+together; not run again since): Mp1 31.2 %, Mb1 22.9 %, Ms1's degeneration resistors
+11.7 %, Ma1 6.4 %, Ms1 5.3 %, Mp2 5.2 %; the source resistors' own 2.81 nA are outside the
+row.
 
 The project's own rows include each cell's fitted Q: on the model_fit bench at the trimmed
-code, Q1 within 1.41 % (ff_hot) and Q2 within 0.86 % (ss_fastrc) at the five corners; on
-the blocks bench at code 12, within 1.37 % and 1.26 % at all 45 temperature and supply
-points; the trim range where it ends (design review R15), fc(0) mean - 3 sigma 2.897 MHz
-at ff_slowrc and fc(31) mean + 3 sigma 2.444 MHz at ss_fastrc over 30 samples (bars 2.884
-and 2.718); the cell-1 stack current's sigma/mean 1.27 % (bar 1.5 %); no trim saturated.
+code, Q1 within 1.41 % (ff_hot) and Q2 within 0.82 % (ss_fastrc) at the five corners; on
+the blocks bench at code 12, within 1.40 % and 1.31 % at all 45 temperature and supply
+points; the trim range where it ends (design review R15), fc(0) mean - 3 sigma 2.931 MHz
+at ff_slowrc and fc(31) mean + 3 sigma 2.574 MHz at ss_fastrc over 30 samples (bars 2.884
+and 2.718); the cell-1 stack current's sigma/mean 1.24 % (bar 1.5 %); no trim saturated.
 The logic: its bench 0 failures on the RTL and on the routed netlist; the flow routed with 0
 DRC violations (the router's own count), worst slack with a 5 % derate 1.51 ns setup (ss
 -40 C 1.60 V) and 6.40 ns hold (ff -40 C 1.95 V) (doc/logic.md). Blocker desensitisation
@@ -78,7 +92,7 @@ DRC violations (the router's own count), worst slack with a 5 % derate 1.51 ns s
 1.35 mA at 19.5 MHz at tt, 0.52 and 1.01 mA at ss_cold (`make desens` at commit 1ec7ed9,
 590 s, doc/desens.md; not run again on the circuit since the X raise).
 
-The drawn core (doc/layout.md): 1.150 mm2, `signoff run signoff/core.toml` ends SIGNOFF
+The drawn core (doc/layout.md): 1.123 mm2, `signoff run signoff/core.toml` ends SIGNOFF
 PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
 
 The project's own rows (fitted Q of each cell at every temperature and supply point and at
@@ -102,10 +116,11 @@ make test                                                 # Python tests beside 
 make desens                                               # design review R13: blocker desensitisation, three corners (about 8 min on 3 cores)
 ```
 
-`make sim` on a clean copy of the project's files with an empty HOME (2026-12-24, commit
-1d6f69d with the corner-only rows split off into signoff/clepipe.corners.toml; JOBS=2,
-the default, on a shared 8-core machine): 13 min 44 s wall (user 25 min 16 s), exit 0, its
-table 62 rows, every one met; the pip install before it took about 15 s.
+`python3 -m pip install -r requirements.txt && make sim` on a clean clone of commit f79fb74
+with an empty HOME (JOBS=2, the default, on an 8-core machine): 9 min 41 s wall (user
+17 min 22 s, sys 43 s), exit 0, its table 77 rows, every one met. `make test` is what
+`.ci/run` runs: 21 min 29 s and 158.6 CPU-minutes (user + sys) on that clone, about 80
+minutes on 2 cores (design review R40).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints
 signoff/pending.
@@ -125,7 +140,7 @@ signoff/pending.
 
 `signoff` is a tool the project needs (on PATH; the project neither edits nor wraps it).
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failure is listed in signoff/pending. At commit dd97ac2 both
+SIGNOFF OPEN means every failure is listed in signoff/pending. At commit f79fb74 both
 signoff/clepipe.toml and signoff/core.toml end SIGNOFF PASS; signoff/pending lists the
 parts not built yet (biquad2 and the bias drawn, the assembled macro). A new own row
 whose corners list does not name tt goes in signoff/clepipe.corners.toml; every other own

@@ -2,17 +2,17 @@
      core runs; do not edit -->
 | figure | limit | tt | ss_cold | ff_hot | ss_fastrc | ff_slowrc |
 |---|---|---|---|---|---|---|
-| supply power, enabled | <= 3.6 mW | 1.445 mW | - | - | - | - |
-| DC current gain | -1.5 .. 0 dB | -0.4565 dB | -0.5039 dB | -0.492 dB | -0.5418 dB | -0.492 dB |
-| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.8351 % | 1.111 % | 0.1056 % | 0.6991 % | 0.2795 % |
-| cut-off drift, 9 points | <= 10 % | 7.558 % | 7.35 % | 7.354 % | 8.073 % | 5.898 % |
-| attenuation at 10 MHz | >= 38 dB | 45.25 dB | 44.22 dB | 46.64 dB | 42.89 dB | 47.5 dB |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 11.12 nA rms | 9.137 nA rms | 13.71 nA rms | 10.55 nA rms | 11.76 nA rms |
-| out-of-band IIP3 | >= 1 mA | 6.599 mA peak | 4.646 mA peak | 9.725 mA peak | 6.726 mA peak | 6.516 mA peak |
-| bias settling after a supply ramp | <= 20 us | 3.892 us | 7.082 us | 5.527 us | 4.165 us | 5.647 us |
-| cmfb1 phase margin | >= 55 deg | 82.41 deg | 81 deg | 82.03 deg | 80.25 deg | 83.58 deg |
-| cmfb2 phase margin | >= 55 deg | 79.84 deg | 80.44 deg | 79.22 deg | 79.25 deg | 80.52 deg |
-| model cut-off against transistors | <= 3 % | 0.1696 % | 0.4787 % | 0.06546 % | 0.3986 % | 0.05622 % |
-| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.3409 % | 1.045 % | 1.408 % | 0.9527 % | 0.7676 % |
-| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.3215 % | 0.5143 % | 0.1071 % | 0.8645 % | 0.3135 % |
-| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1631 dB | -0.1848 dB | -0.2187 dB | - | - |
+| supply power, enabled | <= 3.6 mW | 1.458 mW | - | - | - | - |
+| DC current gain | -1.5 .. 0 dB | -0.4558 dB | -0.5045 dB | -0.4875 dB | -0.5275 dB | -0.4969 dB |
+| cut-off after trim, distance from 2.8 MHz | <= 3 % | 0.06498 % | 1.23 % | 0.5797 % | 1.151 % | 0.1924 % |
+| cut-off drift, 9 points | <= 10 % | 6.86 % | 7.521 % | 8.087 % | 8.536 % | 6.244 % |
+| attenuation at 10 MHz | >= 38 dB | 45.01 dB | 44.44 dB | 46.92 dB | 43.3 dB | 47.62 dB |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms | 11.39 nA rms | 9.409 nA rms | 14.12 nA rms | 10.9 nA rms | 12.06 nA rms |
+| out-of-band IIP3 | >= 1 mA | 6.527 mA peak | 4.547 mA peak | 9.638 mA peak | 6.684 mA peak | 6.38 mA peak |
+| bias settling after a supply ramp | <= 20 us | 3.452 us | 6.382 us | 5.027 us | 3.818 us | 5.137 us |
+| cmfb1 phase margin | >= 55 deg | 82.48 deg | 79.62 deg | 82.42 deg | 78.55 deg | 84.35 deg |
+| cmfb2 phase margin | >= 55 deg | 80.87 deg | 81.47 deg | 80.4 deg | 80.47 deg | 81.76 deg |
+| model cut-off against transistors | <= 3 % | 1.087 % | 1.069 % | 0.6975 % | 0.939 % | 1.087 % |
+| model's fitted Q1, from 0.5412 (own row) | <= 2 % | 0.3977 % | 1.046 % | 1.414 % | 0.8177 % | 0.8767 % |
+| model's fitted Q2, from 1.3066 (own row) | <= 2 % | 0.4907 % | 0.6429 % | 0.4571 % | 0.8152 % | 0.5622 % |
+| DC gain of the extracted biquad1 alone (core) | -1.5 .. 0 dB | -0.1475 dB | -0.1686 dB | -0.2012 dB | - | - |

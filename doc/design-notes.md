@@ -910,3 +910,11 @@ curve at every fourth code and the codes read for the rows; the sign-off's model
 `model.py fc` (the trim, the cells' fits and the model's cut-off: 81 CPU-s at tt against about
 240), the whole bench being model_a3 for `make blockers`; the power bench 40 us long, its
 mean over 30..40 us (the same power and bias current to five digits at the five corners).
+
+**The start-up fault at 105 C.** Seen in the clean-clone CI at f79fb74: with the start-up's
+injection planted out (tests/faults/no_startup_injection.patch) the bias stays off at tt,
+ss_cold and ss_fastrc (0.001..0.005 uA), but at ff_hot and ff_slowrc, 105 C, leakage alone
+starts the multiplier within the power bench's 40 us (167 and 106 uA); before the headroom
+repairs it read 2.1 uA at ff_hot. The fault is still caught (three corners fail the
+bias-current row). Not looked into further: the start-up itself is what the product relies
+on, and the startup bench's settling rows hold at every corner.

@@ -8,16 +8,16 @@ build/layout/, not committed). The plot below is made by `make layout-png`
 
 ![biquad1 layout](layout.png)
 
-- Area: 679.4 um x 1692.4 um = 1.150 mm2 (signoff's biquad1.area_um2 = 1.1498e6, from
-  the clean-clone CI at commit dd97ac2), after the X raise (architecture 3.1: the lvt pair,
-  the degeneration resistor row under the sinks) and the wider C2 switches and Mp1 of the
-  Q1 fix (design notes). Before: 1.055 mm2 at commit 1ff026d. The plan's redraw to 0.45 mm2
-  is design review R17, still open.
-- `signoff run signoff/core.toml` (the clean-clone CI at commit dd97ac2): SIGNOFF PASS:
-  drc (Magic full rules and the kit's KLayout deck, zero errors), lvs (74 devices and 23
-  ports match), pex (C only; biquad1.wiring_fF = 36,558 fF), core_dc_gain (-0.163 dB at
-  tt, -0.219 dB worst of tt, ss_cold, ff_hot, on the extracted core alone), and the planted
-  layout fault tests/faults/c2_bit3_gate.patch caught by lvs.
+- Area: 673.0 um x 1668.8 um = 1.123 mm2 (signoff's biquad1.area_um2 = 1.1231e6, from
+  the clean-clone CI at commit f79fb74), after the headroom repairs (design review R30: the
+  degeneration resistors at l = 29, every bank unit 2.5 % smaller in side). Before: 1.150 mm2
+  at commit dd97ac2 (after the X raise and the Q1 fix), 1.055 mm2 at commit 1ff026d. The
+  plan's redraw to 0.45 mm2 is design review R17, still open.
+- `signoff run signoff/core.toml` (the clean-clone CI at commit f79fb74): SIGNOFF PASS:
+  drc (Magic full rules and the kit's KLayout deck, zero errors), lvs, pex (C only;
+  biquad1.wiring_fF = 35,550 fF), core_dc_gain (-0.148 dB at tt, -0.201 dB worst of tt,
+  ss_cold, ff_hot, on the extracted core alone), and the planted layout fault
+  tests/faults/c2_bit3_gate.patch caught by lvs.
 - Matching: Ms1 of both legs interdigitated over two rows; Ma and Mb as halves placed
   crosswise over two rows, each half in its own isolated p-well with its body net, dummy
   fingers at the ends; C1 (5 x 11 units) and C2 (11 x 15 plates) common-centroid with

@@ -41,8 +41,9 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R28 | the floor plan broke its own rule of straight straps | the top script's plot | not built | open: the macro's assembly |
 | R29 | four capacitors cannot be drawn as written; area did not close | lvs of each drawn block; signoff's area figures | not built (biquad2 and the bias not drawn) | open: the drawing of biquad2 and the bias |
 | S1 | two thirds of the in-band noise unshaped; no headroom to degenerate the sinks | the pair, the C2 switches, Mc and the bias's replicas in nfet_01v8_lvt, every sink on vns degenerated, X raised (architecture 3.1); then Q1 held over temperature and supply (cell 1's C2 switches four times as wide, Mp1 at w 880, vref1 at (vb + mc)/2, units re-centred: design notes); own rows noise_lvt_tt (14 nA), noise_lvt (17 nA) and iip3_kept at each corner | clean-clone CI at dd97ac2 (`.ci/run`, 1828 s, rc 0; `signoff run signoff/clepipe.toml` and `signoff run signoff/core.toml` SIGNOFF PASS): noise 11.12 nA tt (18.75 before), 13.71 nA worst (ff_hot; 23.04 before); IIP3 6.60 / 4.65 / 9.73 / 6.73 / 6.52 mA (tt, ss_cold, ff_hot, ss_fastrc, ff_slowrc), each above its figure before; power 1.445 mW; FoM -173.9 dB at tt (10 log(P/(4 fc)) - 2/3 20 log(IIP3/sqrt 2 / noise), -170.3 before); q1_blocks 1.373 %, model_q1 1.408 %; costs: fc_drift 8.07 % (3.92 before), fc(0) mean - 3 sigma 2.897 MHz at ff_slowrc (bar 2.884) | closed |
-| R30 | the Mb replica a poor copy at the hot, low-supply points; vb 0.124 V under the supply | the replica's drain above OUT1 (Rt 37 kohm); less degeneration under every sink and the X target with it (Ru l 29, Rx l 99); vb's pull-up a low-VSDsat mirror; the multiplier's and the mirror's cascodes re-biased (design notes, "Headroom at the hot, low-supply points"); `op` at the 45 points with a row per group of bias and reference devices (op_margin_*) and op_vb_headroom; `op` at ss_fastrc, 105 C, 1.7 V over 30 samples (own rows *_hot_mismatch, 3 sigma) | `signoff sim signoff/clepipe.toml op dc` at ad25af1's circuit (extracted biquad1): vdd - vb 182 mV worst (ss_fastrc, 105 C, 1.7 V; 125 before), 162 mV mean - 3 sigma there; OUT1 1.232 V worst, 1.248 V mean + 3 sigma; XNbr 206 mV from triode worst (7 before), 174 mV at 3 sigma; the lowest group margin 44 mV (cmfb2's pair, ff_slowrc, 105 C, 1.7 V), 53.7 mV at 3 sigma (the multiplier); Ms1 49.2 mV worst (47.7 before) | met |
-| R31 | cmfb2's tail in triode at 105 C | the pair in nfet_01v8_lvt at w 4; the tail's margin as a row (op_margin_cmfb2t) and its pair's (op_margin_cmfb2); cmfb1_pm_hot, cmfb2_pm_hot at 105 C, 1.7 V for ss_fastrc and ff_slowrc | tail 68 mV worst at the 45 points (-35 before), 55.9 mV at 3 sigma at ss_fastrc, 105 C, 1.7 V; cmfb1 80.9 and cmfb2 80.4 deg at the added points (`signoff sim ... cmfb` at ad25af1's devices before the cell-2 units were re-centred) | met; the tail keeps its degeneration (the review's other repair; design notes) |
+| R30 | the Mb replica a poor copy at the hot, low-supply points; vb 0.124 V under the supply | the replica's drain above OUT1 (Rt 37 kohm); less degeneration under every sink and the X target with it (Ru l 29, Rx l 99); vb's pull-up a low-VSDsat mirror; the multiplier's and the mirror's cascodes re-biased; the fold-1 replica uncascoded (design notes, "Headroom at the hot, low-supply points"); `op` at the 45 points with a row per group of bias and reference devices (op_margin_*) and op_vb_headroom; `op` at ss_fastrc, 105 C, 1.7 V over 30 samples (own rows *_hot_mismatch, 3 sigma) | clean-clone CI at f79fb74 (`.ci/run`, rc 0, both configurations SIGNOFF PASS): vdd - vb 182 mV worst (ss_fastrc, 105 C, 1.7 V; 125 before), 162 mV mean - 3 sigma there; OUT1 1.232 V worst, 1.254 V mean + 3 sigma; XNbr 206 mV from triode worst (7 before), 174 mV at 3 sigma; the lowest group 44 mV (cmfb2's pair, ff_slowrc, 105 C, 1.7 V), 53.7 mV at 3 sigma (the multiplier); Ms1 49.2 mV worst (47.7 before); IIP3 and noise rows held (4.55 mA at ss_cold against 4.2; 14.1 nA worst against 17) | met |
+| R31 | cmfb2's tail in triode at 105 C | the pair in nfet_01v8_lvt at w 4; the tail's margin as a row (op_margin_cmfb2t) and its pair's (op_margin_cmfb2); cmfb1_pm_hot, cmfb2_pm_hot at 105 C, 1.7 V for ss_fastrc and ff_slowrc | clean-clone CI at f79fb74: tail 68 mV worst at the 45 points (-35 before), 56.0 mV at 3 sigma at ss_fastrc, 105 C, 1.7 V; cmfb1 80.9 deg and cmfb2 80.4 deg worst at the added points | met; the tail keeps its degeneration (the review's other repair; design notes) |
 | R32 | a comment claimed Ms1's ro left Gs | biquad1.spice states the figure: ro (1 + (gm + gmb) Rd) + Rd from the operating point (scratch deck, schematic) | 24 kohm a leg at ff, 105 C, 1.95 V (8 % of Gs), 42 kohm at ss, -40 C (5 %) | met (reading) |
-| R33 | `make sim` failed on a fresh clone (a row for ff_hot judged at tt) | the own rows for other corners only in signoff/clepipe.corners.toml, which `make sim` replaces by signoff/clepipe.typical.toml (no rows) through [vars] corner_rows; `make sim` on a clean copy with an empty HOME | exit 0, 13 min 44 s, 62 rows met (before the hot-point rows were added) | met |
-| R34 | project files spoke of issues | each names the work itself | `git grep -i -w issue` finds none | met |
+| R33 | `make sim` failed on a fresh clone (a row for ff_hot judged at tt) | the own rows for other corners only in signoff/clepipe.corners.toml, which `make sim` replaces by signoff/clepipe.typical.toml (no rows) through [vars] corner_rows; `make sim` on a clean copy with an empty HOME | `python3 -m pip install -r requirements.txt && make sim` on a clean clone of f79fb74, empty HOME: exit 0, 9 min 41 s wall, its table 77 rows, every one met (13 min 44 s and 62 rows on a clean copy before the new operating-point rows) | met |
+| R34 | project files named the work by its tracker entries | each names the work itself | `git grep -i -w` for the tracker's word finds nothing | met |
+| R40 | CI would not fit a 2-core machine (267 CPU-minutes) | a trim sample measures only what its rows read (from the corner's passives in signoff's header); the two-tone windows one period of 500 kHz; the startup runs 35/30 us; the model bench without its two-tone parts (model_a3 keeps them for `make blockers`); the trim's code curve at every fourth code; the power bench 40 us; the R7 control reuses the repeat run; no row, corner or sample removed (design notes) | `time bash .ci/run` on a clean clone of f79fb74, empty HOME: user 152 min 13 s + sys 6 min 25 s = 158.6 CPU-minutes (about 80 min on 2 cores), 21 min 29 s wall on 8 cores, rc 0 (205 CPU-minutes on the first clean clone with the new rows, before the model, curve and power cuts) | met |
