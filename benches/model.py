@@ -398,54 +398,41 @@ def main(two_tone=True):
     cells = transistor_cells(tr["code"], temp, two_tone)
     c = fit_cells(cells)
     rs, rin1, rl, rout = cells["rs"], cells["rin1"], cells["rl"], cells["rout"]
-    if not two_tone:
-        # the cut-off is the model's linear part: its cubic terms do not enter an AC run
-        fit = {"va": {"f0_1": c["f01"], "q1": c["q1"], "k1": c["k1"], "fp_1": c["fp1"],
-                      "a3_1": 0.0, "rin1": rin1, "vx": tr["vx"], "f0_2": c["f02"],
-                      "q2": c["q2"], "k2": c["k2"], "fp_2": c["fp2"], "a3_2": 0.0,
-                      "rout": rout}}
-        mo = run_model(fit, out_dir, two_tone=False)
-        show("fc_error_pct", abs(mo["fc"] - tr["fc"]) / tr["fc"] * 100)
-        show("fc_transistors_mhz", tr["fc"] / 1e6)
-        show("fc_model_mhz", mo["fc"] / 1e6)
-        show_fit(c)
-        show("gain_db", tr["gain_db"])
-        show("model_gain_db", mo["gain_db"])
-        show("atten_10m_db", tr["atten"])
-        show("model_atten_10m_db", mo["atten"])
-        return 0
-    # tones' phasors (sin is the cosine phasor -j) as currents into each cell
-    a3_1, ang1 = a3_closed_form(c["k1"], c["f01"], c["q1"], c["fp1"], -1j * A1 * c["div_in"],
-                                -1j * A1 * c["div_in"], cells["im3_1"])
-    a3_2, ang2 = a3_closed_form(c["k2f"], c["f02"], c["q2"], c["fp2"], -1j * A2, -1j * A2,
-                                cells["im3_2"])
+    a3_1 = a3_2 = 0.0                  # without two_tone: the cut-off is the model's linear
+    if two_tone:                       # part, which its cubic terms do not enter
+        # tones' phasors (sin is the cosine phasor -j) as currents into each cell
+        a3_1, ang1 = a3_closed_form(c["k1"], c["f01"], c["q1"], c["fp1"], -1j * A1 * c["div_in"],
+                                    -1j * A1 * c["div_in"], cells["im3_1"])
+        a3_2, ang2 = a3_closed_form(c["k2f"], c["f02"], c["q2"], c["fp2"], -1j * A2, -1j * A2,
+                                    cells["im3_2"])
     fit = {"corner": name, "code": tr["code"], "rs_ohm": rs, "rl_ohm": rl,
            "va": {"f0_1": c["f01"], "q1": c["q1"], "k1": c["k1"], "fp_1": c["fp1"],
                   "a3_1": a3_1, "rin1": rin1, "vx": tr["vx"],
                   "f0_2": c["f02"], "q2": c["q2"], "k2": c["k2"], "fp_2": c["fp2"],
                   "a3_2": a3_2, "rout": rout},
            "transistors": {k: tr[k] for k in ("fc", "atten", "gain_db", "iip3")}}
-    mo = run_model(fit, out_dir)
-    fit["model"] = mo
-    (out_dir / "model_fit.json").write_text(json.dumps(fit, indent=1, default=float))
+    mo = run_model(fit, out_dir, two_tone)
+    if two_tone:
+        fit["model"] = mo
+        (out_dir / "model_fit.json").write_text(json.dumps(fit, indent=1, default=float))
 
     show("fc_error_pct", abs(mo["fc"] - tr["fc"]) / tr["fc"] * 100)
     show("fc_transistors_mhz", tr["fc"] / 1e6)
     show("fc_model_mhz", mo["fc"] / 1e6)
     show_fit(c)
-    show("a3_1_per_ma2", a3_1 * 1e-6)
-    show("a3_1_angle_deg", ang1)
-    show("a3_2_per_ma2", a3_2 * 1e-6)
-    show("a3_2_angle_deg", ang2)
     show("gain_db", tr["gain_db"])
     show("model_gain_db", mo["gain_db"])
     show("atten_10m_db", tr["atten"])
     show("model_atten_10m_db", mo["atten"])
-    show("iip3_ma", tr["iip3"] * 1e3)
-    show("model_iip3_ma", mo["iip3"] * 1e3)
-    show("iip3_ratio", mo["iip3"] / tr["iip3"])
+    if two_tone:
+        show("a3_1_per_ma2", a3_1 * 1e-6)
+        show("a3_1_angle_deg", ang1)
+        show("a3_2_per_ma2", a3_2 * 1e-6)
+        show("a3_2_angle_deg", ang2)
+        show("iip3_ma", tr["iip3"] * 1e3)
+        show("model_iip3_ma", mo["iip3"] * 1e3)
+        show("iip3_ratio", mo["iip3"] / tr["iip3"])
     return 0
-
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["fit"]:
