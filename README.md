@@ -32,7 +32,9 @@ fault. Worst over the five corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, 
 high), ff_hot (ff, 105 C, 1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and C low)
 and ff_slowrc (ff, 105 C, 1.95 V, R and C high), and over 30 mismatch samples where the row
 has them. signoff's own table of that run is its spec/table.md; every corner's figure is in
-the datasheet (doc/datasheet.md).
+the datasheet (doc/datasheet.md). The same `.ci/run` on a clean clone of commit 19b92a3 (the docs
+and a refactor of benches/model.py after f79fb74): rc 0, 22 min 19 s, 162.4 CPU-minutes, both
+configurations SIGNOFF PASS, every figure of both runs' values.csv equal.
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|
