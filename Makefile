@@ -8,6 +8,9 @@
 # make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
+# make layout then checks the core's antennas with Magic's rules (make antenna-check, layout/antenna.tcl, 45 to
+# 50 s measured; report build/layout/antenna.txt) and fails on any violation or when the check did not run, the GDS then
+# moved to build/layout/biquad1.antenna-failed.gds so that no later make takes it as drawn.
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
@@ -23,7 +26,7 @@ JOBS    ?= 2
 SIM_OUT := build/sim
 TYPICAL := --corner tt --samples 0 -D corner_rows=signoff/clepipe.typical.toml
 
-.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout antenna-check drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -54,11 +57,35 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/biquad1.gds
 
-build/layout/biquad1.gds: layout/biquad1.tcl
+build/layout/biquad1.gds: layout/biquad1.tcl layout/antenna.tcl
 	rm -rf build/layout
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad1.tcl > build/layout.log 2>&1 < /dev/null
 	@grep -E "bbox|Error" build/layout.log; test -s $@
+	@$(MAKE) --no-print-directory antenna-check ANT_GDS=$@ ANT_TOP=biquad1 ANT_WORK=build/antenna \
+		ANT_REPORT=build/layout/antenna.txt || { mv $@ build/layout/biquad1.antenna-failed.gds; exit 1; }
+
+# the antenna check of one GDS (ANT_GDS, top cell ANT_TOP) with Magic's antenna rules, extracted
+# in ANT_WORK; Magic's whole output in ANT_REPORT. It passes only on Magic's exit 0 within
+# ANT_TIMEOUT seconds with the lines "antennacheck finished." and, once, "antenna violations = 0".
+ANT_GDS     ?= build/layout/biquad1.gds
+ANT_TOP     ?= biquad1
+ANT_WORK    ?= build/antenna
+ANT_REPORT  ?= build/antenna.txt
+ANT_TIMEOUT ?= 600
+
+antenna-check:
+	@rm -f $(ANT_REPORT); mkdir -p $(dir $(ANT_REPORT))
+	@rc=0; ANT_GDS=$(ANT_GDS) ANT_TOP=$(ANT_TOP) ANT_WORK=$(ANT_WORK) timeout $(ANT_TIMEOUT) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl > $(ANT_REPORT) 2>&1 < /dev/null \
+		|| rc=$$?; \
+	grep -E "^antenna |^extraction warnings|^Effective antenna ratio" $(ANT_REPORT); \
+	if [ $$rc -ne 0 ]; then echo "antenna check FAILED: magic exit $$rc ($(ANT_REPORT))"; exit 1; fi; \
+	grep -qx "antennacheck finished." $(ANT_REPORT) || \
+		{ echo "antenna check FAILED: antennacheck did not finish ($(ANT_REPORT))"; exit 1; }; \
+	test "$$(grep -c "^antenna violations = " $(ANT_REPORT))" = 1 && \
+		grep -qx "antenna violations = 0" $(ANT_REPORT) || \
+		{ echo "antenna check FAILED: no single line 'antenna violations = 0' ($(ANT_REPORT))"; exit 1; }
 
 # the committed plot of the core (KLayout's Python module)
 # the datasheet's curves from the last whole run's folders (make signoff first)

@@ -96,6 +96,10 @@ DRC violations (the router's own count), worst slack with a 5 % derate 1.51 ns s
 
 The drawn core (doc/layout.md): 1.123 mm2, `signoff run signoff/core.toml` ends SIGNOFF
 PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
+`make layout` also checks the drawn core's antennas with Magic's rules (`make antenna-check`,
+layout/antenna.tcl, 45 to 50 s) and fails on any violation; today's drawing has six gate nets
+over the ratio at metal 3 (design notes, review R19), so `make layout` and every target that
+draws the core fail until the core is redrawn with antenna diodes.
 
 The project's own rows (fitted Q of each cell at every temperature and supply point and at
 the trimmed code, trim range over mismatch, stack-current spread, no latch after a 1 mA
@@ -168,8 +172,8 @@ row goes in signoff/clepipe.toml.
   (signoff/core.toml).
 - model/: the Verilog-A model (OpenVAF); doc/model.md has its equations, its fit and the
   figures per corner; `make blockers` sweeps single blockers on it (doc/blockers.md).
-- layout/: the drawn core's Magic Tcl script and its plot; doc/layout.md: the core, its
-  checks and the schematic-against-extracted table.
+- layout/: the drawn core's Magic Tcl script, its antenna check (antenna.tcl) and its plot;
+  doc/layout.md: the core, its checks and the schematic-against-extracted table.
 - doc/datasheet.md: the release datasheet; doc/curves.py (`make curves`) makes its curves
   and its table by corner from a whole run's folders.
 - doc/review.md: the design review's findings and the runs that cover them;

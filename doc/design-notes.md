@@ -354,6 +354,45 @@ that does not say fails the run), and the planted patch cuts the fallback to 1 u
 (optran). The spec check of the whole run went from 1304 s to 790 s (closing run, commit
 92dedcb); the forced-failure case from about 10.5 min to about 2 min (scratch copy, tt).
 
+## The layout build's antenna check (layout/antenna.tcl, design review R19)
+
+Runs: `make layout` (the drawing, then `make antenna-check` on build/layout/biquad1.gds) and
+`python3 -m pytest -q tests/test_antenna.py`. The project's sign-off tool runs no antenna
+rules, so the build checks with Magic's (sky130A.tech: partial model, metal 1..5 sidewall
+ratio 400 without a diode).
+
+**The drawn core has six gate nets over the antenna ratio (open).** Symptom: the check on the
+core at commit c60fe9c reports 6 violations, all at plane metal3, with Magic's effective ratio
+against the limit 400: ben 3095.3, ga0 2818.6, ga1 1482.6, benb 905.7, ga2 777.8, ga3 407.2
+(review R19 had estimated ga0 2507, ga1 1327, ga2 700, ben 3641; ga3 and benb are new).
+Cause: each of these gates reaches its spine by a metal-3 track 80 to 275 um long from the
+left edge of its row, and no diffusion of the net hangs below metal 4 (the bank gate lines
+come from ctrl, ben and benb gate single devices), so at metal 3 the track's sidewall
+charges gates of only 0.075 to 0.6 um2. ga4, gb0..gb4 and the other nets pass. Fix: not in
+this drawing; the core's redraw puts the kit's antenna diode (sky130_fd_pr__diode_pw2nd_05v5)
+on these nets. Until then `make layout`, and every target that draws the core, fails.
+
+**Magic's feedback count is not the number of violations.** Symptom: the first script counted
+69 for those six nets. Cause: antennacheck adds one feedback entry for every gate tile and every
+wire tile of an offending net (two gate tiles and eleven wire tiles for ga1). Fix: the script
+groups the entries (the gate tiles come first in each group; a gate tile is a transistor tile
+that fills the entry's box), names each group's net by getnode and prints one line per net and
+plane; the feedback count is printed beside it.
+
+**A check that did not run would read as clean.** Cause: Magic returns 0 after a Tcl error in
+its script, antennacheck reports its own failures (no extraction file, no plane order) without
+a Tcl error and leaves the count at 0, and `feedback why` prints but returns nothing. Fix: the
+script exits 2 on a missing GDS, cell or extraction file and on any Tcl error, and reads the
+reasons from `feedback save`; `make antenna-check` passes only on exit 0 with Magic's line
+"antennacheck finished." and one line "antenna violations = 0"; the tests plant a missing GDS
+and a missing cell.
+
+**The kit's diode extracts with a warning.** The kit's generated
+sky130_fd_pr__diode_pw2nd_05v5 (w = l = 0.45) gives "Could not determine device boundary" when
+extracted alone (Magic 8.3.629), and the test layout with it one extraction warning; its diode
+still ties the gate net down (0 violations). The check prints the extraction's warning count
+(40 on the core: devices missing a terminal, joined to vss or their well) but does not judge it.
+
 ## Blocker desensitisation (design review R13)
 
 **The desens bench's first transients took 27 min a corner.** Symptom: with the iip3

@@ -29,7 +29,7 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets with a recorded RC spot run | not run here | open: the core's redraw to the floor plan |
 | R17 | the floor plan wastes about 70 % of its area | signoff's biquad1.area_um2 (plan 0.45 mm2) | 1.055 mm2 after the devices and arrays of the repairs before the redraw (`signoff run signoff/core.toml`) | open: the core's redraw to the floor plan |
 | R18 | the legs are not drawn alike | per-leg extracted capacitance of X, m, OUT1 at codes 0, 12, 31 | not run here | open: the core's redraw to the floor plan |
-| R19 | antennas, substrate taps and fill | the layout build's own antenna check; tap and fill notes | not run here | open: the core's redraw to the floor plan |
+| R19 | antennas, substrate taps and fill | the layout build's own antenna check: `make layout` runs `make antenna-check` (layout/antenna.tcl: Magic's antenna rules on the flattened, extracted core; fails on any violation and when the check did not run); tests/test_antenna.py (a gate on a 200 um metal-1 wire without and with the kit's diode, a missing GDS, a missing cell); tap and fill notes | on the core at commit c60fe9c: 6 violations at metal 3, effective ratio against 400: ben 3095.3, ga0 2818.6, ga1 1482.6, benb 905.7, ga2 777.8, ga3 407.2 (45 to 50 s wall); the tests pass | open: the check is built and fails on today's core (design notes), which the redraw with antenna diodes must pass; taps and fill not written |
 | R20 | the extraction's accounting is off | doc/layout.md's table made again | not run here | open: the core's redraw to the floor plan |
 | R21 | the model diverges with capacitance at its inputs | a model-bench transient with 2 pF per input and across | not run here | open: the work on the model and the datasheet |
 | R22 | no row judges the model beyond its cut-off and Q | own rows model against transistors (attenuation, DC gain, IIP3) and a planted slip | not run here | open: the work on the model and the datasheet |
