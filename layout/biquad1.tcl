@@ -1,13 +1,30 @@
-# biquad1: the drawn core (spice/biquad1.spice), from the kit's device generators.
+# biquad1: the drawn core (spice/biquad1.spice), from the kit's device generators, to the
+# floor plan of the clepipe architecture plan, section 9.2.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad1.tcl
 # Writes build/layout/biquad1.mag (+ device cells) and build/layout/biquad1.gds.
 #
-# Plan (um, y up): a column of vertical metal-4 spines, one a net, at x < 0; to its right
-# the sinks' degeneration resistors, the transistor rows, the sense resistors, then the C2
-# and C1 arrays on top. Every device pin goes on a straight metal-2 stub (metal 3 from a
-# MIM bottom plate) to a horizontal track of its net in the channel beside its row, and
-# each track runs left to its spine.
-# No router: stubs, tracks and spines are the only wires.
+# Floor plan (um, y up, the differential axis at y = 0; leg + above it, leg - its mirror):
+#
+#   vdd, vss straps along the top edge (metal 5)
+#   | C1 array | C1 sw | S: sinks, Ru, reference | P: Ma, Mb, Mc, Mp, Mf, sense | C2 sw | C2 array |
+#   inp (upper) ...... axis band: Ru's vss strap | cmfb1's amplifier | twists ..... outp/outn
+#   inn (lower)        mirror of the upper half                                      along the axis
+#   vdd, vss straps along the bottom edge; bias lines and bank gates leave on the bottom edge
+#
+# How it is drawn: one half is drawn twice, once as it is (S = 1) and once mirrored about the
+# axis (S = -1). Every device and wire of the upper half has its image in the lower half; in
+# the image every leg net is the other leg's (inp <-> inn, mp <-> mn, a <-> b halves of a
+# bank bit), so the two legs are drawn alike by construction. The leg nets are written here
+# as templates: "@" this half's leg, "~" the other leg. A device group that holds both legs
+# (the sinks, Mp1, Ma and Mb) puts both legs in every row, so each leg's centroid is on the
+# axis. A leg net's two parts (upper and lower) meet at the axis through a twist; a shared
+# net (vss, vns, vb, ...) runs straight across it.
+#
+# Wiring: each row of devices has a channel below and above it with one metal-3 track a net
+# (metal-2 stubs from the pins); a column's tracks of one net meet on one metal-4 strap in
+# the column's margin, drawn only over the rows that use it. Bank plates: tops by a metal-5
+# strap over each row of plates, bottoms by metal 3 joined plate to plate along the row.
+# No router: the rows, channels, straps and plate rows are the only wires.
 
 set out build/layout
 file mkdir $out
@@ -16,24 +33,48 @@ load biquad1 -silent
 snap internal
 tech unlock *
 
-# ------------------------------------------------------------------ primitives
+# ------------------------------------------------------------------ rule constants (um)
+set G 0.005          ;# grid
+set TW 0.6           ;# channel track (metal 3) width unless set per net
+set TS 0.6           ;# track to track space
+set SW 1.6           ;# strap (metal 4) width unless set per net
+set SS 1.4           ;# strap to strap space
+set ISO 2.3          ;# isolated p-well ring to its deep n-well edge (deep n-well enclosure)
+set DNS 7.0          ;# deep n-well to deep n-well, and to another island's ring
+set ROWGAP 3.0       ;# channel to the next row's channel
+set YT 5.0           ;# leg straps end this far from the axis; the twists lie inside
+set YO 8.5           ;# outp/outn (metal 5) run this far from the axis to the right edge
+set TAP 1.0          ;# block tap ring inset
+
+# ------------------------------------------------------------------ primitives, mirror-aware
+set S 1
 proc s5 {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc rect {layer x1 y1 x2 y2} {
-    box [s5 $x1]um [s5 $y1]um [s5 $x2]um [s5 $y2]um
+    global S
+    set ya [expr {$S*$y1}]; set yb [expr {$S*$y2}]
+    box [s5 [expr {min($x1,$x2)}]]um [s5 [expr {min($ya,$yb)}]]um [s5 [expr {max($x1,$x2)}]]um [s5 [expr {max($ya,$yb)}]]um
     paint $layer
 }
-proc sq {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-# vias with the one-direction overlaps of the metal below and above
+proc sq {layer x y h} {
+    # centred on the grid first, so a via keeps its size wherever it lands
+    set x [s5 $x]; set y [s5 $y]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
 proc v1 {x y} {
+    set x [s5 $x]; set y [s5 $y]
     foreach m {metal1 metal2} { rect $m [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}] }
     sq via1 $x $y 0.13
 }
 proc v2 {x y} {
+    set x [s5 $x]; set y [s5 $y]
     rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
     sq via2 $x $y 0.14
 }
 proc v3 {x y} { sq metal3 $x $y 0.3; sq via3 $x $y 0.16 }
-proc v4 {x y} { sq via4 $x $y 0.59 }
+proc v4 {x y} { sq metal4 $x $y 0.8; sq metal5 $x $y 0.8; sq via4 $x $y 0.59 }
+# a row of vias of one kind along x (n cuts at pitch p) or along y
+proc vrow {kind x1 x2 y p} { for {set x $x1} {$x <= $x2 + 1e-6} {set x [expr {$x + $p}]} { $kind $x $y } }
+proc vcol {kind x y1 y2 p} { for {set y $y1} {$y <= $y2 + 1e-6} {set y [expr {$y + $p}]} { $kind $x $y } }
 # a ring pad: li ring -> mcon -> metal 1 -> via 1
 proc ringpad {x y} { sq mcon $x $y 0.085; sq metal1 $x $y 0.145; v1 $x $y }
 
@@ -55,31 +96,74 @@ proc devcell {dev args} {
     return $cells($key)
 }
 proc place {cell x y} {
+    global S
+    set y [expr {$S*$y}]
     box [s5 $x]um [s5 $y]um [s5 $x]um [s5 $y]um
     getcell $cell child 0 0
 }
 
-# ------------------------------------------------------------------ spines
-# every net of the core, port order first; a spine is 1.6 um of metal 4 at a 3 um pitch
-set ports {vdd vss inp inn outp outn vns vcx vb vref1 vbp1 ben benb ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4}
-set nets [concat $ports {mp mn o1p o1n vg1 cm1 na1 tl1 xr1 sa1 sb1 s1p s1n sr1 st1
-    n1a0 n1a1a n1a1b n1a2a n1a2b n1a3a n1a3b n1a4a n1a4b
-    n2b0 n2b1a n2b1b n2b2a n2b2b n2b3a n2b3b n2b4a n2b4b}]
-set i 0
-foreach n $nets { set spx($n) [expr {-4.0 - 3.0 * $i}]; set hits($n) {}; incr i }
-set X0 4.0   ;# left edge of the rows and arrays
-
-# a metal-3 track of net n at height y from its spine to x2
-proc track3 {n y x2} {
-    global spx hits
-    rect metal3 [expr {$spx($n)-0.3}] [expr {$y-0.3}] [expr {$x2+0.3}] [expr {$y+0.3}]
-    v3 $spx($n) $y
-    lappend hits($n) $y
+# ------------------------------------------------------------------ devices in rows
+# unit: {dev w l nf d g s}. Strips alternate source (even) and drain (odd); the gate bars
+# above and below are joined and taken out left of the first strip. Sources go towards the
+# channel below, drains and gates to the channel above, each on its own metal-2 stub.
+proc u {dev w l nf d g s} { return [list $dev $w $l $nf $d $g $s] }
+proc dum {dev w l b} { return [list $dev $w $l 1 $b $b $b] }
+proc pitch {l nf} { return [expr {$l < 0.2 && $nf > 1 ? $l + 0.33 : $l + 0.29}] }
+proc unitw {u} { lassign $u dev w l nf; return [expr {$nf*[pitch $l $nf]}] }
+proc mosh {u} { lassign $u dev w l nf; return [expr {double($w)/$nf/2 + 0.6}] }
+proc mos {u x yc} {
+    global req
+    lassign $u dev w l nf d g s
+    set p [pitch $l $nf]
+    set wf [expr {round(double($w) / $nf * 200) / 200.0}]
+    place [devcell $dev w $wf l $l nf $nf guard 0 topc 1 botc 1] [expr {$x + $nf*$p/2.0}] $yc
+    set off [expr {[string match nfet* $dev] ? 0.16 : 0.205}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xi [expr {$x + $i*$p}]
+        if {$i % 2 == 0} {
+            set y [expr {$yc - $wf/2 + 0.16}]; v1 $xi $y; lappend req(dn) [list $s $xi $y]
+        } else {
+            set y [expr {$yc + $wf/2 - 0.16}]; v1 $xi $y; lappend req(up) [list $d $xi $y]
+        }
+    }
+    set yb [expr {$yc + $wf/2 + $off}]
+    set ybb [expr {$yc - $wf/2 - $off}]
+    rect metal1 [expr {$x-0.73}] $yb [expr {$x + $nf*$p - 0.165}] [expr {$yb+0.23}]
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x + $nf*$p - 0.165}] $ybb
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x-0.47}] [expr {$yb+0.23}]
+    v1 [expr {$x-0.6}] [expr {$yb+0.115}]
+    lappend req(up) [list $g [expr {$x-0.6}] [expr {$yb+0.115}]]
+}
+# res: {res l top bot}, res_high_po 0.35 wide, vertical; top pin up, bottom pin down
+proc res {u x yc} {
+    global req
+    lassign $u dev l top bot
+    place [devcell res_high_po_0p35 w 0.35 l $l nx 1 guard 0] [expr {$x + 0.5}] $yc
+    set xp [expr {$x + 0.5}]
+    set yt [expr {$yc + $l/2 + 1.7}]
+    v1 $xp $yt; lappend req(up) [list $top $xp $yt]
+    set yd [expr {2*$yc - $yt}]
+    v1 $xp $yd; lappend req(dn) [list $bot $xp $yd]
+}
+# an antenna diode {diode net}: n-diffusion in the p-substrate, its net on the channel above
+proc dio {u x yc} {
+    global req
+    lassign $u dev net
+    place [devcell diode_pw2nd_05v5 w 0.45 l 0.45] [expr {$x + 0.86}] $yc
+    sq mcon [expr {$x + 0.86}] $yc 0.085
+    sq metal1 [expr {$x + 0.86}] $yc 0.145
+    v1 [expr {$x + 0.86}] $yc
+    lappend req(up) [list $net [expr {$x + 0.86}] $yc]
+}
+proc uwidth {u} {
+    switch [lindex $u 0] { res { return 1.0 } dio { return 1.72 } default { return [unitw $u] } }
+}
+proc uhalf {u} {
+    switch [lindex $u 0] { res { return [expr {[lindex $u 1]/2 + 2.9}] } dio { return 1.2 } default { return [mosh $u] } }
 }
 
-# channel order: by name, which puts each pair (inp inn, mp mn, n1a3a n1a3b ...) side by
-# side; every other row swaps the two of each pair, so that each side of a pair has
-# the same neighbours over the core ("routed alike")
+# channel order: by name, so each leg pair (in@ in~, s1@ s1~ ...) lies side by side; every
+# other row swaps each pair, so over a column each leg has the same neighbours
 set flip 0
 proc order {nl} {
     global flip
@@ -94,94 +178,48 @@ proc order {nl} {
     }
     return $o
 }
+proc tw {n} { global TW tw; expr {[info exists tw($n)] ? $tw($n) : $TW} }
 
-# ------------------------------------------------------------------ transistor rows
-# unit: {dev w l nf d g s}. Strips alternate source (even) and drain (odd); the gate bars
-# on top are joined and taken out left of the first strip. Sources go down, drains and
-# gates up, each on its own metal-2 stub to the channel.
-proc mos {u x yc} {
-    global req
-    lassign $u dev w l nf d g s
-    set p [pitch $l $nf]
-    set wf [expr {round(double($w) / $nf * 200) / 200.0}]   ;# on the 5 nm grid: 88.4 / 13 = 6.8
-    place [devcell $dev w $wf l $l nf $nf guard 0 topc 1 botc 1] [expr {$x + $nf*$p/2.0}] $yc
-    set off [expr {[string match nfet* $dev] ? 0.16 : 0.205}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xi [expr {$x + $i*$p}]
-        if {$i % 2 == 0} {
-            set y [expr {$yc - $wf/2 + 0.16}]; v1 $xi $y; lappend req(dn) [list $s $xi $y]
-        } else {
-            set y [expr {$yc + $wf/2 - 0.16}]; v1 $xi $y; lappend req(up) [list $d $xi $y]
-        }
-    }
-    # gate bars above and below joined, and tied together left of the first strip
-    set yb [expr {$yc + $wf/2 + $off}]
-    set ybb [expr {$yc - $wf/2 - $off}]
-    rect metal1 [expr {$x-0.73}] $yb [expr {$x + $nf*$p - 0.165}] [expr {$yb+0.23}]
-    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x + $nf*$p - 0.165}] $ybb
-    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x-0.47}] [expr {$yb+0.23}]
-    v1 [expr {$x-0.6}] [expr {$yb+0.115}]
-    lappend req(up) [list $g [expr {$x-0.6}] [expr {$yb+0.115}]]
-    return [expr {$x + $nf*$p}]
-}
-# the half height of a unit above its centre line
-proc mosh {u} { lassign $u dev w l nf; return [expr {double($w)/$nf/2 + 0.6}] }
-
-# res: {res w l top bot} two-terminal poly resistor, vertical; top pin up, bottom pin down
-proc res {u x yc} {
-    global req
-    lassign $u dev w l top bot
-    set c [devcell res_high_po_0p35 w $w l $l nx 1 guard 0]
-    place $c [expr {$x + 0.5}] $yc
-    set xp [expr {$x + 0.5}]
-    set yt [expr {$yc + $l/2 + 1.7}]
-    v1 $xp $yt; lappend req(up) [list $top $xp $yt]
-    v1 $xp [expr {-$yt + 2*$yc}]; lappend req(dn) [list $bot $xp [expr {2*$yc - $yt}]]
-    return [expr {$x + 1.0}]
-}
-
-# a row of islands {kind body units}; kind sub (p-tap ring, body on the substrate),
-# iso (p-tap ring in a deep n-well tied to vdd), nw (n-well with its n-tap ring), none.
-# Returns the top of its upper channel.
-proc row {ybot islands} {
-    global req X0
+# A row of islands {kind body units} from x0, its lower channel's edge at ybot (half
+# coordinates; "axis" centres the row on the axis). kind: sub (p-tap ring), iso (p-tap
+# ring in a deep n-well tied to vdd), nw (n-well with its n-tap ring), none. Each net's
+# track runs from its pins to its strap (strapx, when the column has one) and is noted in
+# trk for the strap. Returns the top of the upper channel.
+proc row {x0 ybot islands} {
+    global req ISO DNS ROWGAP TS strapx trk
     array set req {up {} dn {}}
-    # height: the tallest unit, its ring, its deep n-well
     set h 0; set iso 0
     foreach isl $islands {
         lassign $isl kind body units
         if {$kind eq "iso"} { set iso 1 }
-        foreach u $units {
-            if {[lindex $u 0] eq "res"} { set hu [expr {[lindex $u 2]/2 + 2.2}] } else { set hu [mosh $u] }
-            set h [expr {max($h, $hu)}]
-        }
+        foreach u $units { set h [expr {max($h, [uhalf $u])}] }
     }
-    set hr [expr {$h + 0.5}]                       ;# ring half height
-    set he [expr {$hr + ($iso ? 2.3 : 0.7)}]       ;# outer half height
-    # the lower channel first: its tracks are counted after placing, so place at a guess
-    set nd 0; set nu 0
-    set x $X0
+    set hr [expr {$h + 0.5}]
+    set he [expr {$hr + ($iso ? $ISO : 0.7)}]
+    set x $x0
     set pend {}
     foreach isl $islands {
         lassign $isl kind body units
-        set x [expr {$x + ($kind eq "iso" ? 2.3 : 0.7)}]
-        lappend pend [list $kind $body $x]
+        set x [expr {$x + ($kind eq "iso" ? $ISO : 0.7)}]
+        set xr $x
         set x [expr {$x + 1.5}]
         set uxs {}
-        foreach u $units { lappend uxs $x; set x [expr {[lindex $u 0] eq "res" ? $x + 1.6 : [unitw $u $x] + 1.3}] }
-        lset pend end [list $kind $body [lindex $pend end 2] [expr {$x - 1.3 + 0.145 + 0.6}] $units $uxs]
-        set x [expr {$x - 1.3 + 0.145 + 0.6 + ($kind eq "iso" ? 2.3 + 7.0 : 3.0)}]
+        foreach u $units { lappend uxs $x; set x [expr {$x + [uwidth $u] + ([lindex $u 0] eq "res" ? 0.6 : 1.3)}] }
+        set xe [expr {$x + 0.6}]
+        set hi 0
+        foreach u $units { set hi [expr {max($hi, [uhalf $u])}] }
+        lappend pend [list $kind $body $xr $xe $units $uxs [expr {$hi + 0.5}]]
+        set x [expr {$xe + ($kind eq "iso" ? $ISO + $DNS : 3.0)}]
+        set xend [expr {$xe + ($kind eq "iso" ? $ISO : 0.0)}]
     }
-    # count the nets of each channel
     set dnets {}; set unets {}
     foreach isl $pend {
-        lassign $isl kind body
-        foreach u [lindex $isl 4] {
-            if {[lindex $u 0] eq "res"} {
-                lappend unets [lindex $u 3]; lappend dnets [lindex $u 4]
-            } else {
-                lassign $u dev w l nf d g s
-                lappend unets $d $g; lappend dnets $s
+        lassign $isl kind body xr xe units
+        foreach u $units {
+            switch [lindex $u 0] {
+                res { lappend unets [lindex $u 2]; lappend dnets [lindex $u 3] }
+                dio { lappend unets [lindex $u 1] }
+                default { lassign $u dev w l nf d g s; lappend unets $d $g; lappend dnets $s }
             }
         }
         if {$kind ne "none"} { lappend dnets $body }
@@ -189,46 +227,48 @@ proc row {ybot islands} {
     }
     set ::flip [expr {!$::flip}]
     set dnets [order $dnets]; set unets [order $unets]
-    set yc [expr {$ybot + 1.2 * [llength $dnets] + 1.0 + $he}]
-    # place units and rings
+    set hd 1.0; foreach n $dnets { set hd [expr {$hd + [tw $n] + $TS}] }
+    set hu 1.0; foreach n $unets { set hu [expr {$hu + [tw $n] + $TS}] }
+    if {$ybot eq "axis"} { set ybot [expr {-($hd + $he)}] }
+    set yc [expr {$ybot + $hd + $he}]
     foreach isl $pend {
-        lassign $isl kind body x1 x2 units uxs
+        lassign $isl kind body x1 x2 units uxs hr
         foreach u $units ux $uxs {
-            if {[lindex $u 0] eq "res"} { res $u $ux $yc } else { mos $u $ux $yc }
+            switch [lindex $u 0] { res { res $u $ux $yc } dio { dio $u $ux $yc } default { mos $u $ux $yc } }
         }
         set ry1 [expr {$yc - $hr}]; set ry2 [expr {$yc + $hr}]
-        box [s5 $x1]um [s5 $ry1]um [s5 $x2]um [s5 $ry2]um
-        switch $kind {
-            sub { sky130::subconn_guard_draw }
-            iso {
-                sky130::subconn_guard_draw
-                box [s5 [expr {$x1-1.6}]]um [s5 [expr {$ry1-1.6}]]um [s5 [expr {$x2+1.6}]]um [s5 [expr {$ry2+1.6}]]um
-                sky130::deep_nwell_draw
-                set py [expr {$ry1 - 1.63}]
-                ringpad [expr {$x1 - 1.0}] $py
-                lappend req(dn) [list vdd [expr {$x1 - 1.0}] $py]
-            }
-            nw {
-                rect nwell [expr {$x1-0.4}] [expr {$ry1-0.4}] [expr {$x2+0.4}] [expr {$ry2+0.4}]
-                box [s5 $x1]um [s5 $ry1]um [s5 $x2]um [s5 $ry2]um
-                sky130::guard_ring_draw nsc nsd
-            }
-        }
+        ringbox $kind $x1 $ry1 $x2 $ry2
         if {$kind ne "none"} {
             ringpad [expr {$x1 + 0.45}] $ry1
             lappend req(dn) [list $body [expr {$x1 + 0.45}] $ry1]
         }
+        if {$kind eq "iso"} {
+            set py [expr {$ry1 - 1.63}]
+            ringpad [expr {$x1 - 1.0}] $py
+            lappend req(dn) [list vdd [expr {$x1 - 1.0}] $py]
+        }
     }
-    # channels: a track a net, stubs to it
     foreach {dir nl} [list dn $dnets up $unets] {
-        array unset xmax
-        foreach n $nl { set xmax($n) $X0 }
-        foreach r $req($dir) { lassign $r n x; set xmax($n) [expr {max($xmax($n), $x)}] }
-        set k 0
+        array unset xlo; array unset xhi
+        foreach r $req($dir) {
+            lassign $r n x
+            if {![info exists xlo($n)]} { set xlo($n) $x; set xhi($n) $x }
+            set xlo($n) [expr {min($xlo($n), $x)}]; set xhi($n) [expr {max($xhi($n), $x)}]
+        }
+        set yk [expr {$dir eq "dn" ? $yc - $he - 1.0 : $yc + $he + 1.0}]
         foreach n $nl {
-            set ty($n) [expr {$dir eq "dn" ? $yc - $he - 1.0 - 1.2*$k : $yc + $he + 1.0 + 1.2*$k}]
-            track3 $n $ty($n) $xmax($n)
-            incr k
+            set w [tw $n]
+            set ty($n) [expr {$dir eq "dn" ? $yk - $w/2 : $yk + $w/2}]
+            set a $xlo($n); set b $xhi($n)
+            if {[info exists strapx($n)]} {
+                foreach sx $strapx($n) {
+                    set a [expr {min($a, $sx)}]; set b [expr {max($b, $sx)}]
+                    v3 $sx $ty($n)
+                }
+                lappend trk($n) $ty($n)
+            }
+            rect metal3 [expr {$a-0.3}] [expr {$ty($n)-$w/2}] [expr {$b+0.3}] [expr {$ty($n)+$w/2}]
+            set yk [expr {$dir eq "dn" ? $yk - $w - $TS : $yk + $w + $TS}]
         }
         foreach r $req($dir) {
             lassign $r n x y
@@ -236,192 +276,550 @@ proc row {ybot islands} {
             v2 $x $ty($n)
         }
     }
-    return [expr {$yc + $he + 1.0 + 1.2 * [llength $unets]}]
+    global rowext
+    set rowext [list [expr {$yc - $he - $hd}] [expr {$yc + $he + $hu}] $x0 $xend]
+    return [expr {$yc + $he + $hu + $ROWGAP}]
 }
-proc unitw {u x} { lassign $u dev w l nf; return [expr {$x + $nf*[pitch $l $nf]}] }
-# strip pitch of the generator: gate plus contact, or the alternating poly heads at L = 0.15
-proc pitch {l nf} { return [expr {$l < 0.2 && $nf > 1 ? $l + 0.33 : $l + 0.29}] }
-
-# ------------------------------------------------------------------ capacitor arrays
-# grid: rows (bottom first) of {top bottom} nets; plate w; unit pitch px. The bottom plate
-# (metal 3) goes down on a metal-3 stub to a metal-2 track of its net under the row, the
-# top plate up on a metal-4 tab to a metal-5 track above the row (at most three nets).
-proc caparray {w px ybot grid} {
-    global X0 spx hits
-    set cell [devcell cap_mim_m3_1 w $w l $w]
-    set hp [expr {$w/2 + 0.2}]                 ;# bottom plate half height
-    set y $ybot
-    foreach rowl $grid {
-        set ::flip [expr {!$::flip}]
-        set bots [order [lmap u $rowl {lindex $u 1}]]
-        set tops [order [lmap u $rowl {lindex $u 0}]]
-        set cy [expr {$y + 1.0 + 0.8*[llength $bots] + 0.6 + $hp}]
-        set k 0
-        foreach n $bots { set by($n) [expr {$cy - $hp - 1.2 - 0.8*$k}]; incr k }
-        set k 0
-        foreach n $tops { set ty($n) [expr {$cy + $hp + 1.6 + 3.2*$k}]; incr k }
-        set c 0
-        foreach u $rowl {
-            lassign $u t b
-            set cx [expr {$X0 + $w/2 + 1.0 + $c*$px}]
-            place $cell $cx $cy
-            set xm [expr {$cx - 0.73}]
-            rect metal3 [expr {$xm-0.3}] [expr {$by($b)-0.3}] [expr {$xm+0.3}] [expr {$cy-$hp+0.1}]
-            v2 $xm $by($b)
-            rect metal4 [expr {$xm-0.8}] [expr {$cy+$hp-0.6}] [expr {$xm+0.8}] [expr {$ty($t)+0.8}]
-            v4 $xm $ty($t)
-            incr c
+proc ringbox {kind x1 y1 x2 y2} {
+    box [s5 $x1]um [s5 [expr {min($::S*$y1,$::S*$y2)}]]um [s5 $x2]um [s5 [expr {max($::S*$y1,$::S*$y2)}]]um
+    switch $kind {
+        sub { sky130::subconn_guard_draw }
+        iso {
+            sky130::subconn_guard_draw
+            box grow c 1.6um
+            sky130::deep_nwell_draw
         }
-        set xe [expr {$X0 + $w/2 + 1.0 + ($c-1)*$px}]
-        foreach n $bots {
-            rect metal2 [expr {$spx($n)-0.3}] [expr {$by($n)-0.2}] $xe [expr {$by($n)+0.2}]
-            v2 $spx($n) $by($n); v3 $spx($n) $by($n); lappend hits($n) $by($n)
+        nw {
+            rect nwell [expr {$x1-0.4}] [expr {$y1-0.4}] [expr {$x2+0.4}] [expr {$y2+0.4}]
+            box [s5 $x1]um [s5 [expr {min($::S*$y1,$::S*$y2)}]]um [s5 $x2]um [s5 [expr {max($::S*$y1,$::S*$y2)}]]um
+            sky130::guard_ring_draw nsc nsd
         }
-        foreach n $tops {
-            rect metal5 [expr {$spx($n)-0.8}] [expr {$ty($n)-0.8}] $xe [expr {$ty($n)+0.8}]
-            v4 $spx($n) $ty($n); lappend hits($n) $ty($n)
-        }
-        set y [expr {$cy + $hp + 1.6 + 3.2*[llength $tops]}]
     }
-    return $y
 }
 
-# common centroid: the core R x C has one centre unit and point-mirrored pairs; each
-# group of pairs {count first second} is spread evenly over the half before the centre,
-# the two halves swapping ends from one pair to the next. A ring of dummies (both plates
-# on vss) goes around.
-proc centroid {R C centre groups} {
-    set seq {}
-    foreach grp $groups {
-        lassign $grp n a b
-        for {set k 0} {$k < $n} {incr k} { lappend seq [list [expr {($k + 0.5) / $n}] $a $b $k] }
+# the straps of a column: for each net noted in trk, metal 4 at strapx from its lowest to
+# its highest track; a shared net from the axis (its mirror joins it there), a leg net
+# from YT (a twist joins the two legs' parts), a net in ends() to the block's edge
+proc straps {} {
+    global strapx trk YT SW sw ends YEDGE
+    foreach n [array names trk] {
+        set ys [lsort -real $trk($n)]
+        set w [expr {[info exists sw($n)] ? $sw($n) : $SW}]
+        set y1 [expr {[lindex $ys 0] - $w/2}]
+        set y2 [expr {[lindex $ys end] + $w/2}]
+        if {[string match {*[@~]*} $n]} {
+            if {[lsearch $::twisted $n] >= 0} { set y1 $YT }
+        } else { set y1 0 }
+        if {[lsearch $ends $n] >= 0} { set y2 $YEDGE }
+        foreach x $strapx($n) { rect metal4 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
     }
-    set seq [lsort -real -index 0 $seq]
-    for {set r 0} {$r < $R} {incr r} { for {set c 0} {$c < $C} {incr c} { set g($r,$c) $centre } }
-    set q 0
-    foreach s $seq {
-        lassign $s f a b k
-        set r [expr {$q / $C}]; set c [expr {$q % $C}]
-        if {$k % 2} { lassign [list $b $a] a b }
-        set g($r,$c) $a
-        set g([expr {$R-1-$r}],[expr {$C-1-$c}]) $b
-        incr q
-    }
-    set d {vss vss}
-    set grid [list [lrepeat [expr {$C+2}] $d]]
-    for {set r 0} {$r < $R} {incr r} {
-        set rl [list $d]
-        for {set c 0} {$c < $C} {incr c} { lappend rl $g($r,$c) }
-        lappend rl $d
-        lappend grid $rl
-    }
-    lappend grid [lrepeat [expr {$C+2}] $d]
-    return $grid
+}
+# the twist joining two leg straps at xa and xb (metal 4, ending at YT): the upper part at
+# xa drops to metal 5 and crosses to xb below the axis; the upper part at xb drops to metal
+# 3 and crosses to xa. Drawn once, not mirrored.
+proc twist {xa xb} {
+    global S YT
+    set S 1
+    # xa upper -> metal 5 at y = 1.6 -> down at xb to y = -1.6 -> xb lower
+    rect metal4 [expr {$xa-0.8}] 0.8 [expr {$xa+0.8}] $YT
+    rect metal4 [expr {$xb-0.8}] -$YT [expr {$xb+0.8}] -0.8
+    v4 $xa 1.6
+    rect metal5 [expr {$xa-0.8}] 0.8 [expr {$xb+0.8}] 2.4
+    rect metal5 [expr {$xb-0.8}] -2.4 [expr {$xb+0.8}] 2.4
+    v4 $xb -1.6
+    # xb upper -> metal 3 at y = 4.3 -> xa -> down to y = -4.3 -> xa lower
+    rect metal4 [expr {$xb-0.8}] 3.5 [expr {$xb+0.8}] $YT
+    rect metal4 [expr {$xa-0.8}] -$YT [expr {$xa+0.8}] -3.5
+    v3 $xb 4.3
+    rect metal3 [expr {$xa-0.3}] 4.0 [expr {$xb+0.3}] 4.6
+    rect metal3 [expr {$xa-0.3}] -4.6 [expr {$xa+0.3}] 4.6
+    v3 $xa -4.3
+}
+proc erase_box {layer x1 y1 x2 y2} {
+    box [s5 $x1]um [s5 $y1]um [s5 $x2]um [s5 $y2]um
+    erase $layer
 }
 
-# ------------------------------------------------------------------ the circuit
-# nfet/pfet units {dev w l nf drain gate source}; dummies have every pin on their body
-proc u {dev w l nf d g s} { return [list $dev $w $l $nf $d $g $s] }
-proc dum {dev w l b} { return [u $dev $w $l 1 $b $b $b] }
+# ------------------------------------------------------------------ the floor plan
 set N nfet_01v8; set NL nfet_01v8_lvt; set P pfet_01v8_lvt
-# the sinks' degeneration unit Ru: res_high_po 0.35 wide, RDEG long (~28 kohm at 29; 38 before
-# vb's headroom at the hot, low-supply point asked for less drop under the sinks)
-set RDEG 29
-# finger widths: Ma, Mb 170/25 (6.8 um); the clamps Mc 100/10 (10 um)
-set WAB 6.8; set WMC 10
+set RDEG 29        ;# the sinks' degeneration unit Ru, res_high_po 0.35 x 29 (~28 kohm)
+set WAB 6.8        ;# finger width of Ma, Mb (170 um in 25 fingers)
 
-# degeneration of every sink on vns, one Ru per two sink units to vss, in a row of its own
-# under the sinks on the p-substrate: Ms1's 55 + 55 (s1p, s1n) interleaved ABBA .. AB (the
-# row read backwards is the row with the legs swapped, so both legs see the same gradient
-# and neighbours), flanked by the reference's 2 (sr1) and cmfb1 tail's 4 (st1) at the ends,
-# so that every s1p and s1n resistor has a resistor on both sides
-set rp [list res 0.35 $RDEG s1p vss]; set rn [list res 0.35 $RDEG s1n vss]
-set rr [list res 0.35 $RDEG sr1 vss]; set rt [list res 0.35 $RDEG st1 vss]
-set y 0
-set y [expr {[row $y [list [list none vss [concat [list $rt $rt $rr] \
-    [lrepeat 27 $rp $rn $rn $rp] [list $rp $rn $rr $rt $rt]]]]] + 8}]
-# Ms1: 2 x 110 fingers of 10/4, as eleven units of ten a leg, in two rows of eleven
-# P N P N .. P / N P N P .. N (point-symmetric: one row is the other reversed with the legs
-# swapped); sources on their leg's degeneration (s1p, s1n), dummies on vss
-set msp [u $N 100 4 10 inp vns s1p]; set msn [u $N 100 4 10 inn vns s1n]
-set dn4 [dum $N 10 4 vss]
-foreach {a b} [list $msp $msn $msn $msp] {
-    set y [expr {[row $y [list [list sub vss [concat [list $dn4] [lrepeat 5 $a $b] [list $a $dn4]]]]] + 8}]
+# C1: 4 columns of 27.9 um plates at 31.06 um; C2: 12 columns of 26.02 um plates at 29.14 um
+set C1W 27.9; set C1P 31.06; set C1S 19.73   ;# bit-0 half plate: half a unit's area
+set C2W 26.02; set C2P 29.14; set C2S 22.53  ;# bit-0 half: two plates of 3/4 a plate each
+
+# Bank rows of a half array, from the axis outwards: a row is a list of slots from the
+# strip side outwards, each slot {bottom-net plate-side} or {} (empty). Every plate's top is
+# this half's leg (C1: X@, C2: m@).
+#  C1 (per half 12 fixed + bits 8, 4, 2, 1, 1/2): fixed in~, bits n1aK%
+#  C2 (per half 36 fixed + bits 24, 12, 6, 3, two 3/4 plates): fixed m~, bits n2bK%
+proc fullrow {net w n} { return [lrepeat $n [list $net $w]] }
+set c1rows [list [fullrow in~ $C1W 4] [fullrow in~ $C1W 4] [fullrow in~ $C1W 4] \
+    [fullrow n1a4% $C1W 4] [fullrow n1a4% $C1W 4] [fullrow n1a3% $C1W 4] \
+    [list [list n1a0% $C1S] [list n1a1% $C1W] [list n1a2% $C1W] [list n1a2% $C1W]]]
+set c2rows [list [fullrow m~ $C2W 12] [fullrow m~ $C2W 12] [fullrow m~ $C2W 12] \
+    [fullrow n2b4% $C2W 12] [fullrow n2b4% $C2W 12] [fullrow n2b3% $C2W 12] \
+    [concat [fullrow n2b0% $C2S 2] [fullrow n2b1% $C2W 3] [fullrow n2b2% $C2W 6] [list {}]]]
+
+# Draw a half array: slots from xs (the strip-side edge) in direction dir (+1 right, -1
+# left), rows from y0 at pitch py. Bottoms of neighbouring plates of one net are joined in
+# metal 3; each row's segment nearest the strip is extended to xs; a farther segment gets a
+# metal-3 track beyond the outer row (tracks outwards in order) that also ends at xs. Tops:
+# a metal-5 strap over each row from xs to xfar. Fills seg(net) with {y1 y2 ytrack}
+# (ytrack "" for a direct segment). Returns the outer y of the tracks.
+proc bank {xs dir y0 px py rows xm5 xfar} {
+    global seg
+    array unset seg
+    set ntr 0
+    set r 0
+    foreach rw $rows {
+        set cy [expr {$y0 + ($r + 0.5)*$py}]
+        set k 0; set runs {}
+        foreach slot $rw {
+            set cx [expr {$xs + $dir*($k + 0.5)*$px}]
+            if {[llength $slot]} {
+                lassign $slot net w
+                place [devcell cap_mim_m3_1 w $w l $w] $cx $cy
+                foreach f {-0.3 0.0 0.3} { v4 [expr {$cx + $f*$w - 0.7}] $cy }
+                if {[llength $runs] && [lindex $runs end 0] eq $net} {
+                    lset runs end 2 $cx
+                } else { lappend runs [list $net $cx $cx $w] }
+            }
+            incr k
+        }
+        set xe [expr {$xfar > $xm5 ? $xm5 - 1.0 : $xm5 + 1.0}]
+        rect metal5 $xe [expr {$cy-5}] $xfar [expr {$cy+5}]
+        vcol v4 $xm5 [expr {$cy-4}] [expr {$cy+4}] 2.0
+        lappend ::bankrows $cy
+        set first 1
+        foreach rn $runs {
+            lassign $rn net c1 c2 w
+            set hb [expr {$w/2 + 0.2}]
+            set xa [expr {$c1 - $dir*($w/2)}]
+            rect metal3 $xa [expr {$cy-$hb+1.0}] $c2 [expr {$cy+$hb-1.0}]
+            if {$first} {
+                rect metal3 [expr {$xs - $dir*2.0}] [expr {$cy-$hb+1.0}] $xa [expr {$cy+$hb-1.0}]
+                if {[info exists seg($net)]} { lset seg($net) 1 $cy } else { set seg($net) [list $cy $cy ""] }
+            } else {
+                # a track beyond the outer row
+                set yt [expr {$y0 + [llength $rows]*$py + 0.6 + 1.6*$ntr}]
+                rect metal3 $xs [expr {$yt-0.5}] $c1 [expr {$yt+0.5}]
+                rect metal3 [expr {$c1-0.5}] [expr {$cy+$hb-1.5}] [expr {$c1+0.5}] [expr {$yt+0.5}]
+                set seg($net) [list $cy $cy $yt]
+                incr ntr
+            }
+            set first 0
+        }
+        incr r
+    }
+    return [expr {$y0 + [llength $rows]*$py + 0.6 + 1.6*$ntr + 1.0}]
 }
-# the local sink reference (design review R24, R27) in the row above the sinks: four units
-# of Ms1's 10/4 between dummies, their sources on their degeneration sr1, the power-down
-# switch of vns; the cascode Nc1 in its own isolated p-well, body at its source xr1, a dummy
-# finger each side
-set nr [u $N 10 4 1 xr1 vns sr1]
-set y [expr {[row $y [list \
-    [list sub vss [list $dn4 $nr $nr $nr $nr $dn4 [u $N 1 0.15 1 vns benb vss]]] \
-    [list iso xr1 [list [dum $N 10 1 xr1] [u $N 10 1 1 vns vcx xr1] [dum $N 10 1 xr1]]]]] + 8}]
-# cmfb1 pair ABBA with its tail (source on its degeneration st1) and the pair's two
-# degeneration resistors; C1 switches (body vss), bits side by side
-set ea [u $N 20 2 1 na1 cm1 sa1]; set eb [u $N 20 2 1 vg1 vref1 sb1]; set d2 [dum $N 20 2 vss]
-set sw1 {}
-foreach {k w} {0 0.5 1 0.5 2 1 3 2 4 4} {
-    if {$k == 0} { lappend sw1 [u $N $w 0.15 1 n1a0 ga0 inn]; continue }
-    lappend sw1 [u $N $w 0.15 1 n1a${k}a ga$k inn] [u $N $w 0.15 1 n1a${k}b ga$k inp]
+
+# A bank switch {w nf} at x (left edge of its first strip), centred at yc: the drains joined
+# by metal 2 above, the sources below, the gate via at its left. Returns {xr yd ys yg}:
+# right end, drain bar y, source bar y, gate via y.
+proc bswitch {dev w nf x yc} {
+    set p [pitch 0.15 $nf]
+    set wf [expr {round(double($w) / $nf * 200) / 200.0}]
+    place [devcell $dev w $wf l 0.15 nf $nf guard 0 topc 1 botc 1] [expr {$x + $nf*$p/2.0}] $yc
+    set yd [expr {$yc + $wf/2 - 0.16}]; set ys [expr {$yc - $wf/2 + 0.16}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xi [expr {$x + $i*$p}]
+        if {$i % 2} { v1 $xi $yd } else { v1 $xi $ys }
+    }
+    set xr [expr {$x + $nf*$p}]
+    rect metal2 [expr {$x + $p - 0.13}] [expr {$yd-0.16}] [expr {$xr + 0.6}] [expr {$yd+0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$ys-0.16}] [expr {$xr + 0.13}] [expr {$ys+0.16}]
+    set yb [expr {$yc + $wf/2 + 0.16}]
+    set ybb [expr {$yc - $wf/2 - 0.16}]
+    rect metal1 [expr {$x-0.73}] $yb [expr {$xr - 0.165}] [expr {$yb+0.23}]
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$xr - 0.165}] $ybb
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x-0.47}] [expr {$yb+0.23}]
+    v1 [expr {$x-0.6}] [expr {$yb+0.115}]
+    return [list $xr $yd $ys [expr {$yb+0.115}]]
 }
-set y [expr {[row $y [list \
-    [list sub vss [list $d2 $ea $eb $eb $ea $d2 [u $N 80 4 8 tl1 vns st1] $dn4]] \
-    [list none vss [list {res 0.35 3.3 sa1 tl1} {res 0.35 3.3 sb1 tl1}]] \
-    [list sub vss $sw1]]] + 8}]
-# Ma, Mb (lvt): each leg's device in two halves (13 + 12 fingers of WAB), the halves of the
-# two legs crosswise in two rows; every half in its own isolated p-well with its body pin, a
-# dummy finger of the same device and width at each end. Clamps Mc (lvt, 2 fingers of
-# WMC, body OUT1) at the row ends.
-proc half {dev wf d g s nf l b} {
+
+# ------------------------------------------------------------------ x positions (um)
+# left to right: C1 array, its switches, the bank-gate lines ga, the X straps, column S,
+# the straps between S and P, column P, its straps towards C2, the lines gb, C2's switches,
+# C2 array. Strap widths: the X and m nets carry the banks' current (4 um), vdd Mp1's.
+set XC1F 6.0                                  ;# C1's far (left) edge; inp/inn bars left of it
+set XC1 [expr {$XC1F + 4*$C1P}]               ;# C1's strip-side edge
+set XSW1 [expr {$XC1 + 3.0}]                  ;# C1 switch island
+set XGA [expr {$XSW1 + 14.0}]                 ;# ga0..ga4 lines (metal 3, 1.2 um pitch)
+set XS0 [expr {$XGA + 5*1.2 + 4.0}]
+array set sw {in@ 4 in~ 4 m@ 4 m~ 4 vdd 3 vss 3}
+# strap positions of a column (array col), from x rightwards; returns the next free x
+proc lay {col names x} {
+    global sw SW SS
+    upvar #0 $col c
+    foreach n $names {
+        set w [expr {[info exists sw($n)] ? $sw($n) : $SW}]
+        set x [expr {$x + $w/2}]
+        lappend c($n) $x
+        set x [expr {$x + $w/2 + $SS}]
+    }
+    return $x
+}
+set x [lay colS {in~ in@} $XS0]
+set XSROW [expr {$x + 0.5}]
+set WS 152.0
+set x [lay colS {vss vdd sr1 xr1 vcx benb vns s1@ s1~ in@ in~} [expr {$XSROW + $WS}]]
+set colP(in@) [lindex $colS(in@) end]; set colP(in~) [lindex $colS(in~) end]
+set colP(vns) $colS(vns)
+set XPROW [expr {$x + 0.5}]
+set WP 118.0
+set x [lay colP {vdd vss vg1 cm1 o1@ o1~ out@ vb vbp1 vref1 ben m@ m~} [expr {$XPROW + $WP}]]
+set XGB [expr {$x + 1.0}]
+set XSW2 [expr {$XGB + 5*1.2 + 2.0}]
+set XC2 [expr {$XSW2 + 24.0}]                 ;# C2's strip-side edge
+set XC2F [expr {$XC2 + 12*$C2P}]
+set XEND [expr {$XC2F + 6.0}]
+set YEDGE 242.0                               ;# the block's top edge (the bottom is -YEDGE)
+puts "x: C1 $XC1F..$XC1 sw1 $XSW1 ga $XGA S $XSROW..[expr {$XSROW+$WS}] P $XPROW..[expr {$XPROW+$WP}] gb $XGB sw2 $XSW2 C2 $XC2..$XC2F end $XEND"
+puts "colS: [array get colS]"
+puts "colP: [array get colP]"
+set twisted {in@ in~ s1@ s1~ m@ m~ o1@ o1~}
+set Y0 11.0                                   ;# first plate row from the axis
+set ends {vns vcx benb vb vbp1 vref1 ben vdd vss}
+set bankrows {}
+
+# ------------------------------------------------------------------ the circuit's units
+# sinks: Ms1 as 5-finger units of 10/4 (both legs in every row; the mirror puts each leg's
+# other units in the image rows, so both legs' centroids coincide), the local reference's
+# four single units between them, dummies at the row ends
+set msP [u $N 50 4 5 in@ vns s1@]; set msN [u $N 50 4 5 in~ vns s1~]
+set nr [u $N 10 4 1 xr1 vns sr1]; set dn4 [dum $N 10 4 vss]
+proc halfdev {dev wf d g s nf l b} {
+    global ISO
     return [list iso $b [list [dum $dev $wf $l $b] [u $dev [expr {$wf*$nf}] $l $nf $d $g $s] [dum $dev $wf $l $b]]]
 }
-foreach {la lb} {p n n p} {
-    set y [expr {[row $y [list \
-        [half $NL $WAB m$la m$lb in$la 13 1 in$la] [half $NL $WAB m$lb m$la in$lb 12 1 in$lb] \
-        [half $NL $WAB o1$la vb m$la 13 1 m$la] [half $NL $WAB o1$lb vb m$lb 12 1 m$lb] \
-        [half $NL $WMC vdd vb o1$la 2 0.5 o1$la]]] + 10}]
-}
-# C2 switches (lvt, fingers of 16 um, 1 um per 0.13 pF: at ss, 105 C, 1.7 V their gate has
-# 0.27 V over threshold)
-# in isolated p-wells, body at their side's m (half bits a on mn, b on mp)
-set sa [list [u $NL 32 0.15 2 n2b0 gb0 mn]]; set sb {}
-foreach {k w nf} {1 32 2 2 64 4 3 128 8 4 256 16} {
-    lappend sa [u $NL $w 0.15 $nf n2b${k}a gb$k mn]; lappend sb [u $NL $w 0.15 $nf n2b${k}b gb$k mp]
-}
-set y [expr {[row $y [list [list iso mn $sa] [list iso mp $sb]]] + 10}]
-# Mp1 (22 + 22 fingers of 20 um a leg, ABBA over two rows) with cmfb1's loads and power-down switch;
-# the folds Mf1 each in its own n-well, body at its source (OUT1)
-set mpp [u $P 440 4 22 o1p vg1 vdd]; set mpn [u $P 440 4 22 o1n vg1 vdd]; set dp [dum $P 10 4 vdd]
-set y [expr {[row $y [list [list nw vdd [list $dp $mpp $mpn $dp \
-    [u $P 30 4 3 na1 na1 vdd] [u $P 30 4 3 vg1 na1 vdd] [u pfet_01v8 1 0.15 1 vg1 ben vdd] $dp]]]] + 8}]
-set y [expr {[row $y [list [list nw vdd [list $dp $mpn $mpp $dp]] \
-    [list nw o1p [list [dum $P 10 1 o1p] [u $P 80 1 8 outp vbp1 o1p] [dum $P 10 1 o1p]]] \
-    [list nw o1n [list [dum $P 10 1 o1n] [u $P 80 1 8 outn vbp1 o1n] [dum $P 10 1 o1n]]]]] + 8}]
-# sense resistors side by side, 267 um of res_high_po 0.35 each
-set y [expr {[row $y [list [list none vss [list {res 0.35 267 o1p cm1} {res 0.35 267 o1n cm1}]]]] + 8}]
-# sense capacitors 24.4 um each, then the banks: C2 (11 x 15 plates + ring), C1 (5 x 11 + ring),
-# plates at spice/biquad1.spice's unit sizes, 3.12 um (C2) and 3.16 um (C1) apart
-set y [expr {[caparray 24.4 27.6 $y [list [list {o1p cm1} {o1n cm1}]]] + 4}]
-set y [expr {[caparray 26.02 29.14 $y [centroid 11 15 {mp n2b0} {
-    {1 {mp n2b0} {mp n2b0}} {36 {mp mn} {mn mp}} {3 {mp n2b1a} {mn n2b1b}}
-    {6 {mp n2b2a} {mn n2b2b}} {12 {mp n2b3a} {mn n2b3b}} {24 {mp n2b4a} {mn n2b4b}}}]] + 4}]
-set y [caparray 27.9 31.06 $y [centroid 5 11 {inp n1a0} {
-    {12 {inp inn} {inn inp}} {1 {inp n1a1a} {inn n1a1b}} {2 {inp n1a2a} {inn n1a2b}}
-    {4 {inp n1a3a} {inn n1a3b}} {8 {inp n1a4a} {inn n1a4b}}}]]
-
-# ------------------------------------------------------------------ spines and ports
-set i 1
-foreach n $nets {
-    if {[llength $hits($n)] == 0} { puts "net $n has no pin"; continue }
-    set ys [lsort -real $hits($n)]
-    set y1 [expr {[lindex $ys 0] - 1.0}]; set y2 [expr {[lindex $ys end] + 1.0}]
-    rect metal4 [expr {$spx($n)-0.8}] $y1 [expr {$spx($n)+0.8}] $y2
-    if {[lsearch $ports $n] >= 0} {
-        box [s5 [expr {$spx($n)-0.8}]]um [s5 [expr {$y2-1.6}]]um [s5 [expr {$spx($n)+0.8}]]um [s5 $y2]um
-        label $n c metal4
-        port make $i
-        incr i
+# the degeneration row: a half holds 28 Ru of its own leg, 27 of the other (its image
+# the other way round: 55 a leg), one of the reference's two at its middle; ABBA order
+proc rurow {} {
+    global RDEG
+    set l {}
+    for {set i 0} {$i < 55} {incr i} {
+        set leg [expr {($i % 4 == 0 || $i % 4 == 3) ? "s1~" : "s1@"}]
+        if {$i == 27} { lappend l [list res $RDEG sr1 vss] }
+        lappend l [list res $RDEG $leg vss]
     }
+    return $l
+}
+# cmfb1's sense resistor (267 um) as sixteen 16.6875 um segments in series, folded
+proc sense {} {
+    set l {}
+    set nodes [list o1@]
+    for {set i 1} {$i < 16} {incr i} { lappend nodes rs@$i }
+    lappend nodes cm1
+    for {set i 1} {$i <= 16} {incr i} {
+        set a [lindex $nodes [expr {$i-1}]]; set b [lindex $nodes $i]
+        if {$i % 2} { lappend l [list res 16.6875 $a $b] } else { lappend l [list res 16.6875 $b $a] }
+    }
+    return $l
+}
+proc usecol {c} {
+    global strapx trk
+    array unset strapx; array unset trk
+    upvar #0 $c col
+    array set strapx [array get col]
+}
+
+# ------------------------------------------------------------------ the axis band (once)
+# cmfb1's amplifier on the axis in column P: pair ABBA between dummies, its tail (8 sink
+# units' worth, source on its four Ru), the two source resistors, the pfet loads and the
+# power-down switch in an n-well, an antenna diode on ben
+set S 1
+usecol colP
+set ea [u $N 20 2 1 na1 cm1 sa1]; set eb [u $N 20 2 1 vg1 vref1 sb1]; set d2 [dum $N 20 2 vss]
+set rt [list res $RDEG vss st1]
+row $XPROW axis [list \
+    [list sub vss [list $d2 $ea $eb $eb $ea $d2 [u $N 80 4 8 tl1 vns st1] $dn4 {dio ben}]] \
+    [list sub vss [list $rt $rt {res 3.3 tl1 sa1} {res 3.3 tl1 sb1} $rt $rt]] \
+    [list nw vdd [list [u $P 30 4 3 na1 na1 vdd] [u $P 30 4 3 vg1 na1 vdd] [u pfet_01v8 1 0.15 1 vg1 ben vdd]]]]
+set YAXP [expr {[lindex $rowext 1] + $ROWGAP}]
+array set axtrk [array get trk]
+
+# ------------------------------------------------------------------ one half
+proc drawhalf {} {
+    global S XSROW XPROW XC1 XC1F XC2 XC2F XSW1 XSW2 XGA XGB C1P C2P Y0 YEDGE YO YAXP
+    global colS colP c1rows c2rows seg msP msN nr dn4 N NL P WAB RDEG tw trk axtrk rowext
+    global XEND ROWGAP
+
+    # ---- column S: degeneration row on the axis, four sink rows
+    usecol colS
+    set tw(vss) 4.0
+    set y [row $XSROW 0 [list [list sub vss [rurow]]]]
+    unset tw(vss)
+    set xr0 [lindex $rowext 2]; set xr1 [lindex $rowext 3]
+    # the vss track of both halves is one strap across the axis; it leaves at the
+    # reference's Ru (the row's middle) on metal 5 to the edge straps
+    rect metal3 $xr0 0 $xr1 1.0
+    set xm [expr {$XSROW + 2.2 + 27.5*1.6}]
+    rect metal4 [expr {$xm-5}] 0 [expr {$xm+5}] 4.6
+    foreach xx [list [expr {$xm-4}] [expr {$xm-2}] $xm [expr {$xm+2}] [expr {$xm+4}]] { v3 $xx 1.6; v4 $xx 3.6 }
+    rect metal5 [expr {$xm-5}] 0 [expr {$xm+5}] [expr {$YEDGE-7.6}]
+    set y [row $XSROW $y [list [list sub vss [list $dn4 $msP $msN $msN $msP $msP $msN $dn4]]]]
+    set y [row $XSROW $y [list [list sub vss [list $dn4 $msN $msP $nr $nr $msP $msN $dn4]] \
+        [list iso xr1 [list [dum $N 5 1 xr1] [u $N 5 1 1 vns vcx xr1] [dum $N 5 1 xr1]]] \
+        [list sub vss [list [u $N 0.5 0.15 1 vns benb vss] {dio benb}]]]]
+    set y [row $XSROW $y [list [list sub vss [list $dn4 $msP $msN $msN $msP $msP $msN $dn4]]]]
+    set y [row $XSROW $y [list [list sub vss [list $dn4 $msN $msP $msP $msN $msN $msP $dn4]]]]
+    straps
+
+    # ---- column P: Ma, Mb (+ Mc) as crosswise halves in isolated p-wells, Mp1, the fold
+    usecol colP
+    array set trk [array get axtrk]
+    set y $YAXP
+    set y [row $XPROW $y [list [halfdev $NL $WAB m@ m~ in@ 13 1 in@] [halfdev $NL $WAB m~ m@ in~ 12 1 in~]]]
+    set y [row $XPROW $y [list [halfdev $NL $WAB o1@ vb m@ 13 1 m@] [halfdev $NL $WAB o1~ vb m~ 12 1 m~] \
+        [halfdev $NL 10 vdd vb o1@ 2 0.5 o1@]]]
+    set dp [dum $P 10 4 vdd]
+    set mpP [u $P 220 4 11 o1@ vg1 vdd]; set mpN [u $P 220 4 11 o1~ vg1 vdd]
+    set tw(vdd) 2.0
+    set y [row $XPROW $y [list [list nw vdd [list $dp $mpP $mpN $dp]]]]
+    set y [row $XPROW $y [list [list nw vdd [list $dp $mpN $mpP $dp]]]]
+    unset tw(vdd)
+    puts "column P rows up to [format %.1f $y] (axis top $YAXP)"
+    set y [row $XPROW $y [list [list nw o1@ [list [dum $P 10 1 o1@] [u $P 80 1 8 out@ vbp1 o1@] [dum $P 10 1 o1@]]] \
+        [list sub vss [sense]]]]
+    # the sense capacitor (30 x 19.85 um, beside the fold): top on o1@ by metal 5, bottom on
+    # cm1 by metal 3
+    set yc [expr {([lindex $rowext 0] + [lindex $rowext 1])/2}]
+    set cx [expr {[lindex $rowext 3] + 18}]; set cy $yc
+    place [devcell cap_mim_m3_1 w 30 l 19.85] $cx $cy
+    foreach f {-0.3 0.0 0.3} { v4 [expr {$cx + $f*30 - 0.7}] $cy }
+    rect metal5 [expr {$cx-14}] [expr {$cy-1.5}] [lindex $colP(o1@) 0] [expr {$cy+1.5}]
+    v4 [lindex $colP(o1@) 0] $cy
+    lappend trk(o1@) $cy
+    rect metal3 [expr {$cx+14}] [expr {$cy-8.3}] [expr {[lindex $colP(cm1) 0]+0.3}] [expr {$cy-7.7}]
+    v3 [lindex $colP(cm1) 0] [expr {$cy-8}]
+    lappend trk(cm1) [expr {$cy-8}]
+    set cy $y
+    if {$cy > $YEDGE - 4} { error "column P reaches the block edge: $cy" }
+    straps
+    # outp / outn: from the fold's strap down to YO, then on metal 5 along the axis
+    set xo [lindex $colP(out@) 0]
+    rect metal4 [expr {$xo-0.8}] [expr {$YO-0.8}] [expr {$xo+0.8}] [lindex [lsort -real $trk(out@)] 0]
+    v4 $xo $YO
+    rect metal5 [expr {$xo-0.8}] [expr {$YO-1.5}] $XEND [expr {$YO+1.5}]
+
+    # ---- C1 bank (left of the strip) and its switches
+    set ::bankrows {}
+    set ytop [bank $XC1 -1 $Y0 $C1P $C1P $c1rows [lindex $colS(in@) 0] 1.0]
+    set ::ytopC1 $ytop
+    # inp / inn: a metal-5 bar joining the rows' tops at the left edge
+    rect metal5 1.0 [expr {[lindex $::bankrows 0]-5}] 5.0 [expr {[lindex $::bankrows end]+5}]
+    # fixed rows' bottoms to in~ on metal 4
+    foreach r {0 1 2} {
+        set cy [lindex $::bankrows $r]
+        rect metal3 $XC1 [expr {$cy-3}] [expr {$XC1+1.8}] [expr {$cy+3}]
+        foreach dy {-2 -1 0 1 2} { v3 [expr {$XC1+1.2}] [expr {$cy+$dy}] }
+        rect metal4 [expr {$XC1+0.6}] [expr {$cy-2.6}] [lindex $colS(in~) 0] [expr {$cy+2.6}]
+    }
+    c1switches
+    # the X straps on the C1 side reach every bank row
+    foreach n {in@ in~} { set x [lindex $colS($n) 0]; rect metal4 [expr {$x-2}] $::YT [expr {$x+2}] [expr {$ytop-2}] }
+    # ---- C2 bank (right of the strip) and its switches
+    set ::bankrows {}
+    set ytop [bank $XC2 1 $Y0 $C2P $C2P $c2rows [lindex $colP(m@) 0] [expr {$XC2F - 1.0}]]
+    set ::ytopC2 $ytop
+    foreach r {0 1 2} {
+        set cy [lindex $::bankrows $r]
+        rect metal3 [expr {$XC2-1.8}] [expr {$cy-3}] $XC2 [expr {$cy+3}]
+        foreach dy {-2 -1 0 1 2} { v3 [expr {$XC2-1.2}] [expr {$cy+$dy}] }
+        rect metal4 [lindex $colP(m~) 0] [expr {$cy-2.6}] [expr {$XC2-0.6}] [expr {$cy+2.6}]
+    }
+    c2switches
+    foreach n {m@ m~} { set x [lindex $colP($n) 0]; rect metal4 [expr {$x-2}] $::YT [expr {$x+2}] [expr {$ytop-2}] }
+
+    # ---- bank gate lines to the bottom edge
+    for {set k 0} {$k < 5} {incr k} {
+        set xg [expr {$XGA + 1.2*$k}]; rect metal3 [expr {$xg-0.3}] 0 [expr {$xg+0.3}] [expr {$YEDGE-1}]
+        set xg [expr {$XGB + 1.2*$k}]; rect metal3 [expr {$xg-0.3}] 0 [expr {$xg+0.3}] [expr {$YEDGE-1}]
+    }
+    # ---- supply straps along the edge: vdd outermost, vss inside it
+    rect metal5 6 [expr {$YEDGE-6}] [expr {$XEND-6}] [expr {$YEDGE-1}]
+    rect metal5 6 [expr {$YEDGE-14.6}] [expr {$XEND-6}] [expr {$YEDGE-7.6}]
+    foreach x $colS(vdd) { v4 $x [expr {$YEDGE-3.5}] }
+    foreach x $colP(vdd) { v4 $x [expr {$YEDGE-3.5}] }
+    foreach x $colS(vss) { v4 $x [expr {$YEDGE-11}] }
+    foreach x $colP(vss) { v4 $x [expr {$YEDGE-11}] }
+}
+
+# C1's switches (substrate; array to the left): b4 between rows 3 and 4, b3 at row 5, b0,
+# b1, b2 side by side at row 6; drains to the rows on metal 3 (b1, b2 by their tracks),
+# sources to in~ on metal 4, gates to the ga lines on metal 2
+proc c1switches {} {
+    global XC1 XSW1 XGA colS seg bankrows
+    set cy3 [lindex $bankrows 3]; set cy6 [lindex $bankrows 6]
+    box [s5 $XSW1]um [s5 [expr {$::S*($cy3-14)}]]um [s5 [expr {$XSW1+11}]]um [s5 [expr {$::S*($cy6+14)}]]um
+    ringbox sub $XSW1 [expr {$cy3-14}] [expr {$XSW1+11}] [expr {$cy6+14}]
+    set list [list 4 4.0 [expr {($cy3 + [lindex $bankrows 4])/2}] [expr {$XSW1+3}] 0 \
+                   3 2.0 [lindex $bankrows 5] [expr {$XSW1+3}] 0 \
+                   0 0.42 $cy6 [expr {$XSW1+2.5}] 2 \
+                   1 0.5 $cy6 [expr {$XSW1+5.0}] 1 \
+                   2 1.0 $cy6 [expr {$XSW1+7.5}] 0]
+    foreach {k w yc x lv} $list {
+        lassign [switch1 $w $x $yc] xd yd xs ys yg
+        set net n1a$k%
+        lassign $seg($net) y1 y2 yt
+        # drain
+        if {$yt eq ""} {
+            set xa [expr {$y1 != $y2 ? $XC1 + 1.0 : $XC1}]
+            rect metal3 $xa [expr {$yd-0.3}] [expr {$xd+0.3}] [expr {$yd+0.3}]
+            if {$y1 != $y2} { rect metal3 [expr {$XC1+1.0}] $y1 [expr {$XC1+2.0}] $y2 }
+        } else {
+            rect metal3 [expr {$xd-0.3}] [expr {$yd-0.3}] [expr {$xd+0.3}] [expr {$yt+0.5}]
+            rect metal3 $XC1 [expr {$yt-0.5}] [expr {$xd+0.3}] [expr {$yt+0.5}]
+        }
+        # source
+        rect metal2 [expr {$xs-0.13}] [expr {$ys-1.5}] [expr {$xs+0.13}] $ys
+        v2 $xs [expr {$ys-1.5}]
+        rect metal3 [expr {$xs-0.3}] [expr {$ys-2.6}] [expr {$xs+0.3}] [expr {$ys-1.2}]
+        v3 $xs [expr {$ys-2.3}]
+        rect metal4 [expr {$xs-0.8}] [expr {$ys-3.1}] [lindex $colS(in~) 0] [expr {$ys-1.5}]
+        # gate
+        set xg [expr {$XGA + 1.2*$k}]
+        set yl [expr {$yc + $w/2 + 1.5 + 0.8*$lv}]
+        rect metal2 [expr {$x-0.73}] [expr {$yg-0.13}] [expr {$x-0.47}] [expr {$yl+0.13}]
+        rect metal2 [expr {$x-0.73}] [expr {$yl-0.13}] [expr {$xg+0.14}] [expr {$yl+0.13}]
+        v2 $xg $yl; sq metal3 $xg $yl 0.3
+    }
+}
+# a one-finger switch at x (its source strip), centred at yc: returns drain x, y, source
+# x, y and the gate via's y; the drain and source each on their own via
+proc switch1 {w x yc} {
+    set p 0.44
+    place [devcell nfet_01v8 w $w l 0.15 nf 1 guard 0 topc 1 botc 1] [expr {$x + $p/2.0}] $yc
+    set yd [expr {$yc + $w/2 - 0.16}]; set ys [expr {$yc - $w/2 + 0.16}]
+    if {$w < 0.7} { set yd $yc; set ys $yc }
+    v1 [expr {$x+$p}] $yd; v1 $x $ys
+    v2 [expr {$x+$p}] $yd
+    set yb [expr {$yc + $w/2 + 0.16}]; set ybb [expr {$yc - $w/2 - 0.16}]
+    rect metal1 [expr {$x-0.73}] $yb [expr {$x + $p - 0.165}] [expr {$yb+0.23}]
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x + $p - 0.165}] $ybb
+    rect metal1 [expr {$x-0.73}] [expr {$ybb-0.23}] [expr {$x-0.47}] [expr {$yb+0.23}]
+    v1 [expr {$x-0.6}] [expr {$yb+0.115}]
+    return [list [expr {$x+$p}] $yd $x $ys [expr {$yb+0.115}]]
+}
+# C2's switches (lvt, in one isolated p-well, body m~; array to the right)
+proc c2switches {} {
+    global XC2 XSW2 XGB colP seg bankrows NL
+    set cy3 [lindex $bankrows 3]; set cy6 [lindex $bankrows 6]
+    set x1 [expr {$XSW2 + 2.0}]; set x2 [expr {$XSW2 + 19.0}]
+    set ry1 [expr {$cy3 - 13}]; set ry2 [expr {$cy6 + 13}]
+    ringbox iso $x1 $ry1 $x2 $ry2
+    # body on m~, deep n-well on vdd (metal 5 to vdd's strap)
+    ringpad [expr {$x1+0.45}] $ry1
+    rect metal2 [expr {$x1+0.32}] [expr {$ry1-1.0}] [expr {$x1+0.58}] $ry1
+    v2 [expr {$x1+0.45}] [expr {$ry1-1.0}]
+    rect metal3 [expr {$x1+0.15}] [expr {$ry1-2.1}] [expr {$x1+0.75}] [expr {$ry1-0.7}]
+    v3 [expr {$x1+0.45}] [expr {$ry1-1.8}]
+    rect metal4 [lindex $colP(m~) 0] [expr {$ry1-2.6}] [expr {$x1+1.2}] [expr {$ry1-1.0}]
+    set py [expr {$ry1 - 1.63}]
+    ringpad [expr {$x1 - 1.0}] $py
+    rect metal2 [expr {$x1-1.13}] [expr {$py-2.5}] [expr {$x1-0.87}] $py
+    v2 [expr {$x1-1.0}] [expr {$py-2.5}]
+    rect metal3 [expr {$x1-1.3}] [expr {$py-3.6}] [expr {$x1-0.7}] [expr {$py-2.2}]
+    v3 [expr {$x1-1.0}] [expr {$py-3.3}]
+    rect metal4 [expr {$x1-1.8}] [expr {$py-5.9}] [expr {$x1-0.2}] [expr {$py-2.5}]
+    v4 [expr {$x1-1.0}] [expr {$py-5.1}]
+    set xv [lindex $colP(vdd) 0]
+    rect metal5 $xv [expr {$py-5.9}] [expr {$x1-0.2}] [expr {$py-4.3}]
+    v4 $xv [expr {$py-5.1}]
+    set list [list 4 256 16 [expr {($cy3 + [lindex $bankrows 4])/2}] [expr {$x1+3.5}] 0 \
+                   3 128 8 [lindex $bankrows 5] [expr {$x1+3.5}] 0 \
+                   2 64 4 $cy6 [expr {$x1+3.5}] 0.8 \
+                   1 32 2 $cy6 [expr {$x1+3.5+1.92+2.0}] 1.6 \
+                   0 16 1 $cy6 [expr {$x1+3.5+1.92+2.0+0.96+2.0}] 2.4]
+    foreach {k w nf yc x lv} $list {
+        lassign [bswitch $NL $w $nf $x $yc] xr yd ys yg
+        set net n2b$k%
+        lassign $seg($net) y1 y2 yt
+        set xd [expr {$xr + 0.45}]
+        v2 $xd $yd
+        if {$yt eq ""} {
+            set xa [expr {$y1 != $y2 ? $XC2 - 1.0 : $XC2}]
+            rect metal3 [expr {$xd-0.3}] [expr {$yd-0.3}] $xa [expr {$yd+0.3}]
+            if {$y1 != $y2} { rect metal3 [expr {$XC2-2.0}] $y1 [expr {$XC2-1.0}] $y2 }
+        } else {
+            rect metal3 [expr {$xd-0.3}] [expr {$yd-0.3}] [expr {$xd+0.3}] [expr {$yt+0.5}]
+            rect metal3 [expr {$xd-0.3}] [expr {$yt-0.5}] $XC2 [expr {$yt+0.5}]
+        }
+        rect metal2 [expr {$x-0.13}] [expr {$ys-1.5}] [expr {$x+0.13}] $ys
+        v2 $x [expr {$ys-1.5}]
+        rect metal3 [expr {$x-0.3}] [expr {$ys-2.6}] [expr {$x+0.3}] [expr {$ys-1.2}]
+        v3 $x [expr {$ys-2.3}]
+        rect metal4 [lindex $colP(m~) 0] [expr {$ys-3.1}] [expr {$x+0.8}] [expr {$ys-1.5}]
+        set xg [expr {$XGB + 1.2*$k}]
+        set yl [expr {$yg + $lv}]
+        rect metal2 [expr {$x-0.73}] [expr {$yg-0.13}] [expr {$x-0.47}] [expr {$yl+0.13}]
+        rect metal2 [expr {$xg-0.14}] [expr {$yl-0.13}] [expr {$x-0.47}] [expr {$yl+0.13}]
+        v2 $xg $yl; sq metal3 $xg $yl 0.3
+    }
+}
+
+foreach S {1 -1} { drawhalf }
+set S 1
+
+# ------------------------------------------------------------------ twists, rings, pins
+foreach {a b} {in@ in~ s1@ s1~} { twist [lindex $colS($a) end] [lindex $colS($b) end] }
+foreach {a b} {o1@ o1~ m@ m~} { twist [lindex $colP($a) 0] [lindex $colP($b) 0] }
+
+# antenna diodes of the bank gate lines, below the lower half's switches: one a line
+# {line x of its diode, the line's x, the level of its metal-2 run}
+set diodes {}
+for {set k 0} {$k < 5} {incr k} {
+    lappend diodes ga$k [list [expr {$XSW1 + 1.0 + 2.2*$k}] [expr {$XGA + 1.2*$k}] [expr {0.8*(4-$k)}]]
+    lappend diodes gb$k [list [expr {$XGB + 9.0 + 2.2*$k}] [expr {$XGB + 1.2*$k}] [expr {0.8*$k}]]
+}
+foreach {line d} $diodes {
+    lassign $d xd xg lv
+    set yd [expr {-$YEDGE + 9.0}]
+    place [devcell diode_pw2nd_05v5 w 0.45 l 0.45] $xd $yd
+    sq mcon $xd $yd 0.085; sq metal1 $xd $yd 0.145; v1 $xd $yd
+    set yl [expr {$yd + 1.5 + $lv}]
+    rect metal2 [expr {$xd-0.13}] $yd [expr {$xd+0.13}] [expr {$yl+0.13}]
+    rect metal2 [expr {min($xd,$xg)-0.14}] [expr {$yl-0.13}] [expr {max($xd,$xg)+0.14}] [expr {$yl+0.13}]
+    v2 $xg $yl; sq metal3 $xg $yl 0.3
+}
+
+# tap rings: around each array (the bottom plates' quiet return) and around the block
+set yC1 [expr {$ytopC1 + 1.0}]; set yC2 [expr {$ytopC2 + 1.0}]
+ringbox sub [expr {$XC1F - 1.5}] -$yC1 [expr {$XC1 + 1.5}] $yC1
+ringbox sub [expr {$XC2 - 1.5}] -$yC2 [expr {$XC2F + 1.5}] $yC2
+ringbox sub 0.5 [expr {-$YEDGE+0.5}] [expr {$XEND-0.5}] [expr {$YEDGE-0.5}]
+# fill blockage over the arrays and the matched devices
+box [s5 [expr {$XC1F-2}]]um [s5 -$yC1]um [s5 [expr {$XC1+2}]]um [s5 $yC1]um; paint fillblock
+box [s5 [expr {$XC2-2}]]um [s5 -$yC2]um [s5 [expr {$XC2F+2}]]um [s5 $yC2]um; paint fillblock
+box [s5 $XSROW]um [s5 [expr {-$YEDGE+20}]]um [s5 [expr {$XPROW+$WP}]]um [s5 [expr {$YEDGE-20}]]um; paint fillblock
+
+# pins: port order of spice/biquad1.spice
+proc pin {name layer x1 y1 x2 y2} {
+    global pinno
+    box [s5 $x1]um [s5 $y1]um [s5 $x2]um [s5 $y2]um
+    label $name c $layer
+    port make [incr pinno]
+}
+set pinno 0
+set yb [expr {-$YEDGE}]
+pin vdd metal5 6 [expr {$yb+1}] 16 [expr {$yb+6}]
+pin vss metal5 6 [expr {$yb+7.6}] 16 [expr {$yb+14.6}]
+pin inp metal5 1.0 [expr {$Y0+20}] 5.0 [expr {$Y0+30}]
+pin inn metal5 1.0 [expr {-$Y0-30}] 5.0 [expr {-$Y0-20}]
+pin outp metal5 [expr {$XEND-3}] [expr {$YO-1.5}] $XEND [expr {$YO+1.5}]
+pin outn metal5 [expr {$XEND-3}] [expr {-$YO-1.5}] $XEND [expr {-$YO+1.5}]
+foreach n {vns vcx vb vref1 vbp1 ben benb} {
+    if {[info exists colS($n)]} { set x [lindex $colS($n) 0] } else { set x [lindex $colP($n) 0] }
+    pin $n metal4 [expr {$x-0.8}] $yb [expr {$x+0.8}] [expr {$yb+1.6}]
+}
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$XGA + 1.2*$k}]; pin ga$k metal3 [expr {$x-0.3}] [expr {$yb+1}] [expr {$x+0.3}] [expr {$yb+2}]
+}
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$XGB + 1.2*$k}]; pin gb$k metal3 [expr {$x-0.3}] [expr {$yb+1}] [expr {$x+0.3}] [expr {$yb+2}]
 }
 
 select top cell

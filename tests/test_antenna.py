@@ -5,8 +5,10 @@ whose gate goes by poly, li and metal 1 to a metal-1 wire 200 um long and 0.5 um
 ratio about 960 against the kit's 400 at metal 1), and the same with the kit's antenna diode
 (sky130_fd_pr__diode_pw2nd_05v5 from the kit's device generator) on the wire. The check must
 report the first (one violation, exit 1 from the script, make fails) and pass the second (no
-violation, exit 0); it must fail when it cannot run (no GDS, no such cell). Magic and the kit
-(PDK_ROOT) are needed: without them these tests fail.
+violation, exit 0); it must fail when it cannot run (no GDS, no such cell). The planted case:
+tests/faults/no_ga0_diode.patch (a deliberate test bug) leaves bank gate line ga0's diode out
+of the core's layout script in a copy of the project, and that copy's `make layout` must fail
+on ga0. Magic, make, patch and the kit (PDK_ROOT) are needed: without them these tests fail.
 """
 import os
 import re
@@ -130,3 +132,21 @@ def test_check_that_cannot_run_fails(magicrc, layouts, tmp_path, case):
     assert "antenna check error" in text
     m = make_check(gds, top, tmp_path)
     assert m.returncode != 0, m.stdout + m.stderr
+
+
+def test_core_without_one_diode_fails_make_layout(magicrc, tmp_path):
+    assert shutil.which("patch"), "patch is not on PATH: this test cannot run, so it fails"
+    copy = tmp_path / "clepipe"
+    copy.mkdir()
+    shutil.copy(ROOT / "Makefile", copy / "Makefile")
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "no_ga0_diode.patch")],
+                   cwd=copy, check=True, capture_output=True)
+    r = subprocess.run(["make", "--no-print-directory", "layout"], cwd=copy,
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    report = (copy / "build" / "layout" / "antenna.txt").read_text()
+    assert r.returncode != 0, r.stdout + r.stderr
+    counts = COUNT.findall(report)
+    assert len(counts) == 1 and int(counts[0]) >= 1, report
+    assert re.search(r"^antenna violation \d+: net \S*ga0", report, re.M), report
+    assert not (copy / "build" / "layout" / "biquad1.gds").exists()
