@@ -81,6 +81,16 @@ def res_devices(text, subckt):
     return devices
 
 
+def _nets(text, subckt):
+    """{net: number of element terminals on it} in one subckt (ports counted once more)."""
+    count = {}
+    for head, nodes in _elements(text, subckt):
+        for n in (nodes if head[0] != "x" else nodes[:-1]):
+            if "=" not in n:
+                count[n] = count.get(n, 0) + 1
+    return count
+
+
 def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="biquad1"):
     """The deck with each biquad1 device probe placed on this netlist's devices."""
     used = {m.group(2).lower() for m in PROBE.finditer(deck)}
@@ -93,6 +103,7 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
         return deck                       # the schematic itself: names as in the deck
     want = mos_devices(Path(schematic).read_text(), subckt)
     want_r = res_devices(Path(schematic).read_text(), subckt)
+    want_nets = set(_nets(Path(schematic).read_text(), subckt))
 
     def res_probes(match):
         """[(probe, sign)]: the extracted resistor(s) between the same two nets; a
@@ -107,7 +118,35 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
                 inner = f"{inst}.x0" if model != "sky130_fd_pr__res_high_po" else inst
                 found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if a == r0 else -1))
         if not found:
+            found = chain(cell, param, r0, r1)
+        if not found:
             raise ProbeError(f"no extracted resistor stands in for {name} ({r0} {r1})")
+        return found
+
+    def chain(cell, param, r0, r1):
+        """A resistor drawn as segments in series (cmfb1's sense resistor): the segment at
+        r0's end of the one chain from r0 to r1 whose inner nodes belong to nothing but the
+        chain's resistors; its current is the chain's. [] when there is no such chain."""
+        ends = {}
+        for inst, (a, b, model) in have_r.items():
+            ends.setdefault(a, []).append(inst)
+            ends.setdefault(b, []).append(inst)
+        used_nets = _nets(netlist, subckt)
+        found = []
+        for first in sorted(ends.get(r0, [])):
+            a, b, model = have_r[first]
+            prev, node, seen = r0, (b if a == r0 else a), {first}
+            while node != r1:
+                nxt = [i for i in ends.get(node, []) if i not in seen]
+                if node in want_nets or len(ends.get(node, [])) != 2 or len(nxt) != 1 \
+                        or used_nets.get(node, 0) != 2:
+                    break
+                seen.add(nxt[0])
+                na, nb, _ = have_r[nxt[0]]
+                node = nb if na == node else na
+            if node == r1:
+                inner = f"{first}.x0" if model != "sky130_fd_pr__res_high_po" else first
+                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if a == r0 else -1))
         return found
 
     def stand_ins(name):
