@@ -8,6 +8,8 @@
 # make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
+# make legcap extracts it (signoff extract, C only) and prints each leg pair's capacitance at
+# trim codes 0, 12 and 31 and the extraction's MIM-term accounting (layout/legcap.py).
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
@@ -23,7 +25,7 @@ JOBS    ?= 2
 SIM_OUT := build/sim
 TYPICAL := --corner tt --samples 0 -D corner_rows=signoff/clepipe.typical.toml
 
-.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn legcap layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -70,6 +72,11 @@ layout-png: layout
 
 drawn: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
+
+# design review R18 (leg balance) and R20 (the extraction's accounting)
+legcap: layout
+	signoff extract signoff/core.toml biquad1
+	$(PYTHON) layout/legcap.py build/extracted/biquad1.spice
 
 # ctrl: the logic bench on the RTL, the flow (on 2 cores, fixed in flow/flow.py)
 rtl-test:

@@ -168,8 +168,10 @@ row goes in signoff/clepipe.toml.
   (signoff/core.toml).
 - model/: the Verilog-A model (OpenVAF); doc/model.md has its equations, its fit and the
   figures per corner; `make blockers` sweeps single blockers on it (doc/blockers.md).
-- layout/: the drawn core's Magic Tcl script and its plot; doc/layout.md: the core, its
-  checks and the schematic-against-extracted table.
+- layout/: the drawn core's Magic Tcl script and its plot; legcap.py (`make legcap`), the
+  per-leg capacitance of the extracted core at trim codes 0, 12, 31 and the extraction's
+  MIM-term accounting; doc/layout.md: the core, its checks and the
+  schematic-against-extracted table.
 - doc/datasheet.md: the release datasheet; doc/curves.py (`make curves`) makes its curves
   and its table by corner from a whole run's folders.
 - doc/review.md: the design review's findings and the runs that cover them;

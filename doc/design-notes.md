@@ -316,6 +316,21 @@ the core). The ratio C1/C2 that sets Q is kept (both banks about 5.5 % more), bu
 down by about 5 % and takes part of the trim range. It is the kit's extraction, not
 the drawing; the trim and blocks benches on the extracted core will show how much.
 
+**X and m out of balance once the switches are resolved (open).** Symptom: `make legcap`
+(layout of commit c60fe9c): X +6.74, +7.53 and -4.99 % (+ against -) at codes 0, 12 and 31;
+m +1.98, +2.48 and -1.57 %; OUT1 +0.98 % (design review R18: 1 %). Cause: bit 0 of each
+bank is one unit on the + leg's side: while off its bottom plate loads inp with 110 fF and
+mp with 142 fF through its MIM, while on it joins the - leg with 123 and 149 fF. The rest
+does not cancel by itself: with both bit-0 nodes taken out of the netlist X reads +2.46,
++3.13 and +0.12 % and m -2.83, -2.34 and +3.56 % at codes 0, 12, 31. There, the legs' own
+wiring (every bottom plate taken out) gives X 939.4 / 919.9 fF (+2.10 %) and m +0.39 %;
+C2 bit 4's halves differ by 84 fF to vss (n2b4a 633.5, n2b4b 717.9 fF) and by 106 fF to
+their bit-3 neighbours; and bottom plates of one bank couple to the other's (n2b0 to n1a4b
+40.8 fF). The older figures counted every bottom plate as ground and the lines to the bits'
+bottom plates as load (that count on this netlist: X 2175.8 / 2118.9, m 5022.3 / 4827.5
+fF). Fix: bit 0 in two halves of opposite orientation as bits 1..4, the bit-4 halves given
+like surroundings and X's tracks evened, in the redraw; `make legcap` to judge it.
+
 **The loops lost their single crossing on the extracted core (the cmfb bench's fault).**
 Symptom: with biquad1's layout key in signoff/clepipe.toml, the cmfb bench found three to
 seven crossings of abs(T) = 1 for cmfb1, cmfb2, vb and vbp1 at every corner (cmfb1 at

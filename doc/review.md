@@ -28,9 +28,9 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R15 | the trim range over mismatch was judged at the wrong corners | rows trim_range_code0_3sigma at ss_cold and ff_slowrc, trim_range_code31_3sigma at ff_hot and ss_fastrc, 30 samples each (`signoff sim signoff/clepipe.toml trim --corner ss_cold,ff_slowrc,ff_hot,ss_fastrc,tt --samples 30 -j 8`) | with the local references and the fixed part at 26 units: fc(0) mean - 3 sigma 2.8595 MHz at ff_slowrc (short of 2.884), 2.9783 at ss_cold; fc(31) mean + 3 sigma 2.5066 at ss_fastrc, 2.4716 at ff_hot. First attempt, the fixed part 24 units in all four banks: 3.0895 (ff_slowrc), 3.2177 (ss_cold); 2.5998 (ss_fastrc), 2.5544 (ff_hot) MHz; no sample saturates | met (first attempt) |
 | R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets with a recorded RC spot run | not run here | open: the core's redraw to the floor plan |
 | R17 | the floor plan wastes about 70 % of its area | signoff's biquad1.area_um2 (plan 0.45 mm2) | 1.055 mm2 after the devices and arrays of the repairs before the redraw (`signoff run signoff/core.toml`) | open: the core's redraw to the floor plan |
-| R18 | the legs are not drawn alike | per-leg extracted capacitance of X, m, OUT1 at codes 0, 12, 31 | not run here | open: the core's redraw to the floor plan |
+| R18 | the legs are not drawn alike | `make legcap` (layout/legcap.py on `signoff extract signoff/core.toml biquad1`, C only): each bank switch resolved at codes 0, 12, 31 (on: its bottom plate merged into its leg; off: the bottom plate's parasitic in series with its MIM), each leg's capacitance to AC ground but its partner, the MIMs' own values out; the same figures from an ngspice AC run of that netlist with the kit's MIM model (common-mode drive of the pair), within 0.1 fF | layout of commit c60fe9c, + / - leg: X 1648.6 / 1541.1 fF (+6.74 %) at code 0, 1660.6 / 1540.2 (+7.53 %) at 12, 1574.6 / 1655.1 (-4.99 %) at 31; m 2964.2 / 2906.1 (+1.98 %), 2980.0 / 2907.1 (+2.48 %), 2938.5 / 2985.0 (-1.57 %); OUT1 508.5 / 503.5 (+0.98 %) at every code, of which 53.4 fF a leg is the sense MIM's m3-m4 term. Bit 0, one unit in each bank, puts 110 (X) and 142 fF (m) on the + leg while off and 123 and 149 fF on the - leg while on (design notes) | open: X and m out of 1 % at every code; bit 0 in two halves comes with the core's redraw to the floor plan |
 | R19 | antennas, substrate taps and fill | the layout build's own antenna check; tap and fill notes | not run here | open: the core's redraw to the floor plan |
-| R20 | the extraction's accounting is off | doc/layout.md's table made again | not run here | open: the core's redraw to the floor plan |
+| R20 | the extraction's accounting is off | `make legcap`, its accounting: the C lines' sum, the lines on the two nets of a MIM (the m3-m4 term; its estimate per plate is the smallest such line per plate of that size, the rest of those lines wire coupling), the rest, against the MIM model (kit, typical); doc/layout.md's table made again | layout of commit c60fe9c: 35,550.5 fF of C lines (= biquad1.wiring_fF); 16,148.4 fF on MIM nets, 5.12 % of the MIM model's 315.3 pF (222 plates), of which about 14,218 fF the m3-m4 term (70.8 fF a 27.9 um plate, 61.9 a 26.02 um, 53.4 a 24.4 um; 4.51 %) and 1,930 fF wire coupling between those nets; 19,402.1 fF the rest; no well junctions in the extraction. doc/layout.md's "about 8.5 pF" counted only the lines across the pairs (7,738 fF today), not those to the bits' bottom plates | partly met: measured; doc/layout.md's table waits for the core's redraw to the floor plan |
 | R21 | the model diverges with capacitance at its inputs | a model-bench transient with 2 pF per input and across | not run here | open: the work on the model and the datasheet |
 | R22 | no row judges the model beyond its cut-off and Q | own rows model against transistors (attenuation, DC gain, IIP3) and a planted slip | not run here | open: the work on the model and the datasheet |
 | R23 | the datasheet lacks what an integrator needs | characterisation benches, pin data, every figure with its run | not run here | open: the work on the model and the datasheet |
