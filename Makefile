@@ -11,6 +11,8 @@
 # make layout then checks the core's antennas with Magic's rules (make antenna-check, layout/antenna.tcl, 45 to
 # 50 s measured; report build/layout/antenna.txt) and fails on any violation or when the check did not run, the GDS then
 # moved to build/layout/biquad1.antenna-failed.gds so that no later make takes it as drawn.
+# make legcap extracts it (signoff extract, C only) and prints each leg pair's capacitance at
+# trim codes 0, 12 and 31 and the extraction's MIM-term accounting (layout/legcap.py).
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
@@ -26,7 +28,7 @@ JOBS    ?= 2
 SIM_OUT := build/sim
 TYPICAL := --corner tt --samples 0 -D corner_rows=signoff/clepipe.typical.toml
 
-.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout antenna-check drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout antenna-check drawn legcap layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -97,6 +99,11 @@ layout-png: layout
 
 drawn: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
+
+# design review R18 (leg balance) and R20 (the extraction's accounting)
+legcap: layout
+	signoff extract signoff/core.toml biquad1
+	$(PYTHON) layout/legcap.py build/extracted/biquad1.spice
 
 # ctrl: the logic bench on the RTL, the flow (on 2 cores, fixed in flow/flow.py)
 rtl-test:
