@@ -161,6 +161,10 @@ def parse(text, source="netlist"):
             elif "__res_" in model:
                 if len(nodes) != 3:
                     raise NetlistError(f"{where}: resistor needs three nodes: {s}")
+            elif "__diode_" in model:
+                # an antenna diode on a gate line (vss to the line): not on any leg pair's nets
+                if len(nodes) != 2:
+                    raise NetlistError(f"{where}: diode needs two nodes: {s}")
             else:
                 raise NetlistError(f"{where}: device model {model} not known to legcap")
             nl.nets.update(nodes)
