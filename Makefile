@@ -8,6 +8,10 @@
 # make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
+# make rc-spot: the drawn core's RC spot run (not part of make test): blocks, dc and op at the
+# typical point with C-only and with RC extraction of biquad1 (a scratch configuration under
+# build/rc), the vss drop and the banks' series wiring from the RC netlist (layout/rc_spot.py,
+# layout/rc_wires.py); its table in build/rc/report.md. About 8 minutes on 3 cores.
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).
@@ -23,7 +27,7 @@ JOBS    ?= 2
 SIM_OUT := build/sim
 TYPICAL := --corner tt --samples 0 -D corner_rows=signoff/clepipe.typical.toml
 
-.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn layout-png curves desens rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
+.PHONY: sim test pytest signoff signoff-filter signoff-core clean layout drawn layout-png curves desens rc-spot rtl-test flow flow-spice ctrl-png blockers model-png $(BENCHES:%=sim-%)
 
 # signoff's table is printed even when a bench failed; make sim then still fails.
 sim: layout
@@ -70,6 +74,10 @@ layout-png: layout
 
 drawn: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
+
+# the RC spot run (wire resistance as a layout budget), outside CI and make test
+rc-spot: layout
+	$(PYTHON) layout/rc_spot.py --typical "$(TYPICAL)" -j 3 --out build/rc
 
 # ctrl: the logic bench on the RTL, the flow (on 2 cores, fixed in flow/flow.py)
 rtl-test:

@@ -23,6 +23,11 @@ RPROBE = re.compile(r"@r\.xdut\.(xq1)\.(\w+)\.rbody\[(\w+)\]")
 _RES = re.compile(r"^sky130_fd_pr__res_high_po(_\dp\d\d)?$")
 
 
+def net(node):
+    """The net of a node: an RC extraction's piece NET__PIECE belongs to NET."""
+    return node.split("__", 1)[0]
+
+
 class ProbeError(Exception):
     """A probe cannot be placed on the netlist."""
 
@@ -103,9 +108,9 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
         r0, r1, _ = want_r[name.lower()]
         found = []
         for inst, (a, b, model) in sorted(have_r.items()):
-            if {a, b} == {r0, r1}:
+            if {net(a), net(b)} == {r0, r1}:
                 inner = f"{inst}.x0" if model != "sky130_fd_pr__res_high_po" else inst
-                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if a == r0 else -1))
+                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if net(a) == r0 else -1))
         if not found:
             raise ProbeError(f"no extracted resistor stands in for {name} ({r0} {r1})")
         return found
@@ -115,8 +120,9 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
             raise ProbeError(f"{name} is not a device of the schematic {subckt}")
         d, g, s, b, model = want[name]
         found = []
-        for inst, (d2, g2, s2, b2, m2) in sorted(have.items()):
-            if m2 == model and g2 == g and b2 == b and {d2, s2} == {d, s}:
+        for inst, pins in sorted(have.items()):
+            d2, g2, s2, b2 = map(net, pins[:4])
+            if pins[4] == model and g2 == g and b2 == b and {d2, s2} == {d, s}:
                 found.append((inst, 1 if d2 == d else -1))
         if not found:
             raise ProbeError(f"no extracted device stands in for {name} ({d} {g} {s} {b} {model})")

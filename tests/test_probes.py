@@ -77,3 +77,26 @@ def test_save_lines_list_every_finger(schematic):
 def test_a_resistor_probe_goes_inside_the_kit_wrapper_with_its_sign(schematic):
     out = rewrite("let r = @r.xdut.xq1.xrs1p.rbody[i]\n", EXTRACTED, schematic)
     assert out == "let r = (-1 * @r.xdut.xq1.x4.x0.rbody[i])\n"
+
+
+# the same devices with wire resistance extracted: each pin on a piece NET__PIECE of its net
+EXTRACTED_RC = """
+.subckt biquad1 vdd vss inp inn outp vns
+X0 inp__label2xt1 vns__label6xt3 vss__label1xt5 vss__label1xt6 sky130_fd_pr__nfet_01v8 w=500 l=4
+X1 vss__label1xt7 vns vss__label1xt8 inp__w_1_2t4 sky130_fd_pr__nfet_01v8 w=500 l=4
+X2 vss__label1xt9 vns__label6xt4 inp__w_1_2t5 vss sky130_fd_pr__nfet_01v8 w=500 l=4
+X3 o1p__a_1_1t2 vg1__a_3_3t1 vdd__label0xt1 vdd__label0xt2 sky130_fd_pr__pfet_01v8_lvt w=580 l=4
+X4 cm1__a_5_5t0 o1p__a_1_1t3 vss__label1xt10 sky130_fd_pr__res_high_po_0p35 l=267
+Rw0 vss vss__label1xt5 0.5
+.ends
+"""
+
+
+def test_rc_pieces_count_as_their_nets(schematic):
+    out = rewrite(DECK, EXTRACTED_RC, schematic)
+    # X1 has its body on inp, not vss: no stand-in
+    assert ("let a = (@m.xdut.xq1.x0.msky130_fd_pr__nfet_01v8[id] + "
+            "@m.xdut.xq1.x2.msky130_fd_pr__nfet_01v8[id])") in out
+    assert "let c = (@m.xdut.xq1.x3.msky130_fd_pr__pfet_01v8_lvt[id])" in out
+    assert (rewrite("let r = @r.xdut.xq1.xrs1p.rbody[i]\n", EXTRACTED_RC, schematic)
+            == "let r = (-1 * @r.xdut.xq1.x4.x0.rbody[i])\n")

@@ -169,7 +169,10 @@ row goes in signoff/clepipe.toml.
 - model/: the Verilog-A model (OpenVAF); doc/model.md has its equations, its fit and the
   figures per corner; `make blockers` sweeps single blockers on it (doc/blockers.md).
 - layout/: the drawn core's Magic Tcl script and its plot; doc/layout.md: the core, its
-  checks and the schematic-against-extracted table.
+  checks and the schematic-against-extracted table; rc_spot.py and rc_wires.py, the RC spot
+  run (`make rc-spot`, outside CI and make test: cell 1's f0 and Q, is1 and the DC gain with
+  biquad1's wire resistance extracted against C only, the vss drop from its sink reference
+  to its sinks and each bank's series wiring, design review R16).
 - doc/datasheet.md: the release datasheet; doc/curves.py (`make curves`) makes its curves
   and its table by corner from a whole run's folders.
 - doc/review.md: the design review's findings and the runs that cover them;

@@ -918,3 +918,31 @@ starts the multiplier within the power bench's 40 us (167 and 106 uA); before th
 repairs it read 2.1 uA at ff_hot. The fault is still caught (three corners fail the
 bias-current row). Not looked into further: the start-up itself is what the product relies
 on, and the startup bench's settling rows hold at every corner.
+
+## The RC spot run (make rc-spot, design review R16)
+
+Runs: `make rc-spot` (layout/rc_spot.py and layout/rc_wires.py): blocks, dc and op at tt,
+27 C, 1.8 V, once on signoff/clepipe.toml (biquad1 extracted with C only) and once on a
+scratch copy under build/rc with biquad1's parasitics = "rc", then the vss drop and the
+banks' series wiring from the RC netlist and its operating point.
+
+**The op and dc benches stopped on the RC netlist.** Symptom: the first op run on the
+scratch copy exited with "ProbeError: no extracted device stands in for xms1p (inp vns s1p
+vss sky130_fd_pr__nfet_01v8)", every op row unmeasured. Cause: with wire resistance
+extracted each pin sits on a piece of its net (inp__label2xt189, vss__label1xt505), and
+clepipe/probes.py compared whole node names with the schematic's nets. Fix: probes compare
+nets by the name before "__", signoff's naming of a net's pieces (tests/test_probes.py has
+the case); dc, op and startup place their probes on either extraction.
+
+**The drawing of c60fe9c misses every RC budget.** Symptom (RC against C only): cell 1 f0
+2.7625 to 2.5141 MHz (-8.99 %), Q1 0.5433 to 0.5113 (-5.89 %), is1 246.85 to 236.02 uA
+(-4.39 %), DC gain -0.456 to -0.562 dB (-0.106 dB); on the RC netlist op_margin_ms1 reads
+22.5 mV and q1_blocks 5.49 %. Cause, from the RC netlist: the per-net spines are long and
+thin. The cell's vss sits 28.6 mV above its port, but the reference's and the sinks' vss ends
+are within 1.72 mV of each other (0.55 mV mean), so vss explains little of is1: the sinks'
+source nets (s1p, s1n, Ms1's source pins to their Ru) drop 7.4 mV against the reference's
+0.46 mV, and their Ru carry 127.9 mV against the reference's 133.9 (4.5 % less current a
+unit). In series with the banks: C1 10.3 / 16.4 / 18.1 ohm, C2 68.3 / 56.8 / 51.3 ohm at
+codes 0 / 12 / 31 (budget 2 ohm), which with is1 takes f0 and Q down. Fix: not here; the
+core is redrawn elsewhere, with the source nets of sinks and reference drawn alike and short,
+and the plates strapped wide to Ma's and Mb's sources; `make rc-spot` is its run of record.

@@ -26,7 +26,7 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R13 | a single strong blocker desensitises the filter well below its IIP3 | `make desens` (after `make layout`): the `desens` command bench (benches/desens.py) in one `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot` call, extracted biquad1, each corner trimmed by the bench; 10 uA per leg tone at 500 kHz, one blocker at 10 or 19.5 MHz stepped 0.1..3 mA per leg (8 steps), coherent FFT; doc/desens.md and doc/desens.png from that run (590 s wall at commit 1ec7ed9, after cell 2's bank switches were resized; the runs before, 509 s, gave every figure within 0.001 mA, and a repeat of one of them identical figures); and on the model: `make blockers`: single blockers of 0.1..3 mA at 5..40 MHz on the fitted model at tt, ss_cold, ff_hot, a 1 uA tone at 500 kHz ("clepipe: single-blocker sweeps on the model"); benches/desens_tr.py: the same on the transistors at tt, 10 MHz, 0.6 and 2 mA | 1 dB desensitisation at 10 MHz: 0.691 mA tt, 0.521 mA ss_cold, 0.873 mA ff_hot; at 19.5 MHz: 1.349, 1.008, 1.894 mA (the review read 0.60 and 1.3 mA at tt on the schematic with a 1 uA tone at 200 kHz). No collapse: every step keeps X1, OUT1 and the output common mode in their windows (X1 rises to 345 mV at 3 mA, 10 MHz; its lowest point 105 mV at 1 mA, tt, as the review saw). Model: model: 1 dB drop at 2.09 mA (10 MHz, tt), 0.83 mA worst (5 MHz, ss_cold); transistors at tt, 10 MHz: 0.75 dB at 0.6 mA and 4.91 dB at 2 mA, where the model gives 0.085 and 0.92 dB | partly met: characterised on the transistors at three corners (desens) and on the model (blockers); the model's cubic (fitted to IM3) understates the transistors' desensitisation about ninefold in dB at 0.6 mA, so its drops are no bound (a rectification term fitted per corner is not built); no specification row, so no limit row (figures printed, not judged); whether the sinks leave saturation under the blocker is not measured |
 | R14 | an untrimmable part stopped the bench instead of failing its rows | clepipe/trim.py: the production trim refuses a saturated part with TrimSaturated (a TrimError carrying the end code); clepipe.trim.trim_or_end (benches only) measures such a part at that end; every bench that trims prints trim_saturated; own rows trim_saturated_trim, _noise, _iip3, _model, _model_fit (<= 0, every corner) and trim_saturated_mismatch (30 samples at tt); tests/test_trim.py (saturated ends, bad readings still raise); signoff's faults check with c2_fixed_unit (patch unchanged but for its text and, after R15, its fixed-part line) | scratch copy with c2_fixed_unit, `signoff sim signoff/clepipe.toml model_fit --corner ss_cold,ff_slowrc` (before R15's fixed part): trim_saturated 1, code 0, Q2 1.0814 and 1.0941 (17.2 and 16.3 % low), model_q2 failed there; the clean design: trim_saturated 0 at five corners and over 150 trim samples | met (the whole run's faults figures: see the closing note and README) |
 | R15 | the trim range over mismatch was judged at the wrong corners | rows trim_range_code0_3sigma at ss_cold and ff_slowrc, trim_range_code31_3sigma at ff_hot and ss_fastrc, 30 samples each (`signoff sim signoff/clepipe.toml trim --corner ss_cold,ff_slowrc,ff_hot,ss_fastrc,tt --samples 30 -j 8`) | with the local references and the fixed part at 26 units: fc(0) mean - 3 sigma 2.8595 MHz at ff_slowrc (short of 2.884), 2.9783 at ss_cold; fc(31) mean + 3 sigma 2.5066 at ss_fastrc, 2.4716 at ff_hot. First attempt, the fixed part 24 units in all four banks: 3.0895 (ff_slowrc), 3.2177 (ss_cold); 2.5998 (ss_fastrc), 2.5544 (ff_hot) MHz; no sample saturates | met (first attempt) |
-| R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets with a recorded RC spot run | not run here | open: the core's redraw to the floor plan |
+| R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets with a recorded RC spot run: `make rc-spot` (layout/rc_spot.py: blocks, dc and op at tt, 27 C, 1.8 V with biquad1 extracted C only and RC, f0 and Q1 within 1 %, is1 within 1 %, DC gain within 0.05 dB; layout/rc_wires.py on the RC netlist: vss drop from the sink reference to every sink <= 0.5 mV and each bank's series wiring <= 2 ohm, both at metal's x1.49 of ff_slowrc) | on the drawing of c60fe9c (per-net spines; 8 min 12 s, 20 CPU-minutes on 3 cores): f0 -8.99 %, Q1 -5.89 %, is1 -4.39 %, DC gain -0.106 dB; vss 1.72 mV (2.57 at x1.49); C1 18.1 ohm and C2 68.3 ohm worst (27 and 102 at x1.49); the sinks' source wiring drops 7.4 mV against the reference's 0.46 (design notes) | open: the tool is in place and today's drawing misses every budget; the core's redraw to the floor plan |
 | R17 | the floor plan wastes about 70 % of its area | signoff's biquad1.area_um2 (plan 0.45 mm2) | 1.055 mm2 after the devices and arrays of the repairs before the redraw (`signoff run signoff/core.toml`) | open: the core's redraw to the floor plan |
 | R18 | the legs are not drawn alike | per-leg extracted capacitance of X, m, OUT1 at codes 0, 12, 31 | not run here | open: the core's redraw to the floor plan |
 | R19 | antennas, substrate taps and fill | the layout build's own antenna check; tap and fill notes | not run here | open: the core's redraw to the floor plan |
