@@ -23,6 +23,11 @@ RPROBE = re.compile(r"@r\.xdut\.(xq1)\.(\w+)\.rbody\[(\w+)\]")
 _RES = re.compile(r"^sky130_fd_pr__res_high_po(_\dp\d\d)?$")
 
 
+def net(node):
+    """The net of a node: an RC extraction's piece NET__PIECE belongs to NET."""
+    return node.split("__", 1)[0]
+
+
 class ProbeError(Exception):
     """A probe cannot be placed on the netlist."""
 
@@ -87,7 +92,7 @@ def _nets(text, subckt):
     for head, nodes in _elements(text, subckt):
         for n in (nodes if head[0] != "x" else nodes[:-1]):
             if "=" not in n:
-                count[n] = count.get(n, 0) + 1
+                count[net(n)] = count.get(net(n), 0) + 1
     return count
 
 
@@ -114,9 +119,9 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
         r0, r1, _ = want_r[name.lower()]
         found = []
         for inst, (a, b, model) in sorted(have_r.items()):
-            if {a, b} == {r0, r1}:
+            if {net(a), net(b)} == {r0, r1}:
                 inner = f"{inst}.x0" if model != "sky130_fd_pr__res_high_po" else inst
-                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if a == r0 else -1))
+                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if net(a) == r0 else -1))
         if not found:
             found = chain(cell, param, r0, r1)
         if not found:
@@ -129,13 +134,13 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
         chain's resistors; its current is the chain's. [] when there is no such chain."""
         ends = {}
         for inst, (a, b, model) in have_r.items():
-            ends.setdefault(a, []).append(inst)
-            ends.setdefault(b, []).append(inst)
+            ends.setdefault(net(a), []).append(inst)
+            ends.setdefault(net(b), []).append(inst)
         used_nets = _nets(netlist, subckt)
         found = []
         for first in sorted(ends.get(r0, [])):
             a, b, model = have_r[first]
-            prev, node, seen = r0, (b if a == r0 else a), {first}
+            node, seen = (net(b) if net(a) == r0 else net(a)), {first}
             while node != r1:
                 nxt = [i for i in ends.get(node, []) if i not in seen]
                 if node in want_nets or len(ends.get(node, [])) != 2 or len(nxt) != 1 \
@@ -143,10 +148,10 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
                     break
                 seen.add(nxt[0])
                 na, nb, _ = have_r[nxt[0]]
-                node = nb if na == node else na
+                node = net(nb) if net(na) == node else net(na)
             if node == r1:
                 inner = f"{first}.x0" if model != "sky130_fd_pr__res_high_po" else first
-                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if a == r0 else -1))
+                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if net(a) == r0 else -1))
         return found
 
     def stand_ins(name):
@@ -154,8 +159,9 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
             raise ProbeError(f"{name} is not a device of the schematic {subckt}")
         d, g, s, b, model = want[name]
         found = []
-        for inst, (d2, g2, s2, b2, m2) in sorted(have.items()):
-            if m2 == model and g2 == g and b2 == b and {d2, s2} == {d, s}:
+        for inst, pins in sorted(have.items()):
+            d2, g2, s2, b2 = map(net, pins[:4])
+            if pins[4] == model and g2 == g and b2 == b and {d2, s2} == {d, s}:
                 found.append((inst, 1 if d2 == d else -1))
         if not found:
             raise ProbeError(f"no extracted device stands in for {name} ({d} {g} {s} {b} {model})")
