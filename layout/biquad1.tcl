@@ -25,6 +25,21 @@
 # the column's margin, drawn only over the rows that use it. Bank plates: tops by a metal-5
 # strap over each row of plates, bottoms by metal 3 joined plate to plate along the row.
 # No router: the rows, channels, straps and plate rows are the only wires.
+#
+# Matching: the sinks Ms1 as 5-finger units with both legs in every row (P N N P ..., the image
+# row N P P N ...), the local reference's four units among them; Mp1 as 11-finger units alike;
+# Ma and Mb each as two halves (13 and 12 fingers) in isolated p-wells of their own, the two
+# legs' halves crosswise about the axis (a cross quad), a dummy finger at every row end; the
+# Ru row interleaves the legs ABBA with the reference's Ru at its middle; every bank bit, bit 0
+# included (plates of half a unit's area), in two halves of opposite orientation, each the
+# other's image across the axis; the small bits 0..2 share the arrays' outer rows.
+# Supplies: the Ru's vss ends of both halves on one metal-3 strap along the axis, which leaves
+# at the reference's Ru on metal 5 to the vss straps at the top and bottom edges, so the
+# reference and the sinks see one vss; Mp1's vdd on 2 um tracks to its strap and the edges.
+# Wells and substrate: a p-tap ring around the block and around each array (the bottom plates'
+# quiet return); every island of a row in its own ring (p-tap on the substrate, also around
+# the resistors; p-tap inside a deep n-well for an isolated p-well; n-tap for an n-well).
+# Fill blockage over both arrays and the transistor strip.
 
 set out build/layout
 file mkdir $out
@@ -72,8 +87,7 @@ proc v2 {x y} {
 }
 proc v3 {x y} { sq metal3 $x $y 0.3; sq via3 $x $y 0.16 }
 proc v4 {x y} { sq metal4 $x $y 0.8; sq metal5 $x $y 0.8; sq via4 $x $y 0.59 }
-# a row of vias of one kind along x (n cuts at pitch p) or along y
-proc vrow {kind x1 x2 y p} { for {set x $x1} {$x <= $x2 + 1e-6} {set x [expr {$x + $p}]} { $kind $x $y } }
+# a column of vias of one kind along y, at pitch p
 proc vcol {kind x y1 y2 p} { for {set y $y1} {$y <= $y2 + 1e-6} {set y [expr {$y + $p}]} { $kind $x $y } }
 # a ring pad: li ring -> mcon -> metal 1 -> via 1
 proc ringpad {x y} { sq mcon $x $y 0.085; sq metal1 $x $y 0.145; v1 $x $y }
@@ -335,10 +349,6 @@ proc twist {xa xb} {
     rect metal3 [expr {$xa-0.3}] -4.6 [expr {$xa+0.3}] 4.6
     v3 $xa -4.3
 }
-proc erase_box {layer x1 y1 x2 y2} {
-    box [s5 $x1]um [s5 $y1]um [s5 $x2]um [s5 $y2]um
-    erase $layer
-}
 
 # ------------------------------------------------------------------ the floor plan
 set N nfet_01v8; set NL nfet_01v8_lvt; set P pfet_01v8_lvt
@@ -478,8 +488,6 @@ set XC2F [expr {$XC2 + 12*$C2P}]
 set XEND [expr {$XC2F + 6.0}]
 set YEDGE 242.0                               ;# the block's top edge (the bottom is -YEDGE)
 puts "x: C1 $XC1F..$XC1 sw1 $XSW1 ga $XGA S $XSROW..[expr {$XSROW+$WS}] P $XPROW..[expr {$XPROW+$WP}] gb $XGB sw2 $XSW2 C2 $XC2..$XC2F end $XEND"
-puts "colS: [array get colS]"
-puts "colP: [array get colP]"
 set twisted {in@ in~ s1@ s1~ m@ m~ o1@ o1~}
 set Y0 11.0                                   ;# first plate row from the axis
 set ends {vns vcx benb vb vbp1 vref1 ben vdd vss}
@@ -581,7 +589,6 @@ proc drawhalf {} {
     set y [row $XPROW $y [list [list nw vdd [list $dp $mpP $mpN $dp]]]]
     set y [row $XPROW $y [list [list nw vdd [list $dp $mpN $mpP $dp]]]]
     unset tw(vdd)
-    puts "column P rows up to [format %.1f $y] (axis top $YAXP)"
     set y [row $XPROW $y [list [list nw o1@ [list [dum $P 10 1 o1@] [u $P 80 1 8 out@ vbp1 o1@] [dum $P 10 1 o1@]]] \
         [list sub vss [sense]]]]
     # the sense capacitor (30 x 19.85 um, beside the fold): top on o1@ by metal 5, bottom on

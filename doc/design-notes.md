@@ -408,6 +408,56 @@ extracted alone (Magic 8.3.629), and the test layout with it one extraction warn
 still ties the gate net down (0 violations). The check prints the extraction's warning count
 (40 on the core: devices missing a terminal, joined to vss or their well) but does not judge it.
 
+## The core redrawn to its floor plan (layout/biquad1.tcl, design review R16..R20)
+
+Runs: `make layout` (the drawing and its antenna check), `signoff run signoff/core.toml
+--only drc,lvs` while drawing, then the whole `signoff run signoff/core.toml`; the leg balance
+by `make legcap`, the wire resistance by `make rc-spot` (doc/layout.md has their figures).
+The script draws one half of the core and the same half mirrored about the differential axis
+with the legs' nets exchanged (architecture 9.2); each column's nets meet on one strap in its
+margin over the rows that use them, in place of the per-net spines of the first drawing.
+
+**Vias with no cut.** Symptom: lvs found the end of cmfb1's sense chain, C2's bit rows and
+three of C1's switch sources open, though the Magic view showed each via. Cause: a via square
+was drawn around an off-grid centre, so rounding to the 5 nm grid left some 0.32 x 0.315 um;
+Magic writes a via-3 cut only where 0.2 um plus its 0.06 um border fits, so those wrote no
+cut at all. Fix: every via's centre is put on the grid before its square is drawn.
+
+**Straps that stopped short of the banks.** Symptom: lvs found C2's four bit rows' top
+plates and C1's bit-3 and row-6 switch sources on nets of their own. Cause: a column's strap
+is drawn over that column's rows only; the X and m straps also serve the banks, whose rows
+reach higher than the transistor rows. Fix: the X straps on the C1 side and the m straps on
+the C2 side are drawn over every bank row.
+
+**Bit 4's two rows not joined.** Symptom: C1 and C2 each showed bit 4's rows as two nets,
+one without a switch. Cause: the bar joining the two rows lay beside the rows' metal 3, not
+on it (drawn clear of the plates for capm.11). Fix: every row's metal 3 runs 2 um past the
+array's edge into the switch side, where the bar and the switch drain meet it.
+
+**cmfb1's local nets split.** Symptom: the tail's source, its drain and the pair's sources
+each in two pieces. Cause: a resistor's top pin goes to the channel above its row and its
+bottom pin to the one below, and the tail's Ru and the pair's source resistors were written
+with their tail-side pin on top while the tail's source and the pair's sources are below.
+Fix: those resistors turned over (their tail-side pin on the channel the transistors use).
+
+**The sense capacitor on the sense resistor.** Symptom: the sense chain's last segment open
+and DRC errors at the fold's row. Cause: the row's right end was taken as the next island's
+start less the deep n-well spacing, 4 um short of the resistor island's ring, and the
+capacitor was placed from it. Fix: the row notes its last island's ring as its end.
+
+**Rings on the resistors' heads; latch-up distance.** Symptom: poly.9 (xhrpoly to diffusion
+< 0.48 um), licon and li errors at every resistor island, then LU.2 and LU.3 in cmfb1's row
+(diffusion more than 15 um from a tap). Cause: a res_high_po cell reaches l/2 + 2.28 um from
+its centre, past the ring drawn at l/2 + 2.2 + 0.5; and every island of a row took the row's
+tallest unit for its ring, so the pair and loads beside cmfb1's 29 um resistors had their taps
+18 um away. Fix: a resistor's half height is l/2 + 2.9 um, and each island's ring is sized
+by its own units (the channels still by the row's).
+
+**Via-4 pads.** Symptom: m5.1, m5.2, m5.3 errors at every via 4 at a strap's end. Cause: a
+via-4 tile alone is 1.18 um, under metal 5's 1.6 um width, and a strap ending at the via
+centre leaves no enclosure. Fix: each via 4 carries a 1.6 um pad on metal 4 and metal 5, and
+the plate rows' metal 5 runs 1 um past its via column.
+
 ## Blocker desensitisation (design review R13)
 
 **The desens bench's first transients took 27 min a corner.** Symptom: with the iip3
