@@ -459,7 +459,9 @@ set XC1 [expr {$XC1F + 4*$C1P}]               ;# C1's strip-side edge
 set XSW1 [expr {$XC1 + 3.0}]                  ;# C1 switch island
 set XGA [expr {$XSW1 + 14.0}]                 ;# ga0..ga4 lines (metal 3, 1.2 um pitch)
 set XS0 [expr {$XGA + 5*1.2 + 4.0}]
-array set sw {in@ 4 in~ 4 m@ 4 m~ 4 vdd 3 vss 3}
+array set sw {in@ 6 in~ 6 m@ 6 m~ 6 vdd 3 vss 3}
+# the X and m tracks carry the banks' current to Ma and Mb: 2 um
+array set tw {in@ 2.0 in~ 2.0 m@ 2.0 m~ 2.0}
 # strap positions of a column (array col), from x rightwards; returns the next free x
 proc lay {col names x} {
     global sw SW SS
@@ -553,7 +555,7 @@ array set axtrk [array get trk]
 proc drawhalf {} {
     global S XSROW XPROW XC1 XC1F XC2 XC2F XSW1 XSW2 XGA XGB C1P C2P Y0 YEDGE YO YAXP
     global colS colP c1rows c2rows seg msP msN nr dn4 N NL P WAB RDEG tw trk axtrk rowext
-    global XEND ROWGAP
+    global XEND ROWGAP WP
 
     # ---- column S: degeneration row on the axis, four sink rows
     usecol colS
@@ -566,14 +568,23 @@ proc drawhalf {} {
     rect metal3 $xr0 0 $xr1 1.0
     set xm [expr {$XSROW + 2.2 + 27.5*1.6}]
     rect metal4 [expr {$xm-5}] 0 [expr {$xm+5}] 4.6
-    foreach xx [list [expr {$xm-4}] [expr {$xm-2}] $xm [expr {$xm+2}] [expr {$xm+4}]] { v3 $xx 1.6; v4 $xx 3.6 }
-    rect metal5 [expr {$xm-5}] 0 [expr {$xm+5}] [expr {$YEDGE-7.6}]
+    foreach xx [list [expr {$xm-4}] [expr {$xm-2}] $xm [expr {$xm+2}] [expr {$xm+4}]] { v3 $xx 1.6 }
+    rect metal4 [expr {$xm-5}] 0 [expr {$xm+5}] [expr {$YEDGE-8}]
+    foreach xx [list [expr {$xm-3}] $xm [expr {$xm+3}]] { v4 $xx [expr {$YEDGE-11}] }
     set y [row $XSROW $y [list [list sub vss [list $dn4 $msP $msN $msN $msP $msP $msN $dn4]]]]
     set y [row $XSROW $y [list [list sub vss [list $dn4 $msN $msP $nr $nr $msP $msN $dn4]] \
         [list iso xr1 [list [dum $N 5 1 xr1] [u $N 5 1 1 vns vcx xr1] [dum $N 5 1 xr1]]] \
         [list sub vss [list [u $N 0.5 0.15 1 vns benb vss] {dio benb}]]]]
     set y [row $XSROW $y [list [list sub vss [list $dn4 $msP $msN $msN $msP $msP $msN $dn4]]]]
     set y [row $XSROW $y [list [list sub vss [list $dn4 $msN $msP $msP $msN $msN $msP $dn4]]]]
+    # the X nets across the column on metal 5, two bars a net, between the C1 rows' straps:
+    # the banks' and the input's current reaches Ma without the rows' tracks
+    foreach {n yb} {in@ 42 in@ 135 in~ 73 in~ 166} {
+        set xl [lindex $colS($n) 0]; set xr [lindex $colS($n) end]
+        rect metal5 [expr {$xl-1}] [expr {$yb-3}] [expr {$xr+1}] [expr {$yb+3}]
+        foreach x [list $xl $xr] { vcol v4 $x [expr {$yb-2}] [expr {$yb+2}] 2.0 }
+        lappend trk($n) $yb
+    }
     straps
 
     # ---- column P: Ma, Mb (+ Mc) as crosswise halves in isolated p-wells, Mp1, the fold
@@ -581,7 +592,9 @@ proc drawhalf {} {
     array set trk [array get axtrk]
     set y $YAXP
     set y [row $XPROW $y [list [halfdev $NL $WAB m@ m~ in@ 13 1 in@] [halfdev $NL $WAB m~ m@ in~ 12 1 in~]]]
-    set y [row $XPROW $y [list [halfdev $NL $WAB o1@ vb m@ 13 1 m@] [halfdev $NL $WAB o1~ vb m~ 12 1 m~] \
+    # Mb's row against the column's right side, next to the m straps: Mb's sources are the C2
+    # bank's low-impedance end
+    set y [row [expr {$XPROW + $WP - 83}] $y [list [halfdev $NL $WAB o1@ vb m@ 13 1 m@] [halfdev $NL $WAB o1~ vb m~ 12 1 m~] \
         [halfdev $NL 10 vdd vb o1@ 2 0.5 o1@]]]
     set dp [dum $P 10 4 vdd]
     set mpP [u $P 220 4 11 o1@ vg1 vdd]; set mpN [u $P 220 4 11 o1~ vg1 vdd]
@@ -627,7 +640,7 @@ proc drawhalf {} {
     }
     c1switches
     # the X straps on the C1 side reach every bank row
-    foreach n {in@ in~} { set x [lindex $colS($n) 0]; rect metal4 [expr {$x-2}] $::YT [expr {$x+2}] [expr {$ytop-2}] }
+    foreach n {in@ in~} { set x [lindex $colS($n) 0]; rect metal4 [expr {$x-3}] $::YT [expr {$x+3}] [expr {$ytop-2}] }
     # ---- C2 bank (right of the strip) and its switches
     set ::bankrows {}
     set ytop [bank $XC2 1 $Y0 $C2P $C2P $c2rows [lindex $colP(m@) 0] [expr {$XC2F - 1.0}]]
@@ -639,7 +652,7 @@ proc drawhalf {} {
         rect metal4 [lindex $colP(m~) 0] [expr {$cy-2.6}] [expr {$XC2-0.6}] [expr {$cy+2.6}]
     }
     c2switches
-    foreach n {m@ m~} { set x [lindex $colP($n) 0]; rect metal4 [expr {$x-2}] $::YT [expr {$x+2}] [expr {$ytop-2}] }
+    foreach n {m@ m~} { set x [lindex $colP($n) 0]; rect metal4 [expr {$x-3}] $::YT [expr {$x+3}] [expr {$ytop-2}] }
 
     # ---- bank gate lines to the bottom edge
     for {set k 0} {$k < 5} {incr k} {
@@ -759,7 +772,7 @@ proc c2switches {} {
         v2 $x [expr {$ys-1.5}]
         rect metal3 [expr {$x-0.3}] [expr {$ys-2.6}] [expr {$x+0.3}] [expr {$ys-1.2}]
         v3 $x [expr {$ys-2.3}]
-        rect metal4 [lindex $colP(m~) 0] [expr {$ys-3.1}] [expr {$x+0.8}] [expr {$ys-1.5}]
+        rect metal4 [lindex $colP(m~) 0] [expr {$ys-3.8}] [expr {$x+0.8}] [expr {$ys-1.5}]
         set xg [expr {$XGB + 1.2*$k}]
         set yl [expr {$yg + $lv}]
         rect metal2 [expr {$x-0.73}] [expr {$yg-0.13}] [expr {$x-0.47}] [expr {$yl+0.13}]
