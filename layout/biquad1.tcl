@@ -57,7 +57,7 @@ set SS 1.4           ;# strap to strap space
 set ISO 2.3          ;# isolated p-well ring to its deep n-well edge (deep n-well enclosure)
 set DNS 7.0          ;# deep n-well to deep n-well, and to another island's ring
 set ROWGAP 3.0       ;# channel to the next row's channel
-set YT 5.0           ;# leg straps end this far from the axis; the twists lie inside
+set YT 10.0          ;# leg straps end this far from the axis; the twists lie inside
 set YO 8.5           ;# outp/outn (metal 5) run this far from the axis to the right edge
 set TAP 1.0          ;# block tap ring inset
 
@@ -270,6 +270,7 @@ proc row {x0 ybot islands} {
             set xlo($n) [expr {min($xlo($n), $x)}]; set xhi($n) [expr {max($xhi($n), $x)}]
         }
         set yk [expr {$dir eq "dn" ? $yc - $he - 1.0 : $yc + $he + 1.0}]
+        set vias {}
         foreach n $nl {
             set w [tw $n]
             set ty($n) [expr {$dir eq "dn" ? $yk - $w/2 : $yk + $w/2}]
@@ -277,29 +278,65 @@ proc row {x0 ybot islands} {
             if {[info exists strapx($n)]} {
                 foreach sx $strapx($n) {
                     set a [expr {min($a, $sx)}]; set b [expr {max($b, $sx)}]
-                    v3 $sx $ty($n)
+                    set sww [expr {[info exists ::sw($n)] ? $::sw($n) : $::SW}]
+                    if {$w >= 1.0} {
+                        lappend vias [list $sx $ty($n) [expr {min($sww, 4.0)-0.4}] [expr {$w-0.4}]]
+                    } else { lappend vias [list $sx $ty($n) 0 0] }
                 }
                 lappend trk($n) $ty($n)
             }
             rect metal3 [expr {$a-0.3}] [expr {$ty($n)-$w/2}] [expr {$b+0.3}] [expr {$ty($n)+$w/2}]
+            foreach v $vias { lassign $v vx vy wx wy; if {$wx > 0} { vpad via3 $vx $vy $wx $wy } else { v3 $vx $vy } }
+            set vias {}
             set yk [expr {$dir eq "dn" ? $yk - $w - $TS : $yk + $w + $TS}]
         }
         foreach r $req($dir) {
             lassign $r n x y
-            rect metal2 [expr {$x-0.13}] [expr {min($y,$ty($n))-0.13}] [expr {$x+0.13}] [expr {max($y,$ty($n))+0.13}]
-            v2 $x $ty($n)
+            if {[tw $n] >= 1.0} {
+                # a net that carries the banks' or the supply's current: 0.5 um stubs and a
+                # column of via-2 cuts into its track
+                rect metal2 [expr {$x-0.25}] [expr {min($y,$ty($n))-0.13}] [expr {$x+0.25}] [expr {max($y,$ty($n))+[tw $n]/2}]
+                vpad via2 $x $ty($n) 0.3 [expr {[tw $n]-0.4}]
+            } else {
+                rect metal2 [expr {$x-0.13}] [expr {min($y,$ty($n))-0.13}] [expr {$x+0.13}] [expr {max($y,$ty($n))+0.13}]
+                v2 $x $ty($n)
+            }
         }
     }
     global rowext
     set rowext [list [expr {$yc - $he - $hd}] [expr {$yc + $he + $hu}] $x0 $xend]
     return [expr {$yc + $he + $hu + $ROWGAP}]
 }
+# a tap ring with a contact every 3 um, not a continuous row of them: the same tap, and
+# an RC extraction of the core a few thousand resistors instead of about ninety thousand
+proc thinring {ctype dtype x1 y1 x2 y2} {
+    global S
+    set ya [expr {min($S*$y1,$S*$y2)}]; set yb [expr {max($S*$y1,$S*$y2)}]
+    set S0 $S; set S 1
+    foreach {a b c d} [list $x1 $ya $x2 $ya  $x1 $yb $x2 $yb  $x1 $ya $x1 $yb  $x2 $ya $x2 $yb] {
+        box [s5 [expr {$a-0.085}]]um [s5 [expr {$b-0.085}]]um [s5 [expr {$c+0.085}]]um [s5 [expr {$d+0.085}]]um
+        erase $ctype
+        paint $dtype
+        paint li
+        set n [expr {max(1, int(hypot($c-$a, $d-$b) / 3.0))}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set x [expr {$a + ($c-$a)*$i/double($n)}]; set y [expr {$b + ($d-$b)*$i/double($n)}]
+            set x [expr {min(max($x, $x1+0.4), $x2-0.4)}]; set y [expr {min(max($y, $ya+0.4), $yb-0.4)}]
+            if {$a == $c} { set x $a } else { set y $b }
+            box [s5 [expr {$x-0.085}]]um [s5 [expr {$y-0.085}]]um [s5 [expr {$x+0.085}]]um [s5 [expr {$y+0.085}]]um
+            paint $ctype
+        }
+    }
+    set S $S0
+}
 proc ringbox {kind x1 y1 x2 y2} {
     box [s5 $x1]um [s5 [expr {min($::S*$y1,$::S*$y2)}]]um [s5 $x2]um [s5 [expr {max($::S*$y1,$::S*$y2)}]]um
     switch $kind {
-        sub { sky130::subconn_guard_draw }
+        sub { sky130::subconn_guard_draw; thinring psc psd $x1 $y1 $x2 $y2 }
         iso {
             sky130::subconn_guard_draw
+            thinring psc psd $x1 $y1 $x2 $y2
+            box [s5 $x1]um [s5 [expr {min($::S*$y1,$::S*$y2)}]]um [s5 $x2]um [s5 [expr {max($::S*$y1,$::S*$y2)}]]um
             box grow c 1.6um
             sky130::deep_nwell_draw
         }
@@ -307,6 +344,7 @@ proc ringbox {kind x1 y1 x2 y2} {
             rect nwell [expr {$x1-0.4}] [expr {$y1-0.4}] [expr {$x2+0.4}] [expr {$y2+0.4}]
             box [s5 $x1]um [s5 [expr {min($::S*$y1,$::S*$y2)}]]um [s5 $x2]um [s5 [expr {max($::S*$y1,$::S*$y2)}]]um
             sky130::guard_ring_draw nsc nsd
+            thinring nsc nsd $x1 $y1 $x2 $y2
         }
     }
 }
@@ -331,23 +369,39 @@ proc straps {} {
 # the twist joining two leg straps at xa and xb (metal 4, ending at YT): the upper part at
 # xa drops to metal 5 and crosses to xb below the axis; the upper part at xb drops to metal
 # 3 and crosses to xa. Drawn once, not mirrored.
-proc twist {xa xb} {
+proc twist {xa xb w} {
     global S YT
     set S 1
-    # xa upper -> metal 5 at y = 1.6 -> down at xb to y = -1.6 -> xb lower
-    rect metal4 [expr {$xa-0.8}] 0.8 [expr {$xa+0.8}] $YT
-    rect metal4 [expr {$xb-0.8}] -$YT [expr {$xb+0.8}] -0.8
-    v4 $xa 1.6
-    rect metal5 [expr {$xa-0.8}] 0.8 [expr {$xb+0.8}] 2.4
-    rect metal5 [expr {$xb-0.8}] -2.4 [expr {$xb+0.8}] 2.4
-    v4 $xb -1.6
-    # xb upper -> metal 3 at y = 4.3 -> xa -> down to y = -4.3 -> xa lower
-    rect metal4 [expr {$xb-0.8}] 3.5 [expr {$xb+0.8}] $YT
-    rect metal4 [expr {$xa-0.8}] -$YT [expr {$xa+0.8}] -3.5
-    v3 $xb 4.3
-    rect metal3 [expr {$xa-0.3}] 4.0 [expr {$xb+0.3}] 4.6
-    rect metal3 [expr {$xa-0.3}] -4.6 [expr {$xa+0.3}] 4.6
-    v3 $xa -4.3
+    set hw [expr {$w/2}]
+    # xa upper -> metal 5 across to xb -> down at xb -> xb lower
+    set h5 [expr {max(min($w, 4.0), 2.0)}]; set c5 [expr {1.0 + $h5/2}]; set hv [expr {max($hw, 1.0)}]
+    rect metal4 [expr {$xa-$hw}] 0.5 [expr {$xa+$hw}] $YT
+    rect metal4 [expr {$xb-$hw}] -$YT [expr {$xb+$hw}] -0.5
+    rect metal5 [expr {$xa-$hv}] 1.0 [expr {$xb+$hv}] [expr {1.0+$h5}]
+    rect metal5 [expr {$xb-$hv}] [expr {-1.0-$h5}] [expr {$xb+$hv}] [expr {1.0+$h5}]
+    foreach {x y} [list $xa $c5 $xb -$c5] { vpad via4 $x $y [expr {$w-0.8}] [expr {$h5-0.8}] }
+    # xb upper -> metal 3 across to xa -> down at xa -> xa lower
+    set h3 [expr {min($w, 3.0)}]; set y3 [expr {2.5 + $h5}]
+    rect metal4 [expr {$xb-$hw}] [expr {$y3-0.3}] [expr {$xb+$hw}] $YT
+    rect metal4 [expr {$xa-$hw}] -$YT [expr {$xa+$hw}] [expr {0.3-$y3}]
+    rect metal3 [expr {$xa-$h3/2}] $y3 [expr {$xb+$hw}] [expr {$y3+$h3}]
+    rect metal3 [expr {$xa-$h3/2}] [expr {-$y3-$h3}] [expr {$xa+$h3/2}] [expr {$y3+$h3}]
+    foreach {x y} [list $xb [expr {$y3+$h3/2}] $xa [expr {-$y3-$h3/2}]] { vpad via3 $x $y [expr {min($w,$h3)-0.4}] [expr {$h3-0.4}] }
+}
+# a via area of a size (at least one cut; a larger area is filled with cuts in the GDS)
+proc vpad {kind x y wx wy} {
+    set min [dict get {via2 0.28 via3 0.32 via4 1.18} $kind]
+    set wx [expr {max($wx, $min)}]; set wy [expr {max($wy, $min)}]
+    set x [s5 $x]; set y [s5 $y]
+    if {$kind eq "via4"} {
+        rect metal4 [expr {$x-$wx/2-0.2}] [expr {$y-$wy/2-0.2}] [expr {$x+$wx/2+0.2}] [expr {$y+$wy/2+0.2}]
+        rect metal5 [expr {$x-max($wx/2+0.31,0.8)}] [expr {$y-max($wy/2+0.31,0.8)}] [expr {$x+max($wx/2+0.31,0.8)}] [expr {$y+max($wy/2+0.31,0.8)}]
+    }
+    if {$kind eq "via3"} {
+        rect metal3 [expr {$x-$wx/2-0.1}] [expr {$y-$wy/2-0.1}] [expr {$x+$wx/2+0.1}] [expr {$y+$wy/2+0.1}]
+        rect metal4 [expr {$x-$wx/2-0.1}] [expr {$y-$wy/2-0.1}] [expr {$x+$wx/2+0.1}] [expr {$y+$wy/2+0.1}]
+    }
+    rect $kind [expr {$x-$wx/2}] [expr {$y-$wy/2}] [expr {$x+$wx/2}] [expr {$y+$wy/2}]
 }
 
 # ------------------------------------------------------------------ the floor plan
@@ -439,8 +493,14 @@ proc bswitch {dev w nf x yc} {
         if {$i % 2} { v1 $xi $yd } else { v1 $xi $ys }
     }
     set xr [expr {$x + $nf*$p}]
-    rect metal2 [expr {$x + $p - 0.13}] [expr {$yd-0.16}] [expr {$xr + 0.6}] [expr {$yd+0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$ys-0.16}] [expr {$xr + 0.13}] [expr {$ys+0.16}]
+    # drain and source bars: metal-2 bands beyond the strips' vias, each with a row of via-2
+    # cuts along it under a metal-3 band (the bank current's path)
+    rect metal2 [expr {$x + $p - 0.13}] [expr {$yd-0.16}] [expr {$xr + 0.6}] [expr {$yd+0.84}]
+    vpad via2 [expr {($x + $p + $xr + 0.45)/2}] [expr {$yd+0.45}] [expr {$xr + 0.45 - $x - $p}] 0.4
+    rect metal3 [expr {$x + $p - 0.2}] [expr {$yd+0.1}] [expr {$xr + 0.75}] [expr {$yd+0.8}]
+    rect metal2 [expr {$x - 0.13}] [expr {$ys-0.84}] [expr {$xr + 0.13}] [expr {$ys+0.16}]
+    vpad via2 [expr {($x + $xr)/2}] [expr {$ys-0.45}] [expr {max($xr - $x - 0.1, 0.28)}] 0.4
+    rect metal3 [expr {$x - 2.6}] [expr {$ys-0.8}] [expr {$xr + 0.2}] [expr {$ys-0.1}]
     set yb [expr {$yc + $wf/2 + 0.16}]
     set ybb [expr {$yc - $wf/2 - 0.16}]
     rect metal1 [expr {$x-0.73}] $yb [expr {$xr - 0.165}] [expr {$yb+0.23}]
@@ -477,7 +537,7 @@ proc lay {col names x} {
 set x [lay colS {in~ in@} $XS0]
 set XSROW [expr {$x + 0.5}]
 set WS 152.0
-set x [lay colS {vss vdd sr1 xr1 vcx benb vns s1@ s1~ in@ in~} [expr {$XSROW + $WS}]]
+set x [lay colS {vss vdd sr1 xr1 s1@ s1~ vcx benb vns in@ in~} [expr {$XSROW + $WS}]]
 set colP(in@) [lindex $colS(in@) end]; set colP(in~) [lindex $colS(in~) end]
 set colP(vns) $colS(vns)
 set XPROW [expr {$x + 0.5}]
@@ -490,6 +550,7 @@ set XC2F [expr {$XC2 + 12*$C2P}]
 set XEND [expr {$XC2F + 6.0}]
 set YEDGE 242.0                               ;# the block's top edge (the bottom is -YEDGE)
 puts "x: C1 $XC1F..$XC1 sw1 $XSW1 ga $XGA S $XSROW..[expr {$XSROW+$WS}] P $XPROW..[expr {$XPROW+$WP}] gb $XGB sw2 $XSW2 C2 $XC2..$XC2F end $XEND"
+puts "colS: [array get colS]\ncolP: [array get colP]"
 set twisted {in@ in~ s1@ s1~ m@ m~ o1@ o1~}
 set Y0 11.0                                   ;# first plate row from the axis
 set ends {vns vcx benb vb vbp1 vref1 ben vdd vss}
@@ -716,6 +777,9 @@ proc switch1 {w x yc} {
     set yd [expr {$yc + $w/2 - 0.16}]; set ys [expr {$yc - $w/2 + 0.16}]
     if {$w < 0.7} { set yd $yc; set ys $yc }
     v1 [expr {$x+$p}] $yd; v1 $x $ys
+    # via 2 above via 1, not on it: a stacked pair of unequal vias extracts as a sliver
+    rect metal2 [expr {$x+$p-0.13}] $yd [expr {$x+$p+0.13}] [expr {$yd+0.6}]
+    set yd [expr {$yd + 0.6}]
     v2 [expr {$x+$p}] $yd
     set yb [expr {$yc + $w/2 + 0.16}]; set ybb [expr {$yc - $w/2 - 0.16}]
     rect metal1 [expr {$x-0.73}] $yb [expr {$x + $p - 0.165}] [expr {$yb+0.23}]
@@ -759,20 +823,18 @@ proc c2switches {} {
         set net n2b$k%
         lassign $seg($net) y1 y2 yt
         set xd [expr {$xr + 0.45}]
-        v2 $xd $yd
+        set yd [expr {$yd + 0.45}]
         if {$yt eq ""} {
             set xa [expr {$y1 != $y2 ? $XC2 - 1.0 : $XC2}]
-            rect metal3 [expr {$xd-0.3}] [expr {$yd-0.3}] $xa [expr {$yd+0.3}]
+            rect metal3 [expr {$xd-0.3}] [expr {$yd-0.35}] $xa [expr {$yd+0.35}]
             if {$y1 != $y2} { rect metal3 [expr {$XC2-2.0}] $y1 [expr {$XC2-1.0}] $y2 }
         } else {
-            rect metal3 [expr {$xd-0.3}] [expr {$yd-0.3}] [expr {$xd+0.3}] [expr {$yt+0.5}]
-            rect metal3 [expr {$xd-0.3}] [expr {$yt-0.5}] $XC2 [expr {$yt+0.5}]
+            rect metal3 [expr {$xd-0.6}] [expr {$yd-0.35}] [expr {$xd+0.6}] [expr {$yt+0.5}]
+            rect metal3 [expr {$xd-0.6}] [expr {$yt-0.5}] $XC2 [expr {$yt+0.5}]
         }
-        rect metal2 [expr {$x-0.13}] [expr {$ys-1.5}] [expr {$x+0.13}] $ys
-        v2 $x [expr {$ys-1.5}]
-        rect metal3 [expr {$x-0.3}] [expr {$ys-2.6}] [expr {$x+0.3}] [expr {$ys-1.2}]
-        v3 $x [expr {$ys-2.3}]
-        rect metal4 [lindex $colP(m~) 0] [expr {$ys-3.8}] [expr {$x+0.8}] [expr {$ys-1.5}]
+        # the source's metal-3 band reaches 2.6 um left of the device: via 3 there, metal 4 to m~
+        vpad via3 [expr {$x-1.6}] [expr {$ys-0.45}] 1.4 0.4
+        rect metal4 [lindex $colP(m~) 0] [expr {$ys-1.6}] [expr {$x-0.7}] [expr {$ys+0.5}]
         set xg [expr {$XGB + 1.2*$k}]
         set yl [expr {$yg + $lv}]
         rect metal2 [expr {$x-0.73}] [expr {$yg-0.13}] [expr {$x-0.47}] [expr {$yl+0.13}]
@@ -785,8 +847,8 @@ foreach S {1 -1} { drawhalf }
 set S 1
 
 # ------------------------------------------------------------------ twists, rings, pins
-foreach {a b} {in@ in~ s1@ s1~} { twist [lindex $colS($a) end] [lindex $colS($b) end] }
-foreach {a b} {o1@ o1~ m@ m~} { twist [lindex $colP($a) 0] [lindex $colP($b) 0] }
+foreach {a b} {in@ in~ s1@ s1~} { twist [lindex $colS($a) end] [lindex $colS($b) end] [expr {[info exists sw($a)] ? $sw($a) : $SW}] }
+foreach {a b} {o1@ o1~ m@ m~} { twist [lindex $colP($a) 0] [lindex $colP($b) 0] [expr {[info exists sw($a)] ? $sw($a) : $SW}] }
 
 # antenna diodes of the bank gate lines, below the lower half's switches: one a line
 # {line x of its diode, the line's x, the level of its metal-2 run}

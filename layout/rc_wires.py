@@ -415,8 +415,18 @@ def side_of(node_net, a, b, switch_nodes):
     return switch_nodes[node_net][0][1]
 
 
-def bank_resistance(ex, sch, a, b, codes=CODES, ground="drive"):
-    """{code: (R_top, R_bottom, R_total, R_a side, R_b side, C)} in ohm and farad, and a description."""
+def device_pieces(ex, devices):
+    """The resistors with an end on a pin of these transistors: Magic's extraction draws each
+    finger's source and drain diffusion, and its li and contacts, as resistors from the pin;
+    the transistor models carry their own source and drain resistance, so these are the
+    device's, not the wiring's."""
+    pins = {p for d in devices for p in d.pins}
+    return [(x, y) for x, y, _ in ex.wires if x in pins or y in pins]
+
+
+def bank_resistance(ex, sch, a, b, codes=CODES, ground="drive", wires_only=False):
+    """{code: (R_top, R_bottom, R_total, R_a side, R_b side, C)} in ohm and farad, and a description.
+    wires_only: the transistors' own pieces (device_pieces) taken as shorts."""
     units, switch_nodes = bank_of(sch, a, b)
     nets = {a, b, *switch_nodes}
     # closed switches as shorts: every finger's two channel pins
@@ -437,6 +447,12 @@ def bank_resistance(ex, sch, a, b, codes=CODES, ground="drive"):
             if d.kind == "mos" and d.name not in switches and d.nets[2] in (a, b) and d.nets[0] != d.nets[2]:
                 for f in ex.like(d):
                     drive |= {p for p in (f.pins[0], f.pins[2]) if net(p) == d.nets[2]}
+    if wires_only:
+        # the bank's switches and the drive transistors: their own pieces out of the path
+        own = [f for sws in switch_nodes.values() for sw, _ in sws for f in ex.like(sw)]
+        own += [f for d in sch.values() if d.kind == "mos" and d.name not in switches
+                and d.nets[2] in (a, b) and d.nets[0] != d.nets[2] for f in ex.like(d)]
+        shorts += [(x, y) for x, y in device_pieces(ex, own) if net(x) in nets and net(y) in nets]
     if {net(p) for p in drive} != {a, b}:
         raise WireError(f"bank {a}-{b}: no {ground} point on one side")
     network = Network(ex, nets, shorts)
@@ -526,7 +542,13 @@ def analyse(netlist, is1_ua=None, nodes=None, path="xdut.xq1", factors=FACTORS, 
         # the nodes named after the nets, where both are ports (an inner net's named piece is
         # wherever signoff put the name)
         named = bank_resistance(ex, sch, a, b, ground="named")[0] if {a, b} <= set(ex.ports) else None
+        wires = bank_resistance(ex, sch, a, b, wires_only=True)[0]
         text.append(f"{bank} bank, {a} to {b}: {info}")
+        for code, (rt, rb, rs, ra, rbb, c) in wires.items():
+            out[f"{bank.lower()}_wires_ohm_code{code}"] = rs
+            text.append(f"  code {code:2d}, wiring alone (the switches' and drive transistors' own "
+                        f"pieces from their pins taken out): top {rt:.4g}, bottom {rb:.4g}, whole path {rs:.4g} ohm; "
+                        + ", ".join(f"x{f} ({k}) {rs * f:.4g}" for k, f in factors.items()))
         for code, (rt, rb, rs, ra, rbb, c) in res.items():
             out[f"{bank.lower()}_top_ohm_code{code}"] = rt
             out[f"{bank.lower()}_bottom_ohm_code{code}"] = rb
