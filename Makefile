@@ -8,15 +8,15 @@
 # make desens: design review R13's blocker desensitisation at tt, ss_cold and ff_hot.
 # make layout draws the core (biquad1) with Magic from the kit's device generators into
 # build/layout/biquad1.gds; make layout-png plots it to doc/layout.png; make drawn runs signoff's drc, lvs and pex on it.
-# make layout then checks the core's antennas with Magic's rules (make antenna-check, layout/antenna.tcl, 45 to
-# 50 s measured; report build/layout/antenna.txt) and fails on any violation or when the check did not run, the GDS then
+# make layout then checks the core's antennas with Magic's rules (make antenna-check, layout/antenna.tcl, about 30 s on
+# the redrawn core; report build/layout/antenna.txt) and fails on any violation or when the check did not run, the GDS then
 # moved to build/layout/biquad1.antenna-failed.gds so that no later make takes it as drawn.
 # make legcap extracts it (signoff extract, C only) and prints each leg pair's capacitance at
 # trim codes 0, 12 and 31 and the extraction's MIM-term accounting (layout/legcap.py).
 # make rc-spot: the drawn core's RC spot run (not part of make test): blocks, dc and op at the
 # typical point with C-only and with RC extraction of biquad1 (a scratch configuration under
 # build/rc), the vss drop and the banks' series wiring from the RC netlist (layout/rc_spot.py,
-# layout/rc_wires.py); its table in build/rc/report.md. About 8 minutes on 3 cores.
+# layout/rc_wires.py); its table in build/rc/report.md. About 9 minutes on 3 cores (the redrawn core).
 # make rtl-test runs ctrl's self-checking bench on its RTL (Icarus); make flow takes ctrl
 # through the kit's OpenROAD flow into build/flow and prints the flow bench's figures;
 # make flow-spice then writes the routed netlist's SPICE (spice/ctrl.spice, committed).

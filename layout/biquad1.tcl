@@ -549,8 +549,6 @@ set XC2 [expr {$XSW2 + 24.0}]                 ;# C2's strip-side edge
 set XC2F [expr {$XC2 + 12*$C2P}]
 set XEND [expr {$XC2F + 6.0}]
 set YEDGE 242.0                               ;# the block's top edge (the bottom is -YEDGE)
-puts "x: C1 $XC1F..$XC1 sw1 $XSW1 ga $XGA S $XSROW..[expr {$XSROW+$WS}] P $XPROW..[expr {$XPROW+$WP}] gb $XGB sw2 $XSW2 C2 $XC2..$XC2F end $XEND"
-puts "colS: [array get colS]\ncolP: [array get colP]"
 set twisted {in@ in~ s1@ s1~ m@ m~ o1@ o1~}
 set Y0 11.0                                   ;# first plate row from the axis
 set ends {vns vcx benb vb vbp1 vref1 ben vdd vss}

@@ -94,12 +94,18 @@ DRC violations (the router's own count), worst slack with a 5 % derate 1.51 ns s
 1.35 mA at 19.5 MHz at tt, 0.52 and 1.01 mA at ss_cold (`make desens` at commit 1ec7ed9,
 590 s, doc/desens.md; not run again on the circuit since the X raise).
 
-The drawn core (doc/layout.md): 1.123 mm2, `signoff run signoff/core.toml` ends SIGNOFF
-PASS (drc, lvs, pex, core_dc_gain and the planted layout fault).
-`make layout` also checks the drawn core's antennas with Magic's rules (`make antenna-check`,
-layout/antenna.tcl, 45 to 50 s) and fails on any violation; today's drawing has six gate nets
-over the ratio at metal 3 (design notes, review R19), so `make layout` and every target that
-draws the core fail until the core is redrawn with antenna diodes.
+The drawn core (doc/layout.md), redrawn to the plan's floor plan (architecture 9.2): 0.4466
+mm2 (1.123 before), the legs each other's mirror image (per-leg capacitance of X, m and OUT1
+within 0.14 % at codes 0, 12, 31), bit 0 of each bank in two halves, antenna diodes on the
+long gate lines; `signoff run signoff/core.toml` ends SIGNOFF PASS (drc, lvs, pex,
+core_dc_gain -0.14 dB at tt, -0.20 dB at ff_hot, and the planted layout fault).
+`make layout` also checks the core's antennas with Magic's rules (`make antenna-check`,
+layout/antenna.tcl, about 30 s): 0 violations; a planted drawing without one diode fails it.
+The RC spot run (`make rc-spot`, outside CI, 9 min 17 s on 3 cores): Q1 -0.11 %, is1 -0.98 %,
+DC gain +0.006 dB, vss drop from the local reference to any sink 0.026 mV, the banks' wiring
+0.47 and 0.49 ohm; cell 1's f0 -2.44 % as extracted against the 1 % budget, most of it the
+transistors' own source and drain diffusion, which the extraction draws as resistors on top
+of the models' own (-0.44 % without those pieces): on signoff/pending.
 
 The project's own rows (fitted Q of each cell at every temperature and supply point and at
 the trimmed code, trim range over mismatch, stack-current spread, no latch after a 1 mA

@@ -316,7 +316,7 @@ the core). The ratio C1/C2 that sets Q is kept (both banks about 5.5 % more), bu
 down by about 5 % and takes part of the trim range. It is the kit's extraction, not
 the drawing; the trim and blocks benches on the extracted core will show how much.
 
-**X and m out of balance once the switches are resolved (open).** Symptom: `make legcap`
+**X and m out of balance once the switches are resolved (mended by the redraw: within 0.14 %, doc/layout.md).** Symptom: `make legcap`
 (layout of commit c60fe9c): X +6.74, +7.53 and -4.99 % (+ against -) at codes 0, 12 and 31;
 m +1.98, +2.48 and -1.57 %; OUT1 +0.98 % (design review R18: 1 %). Cause: bit 0 of each
 bank is one unit on the + leg's side: while off its bottom plate loads inp with 110 fF and
@@ -376,16 +376,16 @@ Runs: `make layout` (the drawing, then `make antenna-check` on build/layout/biqu
 rules, so the build checks with Magic's (sky130A.tech: partial model, metal 1..5 sidewall
 ratio 400 without a diode).
 
-**The drawn core has six gate nets over the antenna ratio (open).** Symptom: the check on the
+**The drawn core had six gate nets over the antenna ratio (mended by the redraw).** Symptom: the check on the
 core at commit c60fe9c reports 6 violations, all at plane metal3, with Magic's effective ratio
 against the limit 400: ben 3095.3, ga0 2818.6, ga1 1482.6, benb 905.7, ga2 777.8, ga3 407.2
 (review R19 had estimated ga0 2507, ga1 1327, ga2 700, ben 3641; ga3 and benb are new).
 Cause: each of these gates reaches its spine by a metal-3 track 80 to 275 um long from the
 left edge of its row, and no diffusion of the net hangs below metal 4 (the bank gate lines
 come from ctrl, ben and benb gate single devices), so at metal 3 the track's sidewall
-charges gates of only 0.075 to 0.6 um2. ga4, gb0..gb4 and the other nets pass. Fix: not in
-this drawing; the core's redraw puts the kit's antenna diode (sky130_fd_pr__diode_pw2nd_05v5)
-on these nets. Until then `make layout`, and every target that draws the core, fails.
+charges gates of only 0.075 to 0.6 um2. ga4, gb0..gb4 and the other nets pass. Fix: the
+redrawn core has the kit's antenna diode (sky130_fd_pr__diode_pw2nd_05v5) on the bank gate
+lines and on ben, benb, in the schematic too: 0 violations (section on the redraw).
 
 **Magic's feedback count is not the number of violations.** Symptom: the first script counted
 69 for those six nets. Cause: antennacheck adds one feedback entry for every gate tile and every
@@ -457,6 +457,32 @@ by its own units (the channels still by the row's).
 via-4 tile alone is 1.18 um, under metal 5's 1.6 um width, and a strap ending at the via
 centre leaves no enclosure. Fix: each via 4 carries a 1.6 um pad on metal 4 and metal 5, and
 the plate rows' metal 5 runs 1 um past its via column.
+
+**The banks' series resistance 12 to 18 ohm on the first drawing of this floor plan.**
+Symptom: rc_wires on the RC extraction gave C1 12.2 and C2 17.9 ohm at code 12 (budget 2).
+Cause: the X and m currents reached Ma and Mb along 0.6 um tracks and through single vias
+(a via 3 is about 3.4 ohm) at every strap; the m straps 4 um. Fix, in two steps each measured
+by `signoff extract` of the RC configuration and rc_wires: 6 um straps, 2 um tracks, metal-5
+bars for X across column S and Mb's row beside the m straps (8.7 / 10.6 ohm); then via
+arrays where a wide track meets its strap or its stubs, twists as wide as their straps, the
+C2 switches' drains and sources on metal-2 bands with rows of cuts (7.6 / 6.2 ohm).
+
+**What is left is the transistors' own diffusion, counted twice.** Symptom: per plate, the
+C1 bit 1..3 bottom plates read 200 to 500 ohm to their leg through the switch, C2's top plates
+4 ohm, and f0 fell 2.44 % in the RC spot run while Q1 held. Cause: Magic's RC extraction
+draws each finger's source and drain diffusion and its contacts as resistors from the
+device's pin (40..100 ohm a finger of Ma and Mb, about 100 ohm into each small C1 switch),
+while the kit's models carry that resistance already (rdsw 103.65 ohm um, nfet_01v8_lvt, tt):
+Ma's and Mb's gm drop by about 2 % each, and f0 with them. The wiring alone (those pieces
+taken out) is 0.47 ohm for C1 and 0.49 ohm for C2 at code 12, and an RC run with the pieces
+at 1 mohm gives f0 -0.44 %. Not mended: no drawing removes a device's own diffusion; the f0
+figure as extracted stays on signoff/pending.
+
+**The RC spot run stalled on the tap rings.** Symptom: the first RC run of the redraw had
+104,572 resistors, 93,661 of them on vss, and its op bench was still in gmin stepping after
+30 minutes. Cause: the kit's guard-ring procedure puts a contact every 0.34 um along every
+ring, and the extraction cuts the ring's li at each. Fix: each ring keeps its diffusion and
+li but a contact every 3 um (22,573 resistors; the whole spot run 9 min 17 s on 3 cores).
 
 ## Blocker desensitisation (design review R13)
 
@@ -1047,6 +1073,5 @@ are within 1.72 mV of each other (0.55 mV mean), so vss explains little of is1: 
 source nets (s1p, s1n, Ms1's source pins to their Ru) drop 7.4 mV against the reference's
 0.46 mV, and their Ru carry 127.9 mV against the reference's 133.9 (4.5 % less current a
 unit). In series with the banks: C1 10.3 / 16.4 / 18.1 ohm, C2 68.3 / 56.8 / 51.3 ohm at
-codes 0 / 12 / 31 (budget 2 ohm), which with is1 takes f0 and Q down. Fix: not here; the
-core is redrawn elsewhere, with the source nets of sinks and reference drawn alike and short,
-and the plates strapped wide to Ma's and Mb's sources; `make rc-spot` is its run of record.
+codes 0 / 12 / 31 (budget 2 ohm), which with is1 takes f0 and Q down. Fix: the redraw
+(next section and doc/layout.md): is1 -0.98 %, Q1 -0.11 %, vss 0.026 mV on the redrawn core.

@@ -26,11 +26,11 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R13 | a single strong blocker desensitises the filter well below its IIP3 | `make desens` (after `make layout`): the `desens` command bench (benches/desens.py) in one `signoff sim signoff/clepipe.toml desens --corner tt,ss_cold,ff_hot` call, extracted biquad1, each corner trimmed by the bench; 10 uA per leg tone at 500 kHz, one blocker at 10 or 19.5 MHz stepped 0.1..3 mA per leg (8 steps), coherent FFT; doc/desens.md and doc/desens.png from that run (590 s wall at commit 1ec7ed9, after cell 2's bank switches were resized; the runs before, 509 s, gave every figure within 0.001 mA, and a repeat of one of them identical figures); and on the model: `make blockers`: single blockers of 0.1..3 mA at 5..40 MHz on the fitted model at tt, ss_cold, ff_hot, a 1 uA tone at 500 kHz ("clepipe: single-blocker sweeps on the model"); benches/desens_tr.py: the same on the transistors at tt, 10 MHz, 0.6 and 2 mA | 1 dB desensitisation at 10 MHz: 0.691 mA tt, 0.521 mA ss_cold, 0.873 mA ff_hot; at 19.5 MHz: 1.349, 1.008, 1.894 mA (the review read 0.60 and 1.3 mA at tt on the schematic with a 1 uA tone at 200 kHz). No collapse: every step keeps X1, OUT1 and the output common mode in their windows (X1 rises to 345 mV at 3 mA, 10 MHz; its lowest point 105 mV at 1 mA, tt, as the review saw). Model: model: 1 dB drop at 2.09 mA (10 MHz, tt), 0.83 mA worst (5 MHz, ss_cold); transistors at tt, 10 MHz: 0.75 dB at 0.6 mA and 4.91 dB at 2 mA, where the model gives 0.085 and 0.92 dB | partly met: characterised on the transistors at three corners (desens) and on the model (blockers); the model's cubic (fitted to IM3) understates the transistors' desensitisation about ninefold in dB at 0.6 mA, so its drops are no bound (a rectification term fitted per corner is not built); no specification row, so no limit row (figures printed, not judged); whether the sinks leave saturation under the blocker is not measured |
 | R14 | an untrimmable part stopped the bench instead of failing its rows | clepipe/trim.py: the production trim refuses a saturated part with TrimSaturated (a TrimError carrying the end code); clepipe.trim.trim_or_end (benches only) measures such a part at that end; every bench that trims prints trim_saturated; own rows trim_saturated_trim, _noise, _iip3, _model, _model_fit (<= 0, every corner) and trim_saturated_mismatch (30 samples at tt); tests/test_trim.py (saturated ends, bad readings still raise); signoff's faults check with c2_fixed_unit (patch unchanged but for its text and, after R15, its fixed-part line) | scratch copy with c2_fixed_unit, `signoff sim signoff/clepipe.toml model_fit --corner ss_cold,ff_slowrc` (before R15's fixed part): trim_saturated 1, code 0, Q2 1.0814 and 1.0941 (17.2 and 16.3 % low), model_q2 failed there; the clean design: trim_saturated 0 at five corners and over 150 trim samples | met (the whole run's faults figures: see the closing note and README) |
 | R15 | the trim range over mismatch was judged at the wrong corners | rows trim_range_code0_3sigma at ss_cold and ff_slowrc, trim_range_code31_3sigma at ff_hot and ss_fastrc, 30 samples each (`signoff sim signoff/clepipe.toml trim --corner ss_cold,ff_slowrc,ff_hot,ss_fastrc,tt --samples 30 -j 8`) | with the local references and the fixed part at 26 units: fc(0) mean - 3 sigma 2.8595 MHz at ff_slowrc (short of 2.884), 2.9783 at ss_cold; fc(31) mean + 3 sigma 2.5066 at ss_fastrc, 2.4716 at ff_hot. First attempt, the fixed part 24 units in all four banks: 3.0895 (ff_slowrc), 3.2177 (ss_cold); 2.5998 (ss_fastrc), 2.5544 (ff_hot) MHz; no sample saturates | met (first attempt) |
-| R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets with a recorded RC spot run: `make rc-spot` (layout/rc_spot.py: blocks, dc and op at tt, 27 C, 1.8 V with biquad1 extracted C only and RC, f0 and Q1 within 1 %, is1 within 1 %, DC gain within 0.05 dB; layout/rc_wires.py on the RC netlist: vss drop from the sink reference to every sink <= 0.5 mV and each bank's series wiring <= 2 ohm, both at metal's x1.49 of ff_slowrc) | on the drawing of c60fe9c (per-net spines; 8 min 12 s, 20 CPU-minutes on 3 cores): f0 -8.99 %, Q1 -5.89 %, is1 -4.39 %, DC gain -0.106 dB; vss 1.72 mV (2.57 at x1.49); C1 18.1 ohm and C2 68.3 ohm worst (27 and 102 at x1.49); the sinks' source wiring drops 7.4 mV against the reference's 0.46 (design notes) | open: the tool is in place and today's drawing misses every budget; the core's redraw to the floor plan |
-| R17 | the floor plan wastes about 70 % of its area | signoff's biquad1.area_um2 (plan 0.45 mm2) | 1.055 mm2 after the devices and arrays of the repairs before the redraw (`signoff run signoff/core.toml`) | open: the core's redraw to the floor plan |
-| R18 | the legs are not drawn alike | `make legcap` (layout/legcap.py on `signoff extract signoff/core.toml biquad1`, C only): each bank switch resolved at codes 0, 12, 31 (on: its bottom plate merged into its leg; off: the bottom plate's parasitic in series with its MIM), each leg's capacitance to AC ground but its partner, the MIMs' own values out; the same figures from an ngspice AC run of that netlist with the kit's MIM model (common-mode drive of the pair), within 0.1 fF | layout of commit c60fe9c, + / - leg: X 1648.6 / 1541.1 fF (+6.74 %) at code 0, 1660.6 / 1540.2 (+7.53 %) at 12, 1574.6 / 1655.1 (-4.99 %) at 31; m 2964.2 / 2906.1 (+1.98 %), 2980.0 / 2907.1 (+2.48 %), 2938.5 / 2985.0 (-1.57 %); OUT1 508.5 / 503.5 (+0.98 %) at every code, of which 53.4 fF a leg is the sense MIM's m3-m4 term. Bit 0, one unit in each bank, puts 110 (X) and 142 fF (m) on the + leg while off and 123 and 149 fF on the - leg while on (design notes) | open: X and m out of 1 % at every code; bit 0 in two halves comes with the core's redraw to the floor plan |
-| R19 | antennas, substrate taps and fill | the layout build's own antenna check: `make layout` runs `make antenna-check` (layout/antenna.tcl: Magic's antenna rules on the flattened, extracted core; fails on any violation and when the check did not run); tests/test_antenna.py (a gate on a 200 um metal-1 wire without and with the kit's diode, a missing GDS, a missing cell); tap and fill notes | on the core at commit c60fe9c: 6 violations at metal 3, effective ratio against 400: ben 3095.3, ga0 2818.6, ga1 1482.6, benb 905.7, ga2 777.8, ga3 407.2 (45 to 50 s wall); the tests pass | open: the check is built and fails on today's core (design notes), which the redraw with antenna diodes must pass; taps and fill not written |
-| R20 | the extraction's accounting is off | `make legcap`, its accounting: the C lines' sum, the lines on the two nets of a MIM (the m3-m4 term; its estimate per plate is the smallest such line per plate of that size, the rest of those lines wire coupling), the rest, against the MIM model (kit, typical); doc/layout.md's table made again | layout of commit c60fe9c: 35,550.5 fF of C lines (= biquad1.wiring_fF); 16,148.4 fF on MIM nets, 5.12 % of the MIM model's 315.3 pF (222 plates), of which about 14,218 fF the m3-m4 term (70.8 fF a 27.9 um plate, 61.9 a 26.02 um, 53.4 a 24.4 um; 4.51 %) and 1,930 fF wire coupling between those nets; 19,402.1 fF the rest; no well junctions in the extraction. doc/layout.md's "about 8.5 pF" counted only the lines across the pairs (7,738 fF today), not those to the bits' bottom plates | partly met: measured; doc/layout.md's table waits for the core's redraw to the floor plan |
+| R16 | the drawn core holds only because wire resistance is not extracted | the core redrawn to the plan's floor plan and budgets; `make rc-spot` (layout/rc_spot.py, layout/rc_wires.py: blocks, dc and op at tt, 27 C, 1.8 V, C only against RC; the vss drop and the banks' series resistance from the RC netlist) | on the redrawn core (doc/layout.md): Q1 -0.11 %, is1 -0.98 %, DC gain +0.006 dB, vss drop 0.026 mV (0.039 scaled to ff_slowrc), banks' wiring C1 0.47, C2 0.49 ohm at code 12 (0.88 / 0.73 scaled); cell 1 f0 -2.44 %, -0.44 % with the transistors' own source and drain pieces (counted twice by the extraction) at 1 mohm; before the redraw f0 -8.99 %, Q1 -5.89 %, is1 -4.39 %, C1 / C2 18.1 / 68.3 ohm | partly met: f0 as extracted missed (signoff/pending, three recorded drawings, design notes), every other figure met |
+| R17 | the floor plan wastes about 70 % of its area | signoff's biquad1.area_um2 (plan 0.45 mm2) | 0.4466 mm2 (922.5 x 484.0 um) on the redrawn core (`signoff run signoff/core.toml`), from 1.123 mm2 | met |
+| R18 | the legs are not drawn alike | `make legcap` (layout/legcap.py on the C-only extraction: switches resolved at codes 0, 12, 31, each leg to AC ground but its partner) | redrawn core: X -0.14 / -0.02 / +0.06 %, m +0.02 % at every code, OUT1 -0.09 % (before: X +6.7 / +7.5 / -5.0 %, m +2.0 / +2.5 / -1.6 %); bit 0 in two halves of opposite orientation, the legs each other's mirror image | met |
+| R19 | antennas, substrate taps and fill | `make layout`'s own antenna check (layout/antenna.tcl, Magic's rules; fails on any violation and when it cannot run); tests/test_antenna.py with the planted tests/faults/no_ga0_diode.patch; doc/layout.md's tap and fill notes | redrawn core: 0 violations with the kit's diode on ga0..ga4, gb0..gb4, ben, benb (in the schematic too); the planted drawing without ga0's diode fails `make layout` on ga0 (test passes); a p-tap ring around the block, each array and each island, guard rings on the resistors, fill blockage over the arrays and the strip | met |
+| R20 | the extraction's accounting is off | `make legcap`'s accounting; doc/layout.md's schematic-against-extracted table made again at tt | redrawn core: 28.57 pF of C lines, of which about 14.52 pF the MIM's metal-3 to metal-4 term (counted twice: shielded in silicon), 0.86 pF wire coupling across the MIM nets, 13.18 pF the rest; no well junctions extracted; table at tt in doc/layout.md (cell 1 f0 -5.49 % schematic to extracted, one trim code) | met |
 | R21 | the model diverges with capacitance at its inputs | a model-bench transient with 2 pF per input and across | not run here | open: the work on the model and the datasheet |
 | R22 | no row judges the model beyond its cut-off and Q | own rows model against transistors (attenuation, DC gain, IIP3) and a planted slip | not run here | open: the work on the model and the datasheet |
 | R23 | the datasheet lacks what an integrator needs | characterisation benches, pin data, every figure with its run | not run here | open: the work on the model and the datasheet |
