@@ -21,35 +21,34 @@ cell, and a 5-bit MIM capacitor code trims the cut-off once in production.
 
 ## Results
 
-Results of `.ci/run` on a clean clone of commit f79fb74 with an empty HOME (21 min 29 s
-wall, 158.6 CPU-minutes user + sys, rc 0; `make test`: `signoff run signoff/clepipe.toml`,
-spec check 1160 s on 8 cores, beside `signoff run signoff/core.toml` and the Python tests,
-90 passed): transistor level, with biquad1 drawn and extracted (C only), ctrl as the routed
-netlist of its OpenROAD flow, and the bias and biquad2 as schematics with their estimated
-wiring, bottom-plate and well loads. Both configurations end SIGNOFF PASS: the filter's 104
-rows met, its four planted faults caught, and the core's drc, lvs, pex, row and layout
-fault. Worst over the five corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C
-high), ff_hot (ff, 105 C, 1.95 V, R and C low), ss_fastrc (ss, -40 C, 1.7 V, R and C low)
-and ff_slowrc (ff, 105 C, 1.95 V, R and C high), and over 30 mismatch samples where the row
-has them. signoff's own table of that run is its spec/table.md; every corner's figure is in
-the datasheet (doc/datasheet.md). The same `.ci/run` on a clean clone of commit 19b92a3 (the docs
-and a refactor of benches/model.py after f79fb74): rc 0, 22 min 19 s, 162.4 CPU-minutes, both
-configurations SIGNOFF PASS, every figure of both runs' values.csv equal.
+Results of `.ci/run` on a clean clone of commit 17d6f96 with an empty HOME (24 min 0 s
+wall on 8 cores, 174.4 CPU-minutes user + sys, rc 0; `make test`: `signoff run
+signoff/clepipe.toml`, spec check 1299 s, beside `signoff run signoff/core.toml` and the
+Python tests, 116 passed): transistor level, with biquad1 redrawn to its floor plan and
+extracted (C only), ctrl as the routed netlist of its OpenROAD flow, and the bias and
+biquad2 as schematics with their estimated wiring, bottom-plate and well loads. Both
+configurations end SIGNOFF PASS: the filter's 104 rows met, its four planted faults caught,
+and the core's drc, lvs, pex, row and layout fault. Worst over the five corners tt (27 C,
+1.8 V), ss_cold (ss, -40 C, 1.7 V, R and C high), ff_hot (ff, 105 C, 1.95 V, R and C low),
+ss_fastrc (ss, -40 C, 1.7 V, R and C low) and ff_slowrc (ff, 105 C, 1.95 V, R and C high),
+and over 30 mismatch samples where the row has them. signoff's own table of that run is its
+spec/table.md; the datasheet (doc/datasheet.md) is from the run of f79fb74, before the
+redraw, and has not been made again.
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|
 | power | <= 3.6 mW | 1.458 mW | tt only |
-| DC current gain | -1.5 .. 0 dB | -0.46 dB | -0.53 dB (ss_fastrc); -0.96 dB over every temperature and supply point; mismatch -0.47 dB |
-| cut-off after trim | <= 3 % | 0.06 % | 1.23 % (ss_cold); mismatch 1.42 % |
-| cut-off drift, 9 points | <= 10 % | 6.86 % | 8.54 % (ss_fastrc) |
-| attenuation at 10 MHz | >= 38 dB | 45.0 dB | 43.3 dB (ss_fastrc) |
-| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 11.4 nA | 14.1 nA (ff_hot) |
-| out-of-band IIP3 | >= 1 mA (stretch 2) | 6.5 mA | 4.5 mA (ss_cold) |
-| bias settling after a supply ramp | <= 20 us | 3.5 us | 6.4 us (ss_cold) |
-| cmfb1 phase margin | >= 55 deg | 82.5 deg | 78.6 deg (ss_fastrc) |
+| DC current gain | -1.5 .. 0 dB | -0.45 dB | -0.52 dB (ss_fastrc); -0.96 dB over every temperature and supply point; mismatch -0.47 dB |
+| cut-off after trim | <= 3 % | 1.39 % | 1.66 % (ff_slowrc); mismatch 1.46 % |
+| cut-off drift, 9 points | <= 10 % | 8.01 % | 8.01 % (tt) |
+| attenuation at 10 MHz | >= 38 dB | 45.6 dB | 43.0 dB (ss_fastrc) |
+| input noise, 10 kHz .. 1.92 MHz | <= 40 nA rms (stretch 25) | 11.4 nA | 14.0 nA (ff_hot) |
+| out-of-band IIP3 | >= 1 mA (stretch 2) | 6.6 mA | 4.5 mA (ss_cold) |
+| bias settling after a supply ramp | <= 20 us | 3.3 us | 6.4 us (ss_cold) |
+| cmfb1 phase margin | >= 55 deg | 82.0 deg | 77.9 deg (ss_fastrc) |
 | cmfb2 phase margin | >= 55 deg | 80.9 deg | 80.4 deg (ff_hot) |
-| model cut-off against transistors | <= 3 % | 1.09 % | 1.09 % (tt, ff_slowrc) |
-| extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.15 dB | -0.20 dB (ff_hot) |
+| model cut-off against transistors | <= 3 % | 1.14 % | 1.24 % (ss_cold) |
+| extracted core DC gain (signoff/core.toml) | -1.5 .. 0 dB | -0.14 dB | -0.20 dB (ff_hot) |
 
 **Headroom at the hot, low-supply points (design review R30, R31).** The op bench reads
 every bias and reference device that copies or carries a current (a row per group at all
@@ -82,11 +81,11 @@ together; not run again since): Mp1 31.2 %, Mb1 22.9 %, Ms1's degeneration resis
 row.
 
 The project's own rows include each cell's fitted Q: on the model_fit bench at the trimmed
-code, Q1 within 1.41 % (ff_hot) and Q2 within 0.82 % (ss_fastrc) at the five corners; on
-the blocks bench at code 12, within 1.40 % and 1.31 % at all 45 temperature and supply
-points; the trim range where it ends (design review R15), fc(0) mean - 3 sigma 2.931 MHz
-at ff_slowrc and fc(31) mean + 3 sigma 2.574 MHz at ss_fastrc over 30 samples (bars 2.884
-and 2.718); the cell-1 stack current's sigma/mean 1.24 % (bar 1.5 %); no trim saturated.
+code, Q1 within 1.50 % (ss_cold) and Q2 within 0.82 % (ss_fastrc) at the five corners; on
+the blocks bench at code 12, within 1.67 % and 1.31 % at all 45 temperature and supply
+points; the trim range where it ends (design review R15), fc(0) mean - 3 sigma 3.033 MHz
+at ff_slowrc and fc(31) mean + 3 sigma 2.600 MHz at ss_fastrc over 30 samples (bars 2.884
+and 2.718); the cell-1 stack current's sigma/mean 1.06 % (bar 1.5 %); no trim saturated.
 The logic: its bench 0 failures on the RTL and on the routed netlist; the flow routed with 0
 DRC violations (the router's own count), worst slack with a 5 % derate 1.51 ns setup (ss
 -40 C 1.60 V) and 6.40 ns hold (ff -40 C 1.95 V) (doc/logic.md). Blocker desensitisation
@@ -130,9 +129,9 @@ make desens                                               # design review R13: b
 
 `python3 -m pip install -r requirements.txt && make sim` on a clean clone of commit f79fb74
 with an empty HOME (JOBS=2, the default, on an 8-core machine): 9 min 41 s wall (user
-17 min 22 s, sys 43 s), exit 0, its table 77 rows, every one met. `make test` is what
-`.ci/run` runs: 21 min 29 s and 158.6 CPU-minutes (user + sys) on that clone, about 80
-minutes on 2 cores (design review R40).
+17 min 22 s, sys 43 s), exit 0, its table 77 rows, every one met (not run again on the
+redrawn core). `make test` is what `.ci/run` runs: 24 min 0 s and 174.4 CPU-minutes (user +
+sys) on a clean clone of commit 17d6f96, about 87 minutes on 2 cores (design review R40).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints
 signoff/pending.
@@ -152,9 +151,10 @@ signoff/pending.
 
 `signoff` is a tool the project needs (on PATH; the project neither edits nor wraps it).
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failure is listed in signoff/pending. At commit f79fb74 both
+SIGNOFF OPEN means every failure is listed in signoff/pending. At commit 17d6f96 both
 signoff/clepipe.toml and signoff/core.toml end SIGNOFF PASS; signoff/pending lists the
-parts not built yet (biquad2 and the bias drawn, the assembled macro). A new own row
+parts not built yet (biquad2 and the bias drawn, the assembled macro) and the RC spot run's
+cell-1 f0, which is no row of signoff's (doc/layout.md). A new own row
 whose corners list does not name tt goes in signoff/clepipe.corners.toml; every other own
 row goes in signoff/clepipe.toml.
 
