@@ -87,7 +87,7 @@ def res_devices(text, subckt):
 
 
 def _nets(text, subckt):
-    """{net: number of element terminals on it} in one subckt (ports counted once more)."""
+    """{net: number of device terminals on it} in one subckt (X and M lines)."""
     count = {}
     for head, nodes in _elements(text, subckt):
         for n in (nodes if head[0] != "x" else nodes[:-1]):
@@ -109,6 +109,7 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
     want = mos_devices(Path(schematic).read_text(), subckt)
     want_r = res_devices(Path(schematic).read_text(), subckt)
     want_nets = set(_nets(Path(schematic).read_text(), subckt))
+    used_nets = _nets(netlist, subckt) if used_r else {}
 
     def res_probes(match):
         """[(probe, sign)]: the extracted resistor(s) between the same two nets; a
@@ -120,8 +121,7 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
         found = []
         for inst, (a, b, model) in sorted(have_r.items()):
             if {net(a), net(b)} == {r0, r1}:
-                inner = f"{inst}.x0" if model != "sky130_fd_pr__res_high_po" else inst
-                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if net(a) == r0 else -1))
+                found.append(rbody(cell, inst, param, r0))
         if not found:
             found = chain(cell, param, r0, r1)
         if not found:
@@ -136,7 +136,6 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
         for inst, (a, b, model) in have_r.items():
             ends.setdefault(net(a), []).append(inst)
             ends.setdefault(net(b), []).append(inst)
-        used_nets = _nets(netlist, subckt)
         found = []
         for first in sorted(ends.get(r0, [])):
             a, b, model = have_r[first]
@@ -150,9 +149,15 @@ def rewrite(deck, netlist, schematic=ROOT / "spice" / "biquad1.spice", subckt="b
                 na, nb, _ = have_r[nxt[0]]
                 node = net(nb) if net(na) == node else net(na)
             if node == r1:
-                inner = f"{first}.x0" if model != "sky130_fd_pr__res_high_po" else first
-                found.append((f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if net(a) == r0 else -1))
+                found.append(rbody(cell, first, param, r0))
         return found
+
+    def rbody(cell, inst, param, r0):
+        """(probe, sign) of one extracted resistor's body current (inside the kit's
+        res_high_po_0pXX wrapper), signed by whether its first terminal is on r0."""
+        a, _, model = have_r[inst]
+        inner = f"{inst}.x0" if model != "sky130_fd_pr__res_high_po" else inst
+        return f"@r.xdut.{cell}.{inner}.rbody[{param}]", 1 if net(a) == r0 else -1
 
     def stand_ins(name):
         if name not in want:

@@ -49,7 +49,6 @@ snap internal
 tech unlock *
 
 # ------------------------------------------------------------------ rule constants (um)
-set G 0.005          ;# grid
 set TW 0.6           ;# channel track (metal 3) width unless set per net
 set TS 0.6           ;# track to track space
 set SW 1.6           ;# strap (metal 4) width unless set per net
@@ -59,7 +58,6 @@ set DNS 7.0          ;# deep n-well to deep n-well, and to another island's ring
 set ROWGAP 3.0       ;# channel to the next row's channel
 set YT 10.0          ;# leg straps end this far from the axis; the twists lie inside
 set YO 8.5           ;# outp/outn (metal 5) run this far from the axis to the right edge
-set TAP 1.0          ;# block tap ring inset
 
 # ------------------------------------------------------------------ primitives, mirror-aware
 set S 1
