@@ -127,10 +127,9 @@ make test                                                 # Python tests beside 
 make desens                                               # design review R13: blocker desensitisation, three corners (about 8 min on 3 cores)
 ```
 
-`python3 -m pip install -r requirements.txt && make sim` on a clean clone of commit f79fb74
-with an empty HOME (JOBS=2, the default, on an 8-core machine): 9 min 41 s wall (user
-17 min 22 s, sys 43 s), exit 0, its table 77 rows, every one met (not run again on the
-redrawn core). `make test` is what `.ci/run` runs: 24 min 0 s and 174.4 CPU-minutes (user +
+`python3 -m pip install -r requirements.txt && make sim` on a clean clone of commit 519503c
+(the redrawn core) with an empty HOME (JOBS=2, the default, on an 8-core machine): 7 min 50 s
+wall (user 14 min 3 s, sys 34 s), exit 0, its table 77 rows, every one met. `make test` is what `.ci/run` runs: 24 min 0 s and 174.4 CPU-minutes (user +
 sys) on a clean clone of commit 17d6f96, about 87 minutes on 2 cores (design review R40).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints
