@@ -440,18 +440,18 @@ def bank_resistance(ex, sch, a, b, codes=CODES, ground="drive", wires_only=False
     # ground = "named", only the node that bears each net's name (its port label, or the
     # piece signoff named after an inner net)
     switches = {sw.name for sws in switch_nodes.values() for sw, _ in sws}
+    drivers = [(d, f) for d in sch.values()
+               if d.kind == "mos" and d.name not in switches and d.nets[2] in (a, b) and d.nets[0] != d.nets[2]
+               for f in ex.like(d)]
     drive = {n for n in (a, b) if any(n in (w[0], w[1]) for w in ex.wires)}
     if ground == "drive":
         drive = {port for port in ex.ports if port in (a, b)}
-        for d in sch.values():
-            if d.kind == "mos" and d.name not in switches and d.nets[2] in (a, b) and d.nets[0] != d.nets[2]:
-                for f in ex.like(d):
-                    drive |= {p for p in (f.pins[0], f.pins[2]) if net(p) == d.nets[2]}
+        for d, f in drivers:
+            drive |= {p for p in (f.pins[0], f.pins[2]) if net(p) == d.nets[2]}
     if wires_only:
         # the bank's switches and the drive transistors: their own pieces out of the path
         own = [f for sws in switch_nodes.values() for sw, _ in sws for f in ex.like(sw)]
-        own += [f for d in sch.values() if d.kind == "mos" and d.name not in switches
-                and d.nets[2] in (a, b) and d.nets[0] != d.nets[2] for f in ex.like(d)]
+        own += [f for _, f in drivers]
         shorts += [(x, y) for x, y in device_pieces(ex, own) if net(x) in nets and net(y) in nets]
     if {net(p) for p in drive} != {a, b}:
         raise WireError(f"bank {a}-{b}: no {ground} point on one side")
