@@ -9,9 +9,13 @@
 #   inputs:  3 ns of it for the register's clock-to-output and the wire to the macro
 #   outputs: 3 ns kept at the far end for the gate lines' wiring across the macro
 #   so each pin-to-pin path through ctrl has 4 ns at the slow corner.
-# Each output drives at most 0.1 pF (the largest bank's switch gates and the wire to the
-# biquad; see spice/ctrl.spice's first hand netlist); the inputs come from a minimum
-# sky130_fd_sc_hd buffer.
+# The 0.1 pF on each output is the flow's own load, not the macro's: cell 1's C2 bank lines
+# carry more (gb1_4, which drives two of the widest switches, the most), and the flow never
+# sees the biquads' gates. The slack that the flow reports is therefore for 0.1 pF on each
+# output. On transistors, with the whole macro as the load and the inputs driven as below,
+# the path from trim4 to gb1_4 misses its 4 ns at ss -40 C 1.60 V, a supply below the
+# specification's range, and meets it at ss 1.70 V (-40 C and 105 C). The inputs come from
+# a minimum sky130_fd_sc_hd buffer.
 # A 5 % on-chip-variation derate stands on every cell and net delay: late paths x 1.05,
 # early paths x 0.95, at both corners (slow: ss -40 C 1.60 V; fast: ff -40 C 1.95 V).
 current_design ctrl

@@ -87,8 +87,11 @@ points; the trim range where it ends (design review R15), fc(0) mean - 3 sigma 3
 at ff_slowrc and fc(31) mean + 3 sigma 2.600 MHz at ss_fastrc over 30 samples (bars 2.884
 and 2.718); the cell-1 stack current's sigma/mean 1.06 % (bar 1.5 %); no trim saturated.
 The logic: its bench 0 failures on the RTL and on the routed netlist; the flow routed with 0
-DRC violations (the router's own count), worst slack with a 5 % derate 1.51 ns setup (ss
--40 C 1.60 V) and 6.40 ns hold (ff -40 C 1.95 V) (doc/logic.md). Blocker desensitisation
+DRC violations (the router's own count), worst slack with a 5 % derate, for 0.1 pF on each
+output, 1.51 ns setup (ss -40 C 1.60 V) and 6.40 ns hold (ff -40 C 1.95 V) (doc/logic.md);
+cell 1's C2 bank lines carry more than 0.1 pF, and with the macro's own loads the path from
+trim4 to gb1_4 misses its 4 ns budget at ss -40 C 1.60 V, below the supply range (met at
+ss 1.70 V). Blocker desensitisation
 (design review R13, no row of the specification): 1 dB at 0.69 mA per leg at 10 MHz and
 1.35 mA at 19.5 MHz at tt, 0.52 and 1.01 mA at ss_cold (`make desens` at commit 1ec7ed9,
 590 s, doc/desens.md; not run again on the circuit since the X raise).

@@ -176,8 +176,11 @@ bank's gate line (with en low every bank switch is off, whatever the trim pins d
 one driver per bank and bit. Its self-checking bench drives every code at both enable
 levels and the trim pins at Z and X (logic_failures = 0, on the RTL and on the routed
 netlist); the kit's OpenROAD flow routes it (60 x 60 um, 50 cells) with no DRC violation
-and positive slack at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate (flow rows
-in the table of the run). spice/ctrl.spice is that routed netlist.
+and positive slack at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate for 0.1 pF on
+each output (flow rows in the table of the run). Cell 1's C2 bank lines carry more than
+0.1 pF; with the macro's own loads the path from trim4 to gb1_4 misses its 4 ns budget at
+ss -40 C 1.60 V, below the supply range, and meets it at ss 1.70 V. spice/ctrl.spice is that
+routed netlist.
 
 ## The drawn core
 

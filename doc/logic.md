@@ -65,6 +65,12 @@ a 10 ns virtual clock, 3 ns input delay (the control register's clock-to-output 
 wire to the macro), 3 ns output delay (the gate lines' wiring across the macro), 0.1 pF
 on every output, inputs driven by sky130_fd_sc_hd__buf_1, and a 5 % derate on every
 delay (late x 1.05, early x 0.95). No figure of the filter depends on these nanoseconds.
+The 0.1 pF is the flow's own load, not the macro's: cell 1's C2 bank lines carry more
+(gb1_4, which drives two of the widest switches, the most), and the flow never sees the
+biquads' gates, so the slack it reports is for 0.1 pF on each output. On transistors, with
+the whole macro as the load and the inputs driven as above, the path from trim4 to gb1_4
+misses its 4 ns at ss -40 C 1.60 V, a supply below the specification's range, and meets it
+at ss 1.70 V (-40 C and 105 C).
 
 flow/flow.py then prints: the router's DRC count; the worst setup and hold slack per corner
 from flow/sta.tcl (OpenSTA on the routed database, with the flow's OpenRCX parasitics and
@@ -96,8 +102,8 @@ its header.
 |---|---|---|
 | logic.failures | 0 | `signoff sim signoff/clepipe.toml logic flow --corner tt -j 2 --out build/lg_sim1` (1 min 3 s wall for both benches) |
 | flow.drc_violations | 0 | same |
-| flow.setup_slack_slow_ns / hold_slack_slow_ns | 1.5144 / 7.1552 ns | same |
-| flow.setup_slack_fast_ns / hold_slack_fast_ns | 3.1981 / 6.4041 ns | same |
+| flow.setup_slack_slow_ns / hold_slack_slow_ns, for 0.1 pF on each output, not the macro's own loads (the Constraints paragraph above) | 1.5144 / 7.1552 ns | same |
+| flow.setup_slack_fast_ns / hold_slack_fast_ns, for 0.1 pF on each output, not the macro's own loads | 3.1981 / 6.4041 ns | same |
 | flow.unconstrained_paths | 0 | same |
 | flow.spice_equal | 1 | same |
 | flow.gate_failures | 0 | same |

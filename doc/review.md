@@ -47,3 +47,4 @@ them. R1..R7's figures written before the repairs are marked as from the first c
 | R33 | `make sim` failed on a fresh clone (a row for ff_hot judged at tt) | the own rows for other corners only in signoff/clepipe.corners.toml, which `make sim` replaces by signoff/clepipe.typical.toml (no rows) through [vars] corner_rows; `make sim` on a clean copy with an empty HOME | `python3 -m pip install -r requirements.txt && make sim` on a clean clone of f79fb74, empty HOME: exit 0, 9 min 41 s wall, its table 77 rows, every one met (13 min 44 s and 62 rows on a clean copy before the new operating-point rows) | met |
 | R34 | project files named the work by its tracker entries | each names the work itself | `git grep -i -w` for the tracker's word finds nothing | met |
 | R40 | CI would not fit a 2-core machine (267 CPU-minutes) | a trim sample measures only what its rows read (from the corner's passives in signoff's header); the two-tone windows one period of 500 kHz; the startup runs 35/30 us; the model bench without its two-tone parts (model_a3 keeps them for `make blockers`); the trim's code curve at every fourth code; the power bench 40 us; the R7 control reuses the repeat run; no row, corner or sample removed (design notes) | `time bash .ci/run` on a clean clone of f79fb74, empty HOME: user 152 min 13 s + sys 6 min 25 s = 158.6 CPU-minutes (about 80 min on 2 cores), 21 min 29 s wall on 8 cores, rc 0 (205 CPU-minutes on the first clean clone with the new rows, before the model, curve and power cuts); at 19b92a3 (docs and a refactor of benches/model.py) 162.4 CPU-minutes, 22 min 19 s, rc 0 | met |
+| L1 | logic slack stated for 0.1 pF an output; cell 1's C2 bank lines carry more | constraints, logic doc, README, datasheet say so: trim4 to gb1_4 misses 4 ns at ss -40 C 1.60 V, below supply range | reading | met |
